@@ -11,13 +11,14 @@ VDD    ?= 5.5
 TRISE  ?= 1us
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all build sim hbm ramp selftest crossings layout extract model-check flow test test-measure signoff pending
 
 all: build
 
 # build everything that the benches load
-build: logic-build
+build: logic-build layout-build
 	$(PYTHON) scripts/gen_top.py --output build/petal_clamp.generated.spice
 	@cmp -s build/petal_clamp.generated.spice spice/petal_clamp.spice \
 		|| { echo "build: spice/petal_clamp.spice differs from what scripts/gen_top.py types out"; exit 1; }
@@ -46,8 +47,15 @@ selftest: build
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
-layout extract:
-	@echo "make $@: no block is drawn yet, so there is nothing to build or extract"; exit 1
+# draw every cell, then extract each through its own configuration
+layout: layout-build
+
+extract: layout-build
+	@test -n "$(LAYOUT_CELLS)" || { echo "make extract: no cell is drawn"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "== signoff extract signoff/$$cell.toml"; \
+		$(SIGNOFF) extract signoff/$$cell.toml || exit 1; \
+	done
 
 model-check:
 	@echo "make model-check: the real-number model is not written yet"; exit 1
