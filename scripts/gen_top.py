@@ -27,7 +27,12 @@ HEADER = """* petal-clamp top
 
 * detector, hold, injector and comparator
 xdet vdd5 rc kick vss detector
-xhold vdd5 kick gate sense_en vss hold
+xhold vdd5 kick gate well sense_en vss hold
+
+* Mh's source junction is the emitter of a vertical PNP whose collector is the substrate.
+* The MOS model returns that current to the well, so the kit's PNP sits here at Mh's source
+* area (12 x 11.6 um2), beside the drawn hold cell, which Magic extracts without it.
+xpnp vss well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=12
 xinj fire rc vdd5 vdd18 vss injector
 xsense gate vref sense_en sense_out vdd18 vss gate_sense
 """

@@ -3,10 +3,11 @@
 .subckt detector vdd5 rc kick vss
 
 * RC discriminator, tau about 30 ns with the trigger gate
-* 190 squares at w=1: about 60 kohm, so rc lags a 1 us ramp by under 0.2 V
-XRdet vdd5 rc vss sky130_fd_pr__res_high_po w=1 l=60
-* 0.5 pF, a 16 um square of MIM; the trigger gate adds about 0.6 pF
-XCdet rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 35 squares at w = 1.41, about 12 kohm, so rc lags a 1 us ramp by under 0.2 V
+XRdet vdd5 rc vss sky130_fd_pr__res_high_po w=1.41 l=50
+* About 2 pF, four times the trigger's gate. On a powered rail rc must stay put while the
+* rail steps, or the trigger's own gate capacitance drags rc up and starves it.
+XCdet rc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * trigger, tens of mA into the clamp gate within the first nanosecond
 * 8 fingers of 50 um at minimum length for drive; n-well on the rail

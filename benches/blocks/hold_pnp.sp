@@ -7,10 +7,11 @@ hold_pnp: charge that Mh's parasitic PNP sends to the substrate while the gate c
 vrail rail_src 0 pwl(0 0 1n 0 2n 4)
 rrail rail_src vdd5 1
 
-* detector and hold; hold's vss runs through its own ammeter, so it carries the PNP's collector
+* detector and hold, with Mh's PNP placed as in the top; its collector runs through an ammeter
 xdet vdd5 rc kick 0 detector
-xhold vdd5 kick gate sense_en hold_vss hold
-vsubstrate hold_vss 0 0
+xhold vdd5 kick gate well sense_en 0 hold
+xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=12
+vsubstrate collector 0 0
 rsense_en sense_en 0 10k
 
 * clamp gate stand-in, 5 mm at the off-state 1.03 fF/um, through an ammeter
@@ -23,7 +24,7 @@ tran 0.02n 60n
 meas tran q_gate integ i(vgate) from=0 to=60n
 meas tran q_substrate integ i(vsubstrate) from=0 to=60n
 meas tran gate_at_20ns find v(gate) at=20n
-let well_lag = v(kick)-v(xhold.well)
+let well_lag = v(kick)-v(well)
 meas tran well_lag_max max well_lag from=0 to=60n
 let q_gate_pc = q_gate*1e12
 let q_substrate_pc = q_substrate*1e12

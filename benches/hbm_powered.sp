@@ -1,0 +1,52 @@
+hbm_powered: 2 kV or 4 kV zap on vdd5 with the domain's 1 nF, powered at 5.5 V or unpowered
+
+.include spice/petal_clamp.spice
+.param kv=2 powered=1
+
+* HBM network and the 10 pF board at the pin
+.include benches/include/hbm_network.spice
+xzap zap_pin 0 hbm_network kv={kv}
+vzap_in zap_pin vdd5 0
+cboard vdd5 0 10p
+
+* domain supply through 10 ohm and 100 nH onto its 1 nF; unpowered, the supply is cut off
+vsupply supply 0 {powered*vdd}
+rsupply supply supply_r {10/(powered+1e-9)}
+lsupply supply_r vdd5 100n
+cdomain vdd5 0 1n
+
+* block; vssc and vss reach ground through their own ammeters at the pad
+xdut vdd5 vss vssc vdd18 fire sense_en vref sense_out petal_clamp
+vclamp vssc 0 0
+vsubstrate vss 0 0
+
+* 1.8 V domain up with the 5 V one, inputs held low through 10 kohm
+vlow low_src 0 {powered*vdd18}
+rlow low_src vdd18 {10/(powered+1e-9)}
+cvdd18 vdd18 0 1n
+rfire fire 0 10k
+rsense_en sense_en 0 10k
+rvref vref 0 10k
+csense_out sense_out 0 50f
+
+.control
+set num_threads=1
+tran 0.05n 10u 0 0.5n
+meas tran peak_rail_v max v(vdd5)
+meas tran q_zap integ i(vzap_in) from=0 to=10u
+meas tran q_clamp integ i(vclamp) from=0 to=10u
+meas tran q_supply integ i(vsupply) from=0 to=10u
+meas tran q_substrate integ i(vsubstrate) from=0 to=10u
+meas tran rail_end_v find v(vdd5) at=10u
+meas tran gate_peak_v max v(xdut.gate)
+
+* take out what the supply delivered through the clamp; charge that it absorbed counts against
+let delivered = -q_supply
+let delivered_net = (delivered+abs(delivered))/2
+let clamp_charge_pct = 100*(q_clamp+q_substrate-delivered_net)/q_zap
+let clamp_source_pct = 100*(q_clamp-delivered_net)/q_zap
+print clamp_charge_pct clamp_source_pct gate_peak_v
+set filetype=binary
+write zap.raw
+.endc
+.end
