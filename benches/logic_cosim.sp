@@ -14,17 +14,23 @@ vsense sense_source 0 pulse(0 {vdd18} 1870n 2n 2n 4u 100u)
 rsense sense_source sense_out 1k
 csense sense_out 0 20f
 
+* Stand in for the rail-sag flag, high from 200 ns after fire for 3 us
+vrail rail_source 0 pulse(0 {vdd18} 1750n 2n 2n 3u 100u)
+rrail rail_source rail_low 1k
+crail rail_low 0 20f
+
 * Bridge inputs into the logic
 * Both thresholds sit at mid-rail because a 0-x-1 clock edge would clock Verilog twice.
 aclk   [clk]       [clk_d]       input_bridge
 arst   [rst_n]     [rst_n_d]     input_bridge
 astart [start]     [start_d]     input_bridge
 asense [sense_out] [sense_out_d] input_bridge
+arail  [rail_low]  [rail_low_d]  input_bridge
 .model input_bridge adc_bridge in_low={vdd18/2} in_high={vdd18/2} rise_delay=10p fall_delay=10p
 
 * Run the logic in Icarus
 * Outputs follow d_cosim order, with count's most significant bit first.
-alogic [clk_d rst_n_d start_d sense_out_d]
+alogic [clk_d rst_n_d start_d sense_out_d rail_low_d]
 + [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +  count_3_d count_2_d count_1_d count_0_d] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=300p

@@ -7,6 +7,7 @@ module selftest_ctrl (
     input  logic       rst_n,
     input  logic       start,
     input  logic       sense_out,
+    input  logic       rail_low,
     output logic       sense_en,
     output logic       fire,
     output logic       done,
@@ -37,6 +38,10 @@ module selftest_ctrl (
     logic [5:0] timer;
     logic [1:0] sense_sync;
     logic       sense;
+    logic [1:0] rail_sync;
+    logic       rail;
+    logic [4:0] fire_age;
+    logic       sagged;
     logic       start_last;
     logic       begin_test;
     logic       launch;
@@ -51,6 +56,32 @@ module selftest_ctrl (
     end
 
     assign sense = sense_sync[1];
+
+    // Synchronise rail-sag flag
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rail_sync <= 2'b00;
+        else        rail_sync <= {rail_sync[0], rail_low};
+    end
+
+    assign rail = rail_sync[1];
+
+    // Note a rail sag in the window after fire
+    // The sag proves that the clamp carries current. A clamp with an open strap still charges
+    // and holds its gate, so the comparator alone would pass it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fire_age <= '0;
+            sagged   <= 1'b0;
+        end else if (launch) begin
+            fire_age <= '0;
+            sagged   <= 1'b0;
+        end else begin
+            if (fire_age != 5'h1f)
+                fire_age <= fire_age + 5'd1;
+            if (rail && {1'b0, fire_age} <= RISE_LAST)
+                sagged <= 1'b1;
+        end
+    end
 
     // Detect start edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,7 +104,7 @@ module selftest_ctrl (
 
             SETTLE:
                 if (timer == SETTLE_LAST) begin
-                    if (sense) begin
+                    if (sense || rail) begin
                         state_next = FINISHED;
                     end else begin
                         launch     = 1'b1;
@@ -93,7 +124,7 @@ module selftest_ctrl (
                 if (sense) begin
                     state_next = FINISHED;
                 end else if (timer == GUARD_LAST) begin
-                    verdict    = (count >= COUNT_MIN) && (count <= COUNT_MAX);
+                    verdict    = sagged && (count >= COUNT_MIN) && (count <= COUNT_MAX);
                     state_next = FINISHED;
                 end
 

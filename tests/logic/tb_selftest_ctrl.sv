@@ -12,11 +12,16 @@ module tb_selftest_ctrl;
     logic       rst_n;
     logic       start = 1'b0;
     logic       sense_out = 1'b0;
+    logic       rail_low = 1'b0;
     logic       sense_en;
     logic       fire;
     logic       done;
     logic       pass;
     logic [7:0] count;
+
+    // rail sag after fire; a case may change these before it runs
+    real sag_delay_ns = 200.0;
+    real sag_high_ns = 3000.0;
 
     int passed = 0;
     int failed = 0;
@@ -35,6 +40,7 @@ module tb_selftest_ctrl;
         .rst_n     (rst_n),
         .start     (start),
         .sense_out (sense_out),
+        .rail_low  (rail_low),
         .sense_en  (sense_en),
         .fire      (fire),
         .done      (done),
@@ -106,6 +112,14 @@ module tb_selftest_ctrl;
         #(again_ns) sense_out = 1'b0;
     endtask
 
+    // Model the rail-sag flag after fire
+    task automatic rail(input real delay_ns, input real high_ns);
+        @(posedge fire);
+        if (delay_ns < 0) return;
+        #(delay_ns) rail_low = 1'b1;
+        #(high_ns) rail_low = 1'b0;
+    endtask
+
     // Start one test and wait for done
     task automatic run_test(output bit finished);
         fire_pulses = 0;
@@ -136,11 +150,13 @@ module tb_selftest_ctrl;
         sense_out = 1'b0;
         fork
             comparator(delay_ns, high_ns, gap_ns, again_ns);
+            rail(sag_delay_ns, sag_high_ns);
             run_test(finished);
         join_any
         wait fork;
         #(gap_ns > 0 ? gap_ns + again_ns : 0);
         sense_out = 1'b0;
+        rail_low = 1'b0;
 
         ok = finished && (pass === want_pass);
         if (want_count >= 0)
@@ -183,6 +199,7 @@ module tb_selftest_ctrl;
         // Check healthy part and sequence timing
         fork
             comparator(300.0, 4000.0, -1, 0);
+            rail(200.0, 3000.0);
             run_test(finished);
         join
         ok = finished && pass && count >= 60 && count <= 100;
@@ -211,6 +228,29 @@ module tb_selftest_ctrl;
         check_case("rise_at_window_end", 790.0, 4000.0, -1, 0,    1'b1, 80);
         check_case("count_21",           300.0, 1050.0,  -1, 0,    1'b1, 21);
         check_case("count_199",          300.0, 9950.0,  -1, 0,    1'b1, 199);
+
+        // Check the rail-sag flag
+        sag_delay_ns = -1;
+        check_case("rail_never_sags",      300.0, 4000.0, -1, 0, 1'b0, 80);
+        sag_delay_ns = 200.0;
+        check_case("sags_without_rise",    -1,    0,      -1, 0, 1'b0, 0);
+        sag_delay_ns = 790.0;
+        check_case("sag_at_window_end",    300.0, 4000.0, -1, 0, 1'b1, 80);
+        sag_delay_ns = 1000.0;
+        check_case("late_sag",             300.0, 4000.0, -1, 0, 1'b0, 80);
+        sag_delay_ns = 200.0;
+        sag_high_ns = 40.0;
+        check_case("short_sag",            300.0, 4000.0, -1, 0, 1'b1, 80);
+        sag_high_ns = 3000.0;
+
+        // Check settle with the rail-sag flag still high
+        rail_low = 1'b1;
+        run_test(finished);
+        ok = finished && !pass && fire_pulses == 0;
+        report("rail_low_at_settle_end", ok,
+               $sformatf("done=%b pass=%b fire pulses=%0d", finished, pass, fire_pulses));
+        rail_low = 1'b0;
+        repeat (60) @(posedge clk);
 
         // Check settle with comparator still high
         sense_out = 1'b1;
