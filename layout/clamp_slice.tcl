@@ -1,6 +1,8 @@
 # Clamp slice
 
 # array figures, um
+# At the 4 kV peak a strap carries half a row, 12.5 slices of 27 mA, so 0.34 A. That is
+# 11 mA/um on metal5 and 13 mA/um on metal4, inside the kit's rms ratings of 22 and 15 mA/um.
 set pitch_um 2.94
 set vdd5_strap_um 30.78
 set vssc_strap_um 25.14
