@@ -10,7 +10,7 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out petal_clamp
+xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 
 * unpowered 1.8 V domain floats on its 1 nF, inputs held low through 10 kohm
@@ -19,6 +19,7 @@ rfire fire 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1

@@ -9,13 +9,14 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * block as in the 2 kV bench
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out petal_clamp
+xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 cvdd18 vdd18 0 1n
 rfire fire 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1

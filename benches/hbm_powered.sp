@@ -16,7 +16,7 @@ lsupply supply_r vdd5 100n
 cdomain vdd5 0 1n
 
 * block; vssc and vss reach ground through their own ammeters at the pad
-xdut vdd5 vss vssc vdd18 fire sense_en vref sense_out petal_clamp
+xdut vdd5 vss vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 vsubstrate vss 0 0
 
@@ -28,6 +28,7 @@ rfire fire 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1

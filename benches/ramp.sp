@@ -11,12 +11,13 @@ rlow low_src vdd18 1k
 cvdd18 vdd18 0 1n
 
 * block; the logic holds its outputs low
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out petal_clamp
+xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 rfire fire 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1

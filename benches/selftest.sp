@@ -23,19 +23,21 @@ vstart start_src 0 pwl(0 0 4.012u 0 4.013u {vdd18} 4.112u {vdd18} 4.113u 0)
 rstart start_src start 50
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out petal_clamp
+xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 csense_out sense_out 0 20f
+crail_low rail_low 0 20f
 
 * logic inputs through bridges at mid-rail, so a slow edge clocks the logic once
 aclk   [clk]       [clk_d]       input_bridge
 arst   [rst_n]     [rst_n_d]     input_bridge
 astart [start]     [start_d]     input_bridge
 asense [sense_out] [sense_out_d] input_bridge
+arail  [rail_low]  [rail_low_d]  input_bridge
 .model input_bridge adc_bridge in_low={vdd18/2} in_high={vdd18/2} rise_delay=10p fall_delay=10p
 
 * logic in Icarus; outputs in d_cosim order, count's most significant bit first
-alogic [clk_d rst_n_d start_d sense_out_d]
+alogic [clk_d rst_n_d start_d sense_out_d rail_low_d]
 + [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +  count_3_d count_2_d count_1_d count_0_d] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
@@ -74,7 +76,7 @@ ccount_0  count_0  0 20f
 
 .control
 set num_threads=1
-save vdd5 vdd18 xdut.gate xdut.rc sense_out sense_en fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 i(vclamp)
+save vdd5 vdd18 xdut.gate xdut.rc sense_out rail_low sense_en fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 i(vclamp)
 tran 2n 24u
 set filetype=binary
 write selftest.raw
@@ -86,6 +88,11 @@ meas tran sense_rise when v(sense_out)=$&half rise=1 from=$&fire_rise
 meas tran sense_fall when v(sense_out)=$&half fall=1 from=$&sense_rise
 let hold_us = (sense_fall - sense_rise)*1e6
 let rise_after_fire_ns = (sense_rise - fire_rise)*1e9
+
+* time the rail-sag flag after fire; a part that never sags prints a negative time
+let sag_rise = fire_rise - 1
+meas tran sag_rise when v(rail_low)=$&half rise=1 from=$&fire_rise
+let sag_after_fire_ns = (sag_rise - fire_rise)*1e9
 
 * show the rail sag, the gate peak and the clamp current while held
 meas tran rail_min_v min v(vdd5) from=$&fire_rise to=$&sense_fall
@@ -111,6 +118,7 @@ let count_error_clk = abs(count - hold_us/0.05)
 
 echo "hold_us = $&hold_us"
 echo "rise_after_fire_ns = $&rise_after_fire_ns"
+echo "sag_after_fire_ns = $&sag_after_fire_ns"
 echo "done = $&done"
 echo "pass = $&pass"
 echo "count = $&count"

@@ -4,6 +4,8 @@
 # At the 4 kV peak a strap carries half a row, 12.5 slices of 27 mA, so 0.34 A. That is
 # 11 mA/um on metal5 and 13 mA/um on metal4, inside the kit's rms ratings of 22 and 15 mA/um.
 set pitch_um 2.94
+# rows of slices stack one slice height apart
+set row_pitch_um 30.78
 set vdd5_strap_um 30.78
 set vssc_strap_um 25.14
 set gate_strap_um 2.0

@@ -5,9 +5,9 @@
 * RC discriminator, tau about 30 ns with the trigger gate
 * 35 squares at w = 1.41, about 12 kohm, so rc lags a 1 us ramp by under 0.2 V
 XRdet vdd5 rc vss sky130_fd_pr__res_high_po w=1.41 l=50
-* About 2 pF, four times the trigger's gate. On a powered rail rc must stay put while the
-* rail steps, or the trigger's own gate capacitance drags rc up and starves it.
-XCdet rc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* About 1.8 pF, the largest MIM that the kit draws in one piece and three times the trigger's gate.
+* On a powered rail rc must stay put while the rail steps, or the trigger's own gate drags rc up.
+XCdet rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * trigger, tens of mA into the clamp gate within the first nanosecond
 * 8 fingers of 50 um at minimum length for drive; n-well on the rail

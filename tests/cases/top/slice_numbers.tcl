@@ -1,0 +1,6 @@
+# slice numbers as a layout script carries them
+set pitch_um 9.5
+set row_pitch_um 42
+set vdd5_strap_um 20
+set vssc_strap_um 18
+set gate_strap_um 3

@@ -1,0 +1,6 @@
+set pitch_um 9.5
+set pitch_um 10
+set row_pitch_um 42
+set vdd5_strap_um 20
+set vssc_strap_um 18
+set gate_strap_um 3
