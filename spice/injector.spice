@@ -7,9 +7,11 @@
 xrf fire vss vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * invert fire
-* Minimum length, with the PMOS twice as wide, because the load is only the gate of xn2.
-xpi fire_b fire vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni fire_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The inverter runs from vdd18 but is built of g5v0d10v5 devices. Fire's edge couples through the gate onto
+* the output, which leaves its rails by 10 to 15 mV whatever the widths, and a 01v8 device there would see
+* more than 1.98 V with vdd18 at 1.98 V. The PMOS is twice as wide, and the load is only the gate of xn2.
+xpi fire_b fire vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xni fire_b fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shift to vdd5
 * Inputs ten times the loads' width, so that 1.62 V on a gate at ss and -40 C overpowers a load that sees the whole rail.
@@ -30,8 +32,13 @@ xch fire_hv_b vdd5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * pull rc low
 * Mf is gated by fire itself, so the pair conducts only while the 1.8 V domain drives fire, whatever state
 * the shifter holds. 10 um each pulls the detector's 1 pF and the trigger gate down within 10 ns at ss and
-* 125 C and holds rc under 0.1 V against R_det.
+* 125 C and holds rc near 0.1 V against R_det.
 xmi rc fire_hv mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
-xmf mid fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+xmf mid fire_mf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
+* feed Mf's gate through a resistor
+* About 50 kohm against Mf's gate. Driven straight from fire, Mf let go of mid before Mi did, fire_hv's
+* fall then pulled mid to -0.18 V, and Mf's gate-drain capacitance pushed fire 2 mV below vss. Behind the
+* resistor Mf turns off after Mi, and mid's swings land on Mf's gate rather than on fire.
+xrmf fire fire_mf vss sky130_fd_pr__res_high_po w=0.35 l=55
 .ends injector

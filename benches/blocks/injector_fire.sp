@@ -48,14 +48,9 @@ meas tran rc_min min v(rc) from=200n to=300n
 meas tran rc_held max v(rc) from=220n to=300n
 meas tran hv_high min v(xdut.fire_hv) from=220n to=300n
 
-* find the worst pair on the 1.8 V devices
-let worst = abs(v(xdut.fire_b)-v(fire))
-let pair = abs(v(xdut.fire_b)-v(vdd18))
-let worst = (worst+pair+abs(worst-pair))/2
-let pair = abs(v(fire)-v(vdd18))
-let worst = (worst+pair+abs(worst-pair))/2
-let pair = abs(v(xdut.fire_b))
-let worst = (worst+pair+abs(worst-pair))/2
+* find the worst pair on the 1.8 V side
+* The cell holds no 01v8 device, so the 1.8 V devices at risk are those of the logic cell that drives fire.
+let worst = abs(v(fire)-v(vdd18))
 let pair = abs(v(fire))
 let worst = (worst+pair+abs(worst-pair))/2
 let pair = abs(v(vdd18))

@@ -21,7 +21,7 @@ xdut fire rc vdd5 vdd18 0 injector
 
 .control
 set num_threads=1
-save v(vdd5) v(vdd18) v(fire) v(rc) v(xdut.fire_b) v(xdut.fire_hv) v(xdut.fire_hv_b) v(xdut.mid) i(vrc)
+save v(vdd5) v(vdd18) v(fire) v(rc) v(xdut.fire_b) v(xdut.fire_hv) v(xdut.fire_hv_b) v(xdut.mid) v(xdut.fire_mf) i(vrc)
 echo running injector_zap
 tran 0.02n 500n
 
@@ -55,17 +55,22 @@ let pair = abs(v(xdut.fire_hv)-v(xdut.mid))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.mid))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
-let pair = abs(v(xdut.mid)-v(fire))
+let pair = abs(v(xdut.mid)-v(xdut.fire_mf))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_mf))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_b)-v(fire))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_b)-v(vdd18))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(fire)-v(vdd18))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(vdd18))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 
-* find the worst pair on the 1.8 V devices
-let worst18 = abs(v(xdut.fire_b)-v(fire))
-let pair = abs(v(xdut.fire_b)-v(vdd18))
-let worst18 = (worst18+pair+abs(worst18-pair))/2
-let pair = abs(v(fire)-v(vdd18))
-let worst18 = (worst18+pair+abs(worst18-pair))/2
-let pair = abs(v(xdut.fire_b))
-let worst18 = (worst18+pair+abs(worst18-pair))/2
+* find the worst pair on the 1.8 V side
+* The cell holds no 01v8 device, so the 1.8 V devices at risk are those of the logic cell that drives fire.
+let worst18 = abs(v(fire)-v(vdd18))
 let pair = abs(v(fire))
 let worst18 = (worst18+pair+abs(worst18-pair))/2
 let pair = abs(v(vdd18))
