@@ -14,11 +14,11 @@ r18a off18 vdd18a 1k
 r18b off18 vdd18b 1k
 
 * detector loads
-xrdeta vdd5a rca_det 0 sky130_fd_pr__res_high_po w=1 l=90
-xcdeta rca_det 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrdeta vdd5a rca_det 0 sky130_fd_pr__res_high_po w=1.41 l=50
+xcdeta rca_det 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vrca rca_det rca 0
-xrdetb vdd5b rcb_det 0 sky130_fd_pr__res_high_po w=1 l=90
-xcdetb rcb_det 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrdetb vdd5b rcb_det 0 sky130_fd_pr__res_high_po w=1.41 l=50
+xcdetb rcb_det 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vrcb rcb_det rcb 0
 
 * fire left to the internal pull-down
