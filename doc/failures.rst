@@ -32,3 +32,40 @@ Comparator output pulse at enable
 ---------------------------------
 
 When sense_en rises, sense_out goes high for about 170 ns (4.18 to 4.36 us, selftest at tt) before the comparator settles low, because the folded output node starts from its disabled state. The logic reads sense_out only at the end of the 1 us settle, so the pulse does not reach the result. It is left as it is, and a logic that sampled sense_out earlier would need to mask it.
+
+Keeper draining the held gate on a powered rail
+-----------------------------------------------
+
+A 2 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH, with the domain's 1 nF, lifted the rail to 13.3 V at tt and 8.3 V at 4 kV (hbm_powered at tt on the hold and detector of the first landing). The keeper's gate sat at 5.5 V when the zap arrived, so Mpd at W/L = 10 sank several mA from the gate, and Mr could not hold keep low against R_keep once the gate sagged toward 1 V. The trigger was also starved, because its own gate capacitance dragged rc up with the rail: rc followed about half of the first step.
+
+The keeper now has a 10 kohm res_high_po in its source, which drops under 0.1 V at the ramp's 8 uA but caps the keeper near 0.4 mA with the gate at 4 V, and Mr is W/L = 10 so that it holds keep low against R_keep from a 13 V rail. That alone gave 7.95 V with the gate held at 1.5 V (development run at tt). C_det then went from 0.5 pF to the 1.8 pF of a 30 um MIM, with R_det cut to keep tau near 30 ns, and the rail peaked at 7.4 V with the gate at 1.9 V (hbm_powered at tt, schematic). A 32 um MIM was tried first, but the kit's generator draws MIMs of at most 30 um a side.
+
+Zap charge through the clamp's body on a powered rail
+------------------------------------------------------
+
+On a powered rail the trigger holds the rail near rc plus the PMOS threshold, about 6.5 V, so the clamp carries the zap with about 2 V on its gate and 6.5 V on its drain. The kit's model then sends 17 to 27 % of the clamp's drain current to its body by impact ionisation, and that current leaves through vss, not vssc. The powered rows first counted vssc alone and gave 73 to 84 % against 95 % (hbm_powered at the four corners, schematic). A bench with the slices' bodies on their own ammeter showed that the missing charge is the clamp's body current (45 nC of 200 nC at tt). The figure now counts the charge that the clamp carries to its source and body, and the bench still prints the source's share as clamp_source_pct. Note that a substrate current of this size in silicon also raises the local p-well, and the parasitic NPN of the clamp can take part, which the kit's model does not show.
+
+Parasitic PNP share read through the hold's ground
+--------------------------------------------------
+
+hold_pnp read the PNP's collector through the hold cell's vss pin, which also carried the bleed and the keeper. It gave 4.4 % of the trigger's charge to the substrate. With the PNP moved to the top netlist the bench places its own and reads its collector alone, which gives 0.42 % at tt.
+
+Clamp slice below the planned drive
+-----------------------------------
+
+The plan budgeted 5 mm of clamp to carry 1.33 A at ss_hot with about 2.9 V on the gate and at most 4.8 V on the drain. The drawn slice carries 11.5 mA at that point at ss_hot and 12.8 mA at ff_hot, against 13.3 mA (slice_drive, extracted), so 100 slices carry 1.15 A. 13.3 mA needs 3.19 V on the gate at ss_hot. The whole clamp still holds the 2 kV rail to 3.95 V at ss_hot, because the trigger lifts the gate to about 3.2 V. The row stays unmet and listed.
+
+Clamp slice drawing
+-------------------
+
+Four rules failed only when slices abut. At the generator's own ring pitch of 2.92 um the high-voltage n-tip implants of two slices were 0.68 um apart against 0.7 um (hvntm.2), so the ring is widened to a 2.94 um pitch. The metal4 strap becomes wide metal in a row, so it keeps 0.4 um from the drain islands (met4.5b). Via2 on both shared edge bars came 0.05 um from the neighbour's vias (via2.2), so only the left bar has vias. A solid metal2 block under the gate strap became wide metal (met2.3a/b), so that metal2 is drawn in fingers under 3 um. The generator's ring vias on all four sides gave mcon.2 and met1.1 errors at the corners, so only the side bars have them. Labels that sat on metal that existed only in the generated subcell were moved by Magic, so metal1 is painted in the top cell under each label.
+
+Injector inverter outside its rails in test mode
+------------------------------------------------
+
+Fire's edge coupled through the inverter's own gate onto its output, which left its rails by 11 to 15 mV whatever the widths. With vdd18 at 1.98 V that put 1.991 V across a 1.8 V device at the crossing of fast transistors, 125 C and slow passives (injector_fire, development configuration with that corner). The inverter is now built of g5v0d10v5 devices on vdd18, so no thin-oxide device sits on a node that fire's edge kicks. Mf, gated straight from fire, also turned off before Mi, and fire_hv's fall then pulled mid to -0.18 V and fire 2.25 mV below vss through Mf's gate-drain capacitance. Mf's gate now comes from fire through a 50 kohm res_high_po, so Mf lets go after Mi.
+
+Injector drawing
+----------------
+
+A MIM needs 1.34 um to unrelated metal3 (capm.11). High-voltage n-wells need 2.0 um even on the same net (nwell.8). Magic extracts a serpentine res_high_po 3.3 um (eight segments) or 3.8 um (four) shorter than the sum of its segments, so the segments are drawn longer. A via3 drawn under 0.32 um square gets no cut in the GDS.
