@@ -11,6 +11,7 @@ XCdet rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * trigger, tens of mA into the clamp gate within the first nanosecond
 * 8 fingers of 50 um at minimum length for drive; n-well on the rail
-XMt kick rc vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=112 as=140 pd=458 ps=575
+* junctions as drawn: nine 0.29 um strips, four of them drains
+XMt kick rc vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9
 
 .ends detector
