@@ -4,7 +4,8 @@
 
 * peak-hold diode, channel sized to carry the charge so the source junction stays shallow
 * The well is a port because its parasitic PNP to the substrate sits in the level above.
-XMh gate gate kick well sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=112 as=140 pd=458 ps=575
+* Junctions as drawn. kick takes the four inner strips, the smaller side, to keep that PNP's emitter small.
+XMh gate gate kick well sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=72.5 as=58 pd=502.9 ps=402.32
 * well follows kick through microamps of base current, not the gate charge
 XRwell well gate vss sky130_fd_pr__res_high_po w=0.35 l=105
 
@@ -15,7 +16,7 @@ XRbleed gate vss vss sky130_fd_pr__res_high_po w=0.35 l=560
 XRkeep vdd5 keep vss sky130_fd_pr__res_high_po w=0.35 l=1090
 
 * keeper, W/L = 10 so that it sinks the 8 uA that a 1 us ramp couples onto the gate at 0.1 V
-XMpd gate keep keep_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+XMpd gate keep keep_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Source resistor, about 10 kohm. It drops under 0.1 V at the ramp's 8 uA but caps the keeper
 * near 0.4 mA with the gate at 4 V, so on a powered rail the trigger always outpulls it.
 XRdeg keep_low vss vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -23,9 +24,9 @@ XRdeg keep_low vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 * A held gate pulls keep low itself, so the keeper cannot drain the gate while a zap holds
 * the rail up. W/L = 10 sinks the 13 uA that R_keep carries from a 13 V rail with the gate
 * at 1.2 V at ss and -40 C. The gate is never above 0.25 V on a ramp, so Mr stays off there.
-XMr keep gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+XMr keep gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * test mode pulls keep low so the bleed alone sets the hold
-XMk keep sense_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMk keep sense_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends hold
