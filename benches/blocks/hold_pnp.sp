@@ -7,10 +7,13 @@ hold_pnp: charge that Mh's parasitic PNP sends to the substrate while the gate c
 vrail rail_src 0 pwl(0 0 1n 0 2n 4)
 rrail rail_src vdd5 1
 
-* detector and hold, with Mh's PNP placed as in the top; its collector runs through an ammeter
+* detector and hold, with Mh's PNP between kick, well and vss; its collector runs through an ammeter
+* The kit's PNP reads mult only to scale its mismatch (the is, bf and xti offsets, which are zero
+* without mismatch), so mult=12 is one emitter of 11.56 um2. m sets the emitter count: five for
+* the 58 um2 of Mh's drawn source, its four inner strips on kick.
 xdet vdd5 rc kick 0 detector
 xhold vdd5 kick gate well sense_en 0 hold
-xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=12
+xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 vsubstrate collector 0 0
 rsense_en sense_en 0 10k
 
