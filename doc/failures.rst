@@ -73,4 +73,4 @@ A MIM needs 1.34 um to unrelated metal3 (capm.11). High-voltage n-wells need 2.0
 Parasitic PNP counted as one emitter
 ------------------------------------
 
-The top and hold_pnp placed Mh's PNP as sky130_fd_pr__pnp_05v5_W3p40L3p40 with mult=12, meant as twelve emitters of 11.56 um2 for the 140 um2 source of the first schematic. The kit's subcircuit reads mult only to divide its mismatch offsets by sqrt(mult), and its one Q has no area, so mult=12 gave one emitter: m=1 gives the same figures to the last digit. hold_pnp at tt (``signoff sim signoff/petal_clamp.toml hold_pnp --corner tt``, hold as schematic) gave 0.42 % of the charge to the substrate with the first junctions and one emitter, 0.75 % with the drawn junctions (kick on Mh's four inner strips, 58 um2) and one emitter, and 4.14 % (0.76 pC beside 17.56 pC on the gate) with m=5, five emitters for 58 um2. The gate's charge hardly moves (17.40 to 17.56 pC): the trigger supplies the substrate's share. The kit's two PNP sizes scale is with emitter perimeter, not area (5.1 times between W0p68 and W3p40 at tt, against perimeters 5 and areas 25 times), so a count by perimeter, 30 for the 402 um of Mh's source, is the bound: it gives 37 % to the substrate with the gate at 17.49 pC. The bench now places m=5; the top still places mult=12.
+The top and hold_pnp placed Mh's PNP as sky130_fd_pr__pnp_05v5_W3p40L3p40 with mult=12, meant as twelve emitters of 11.56 um2 for the 140 um2 source of the first schematic. The kit's subcircuit reads mult only to divide its mismatch offsets by sqrt(mult), and its one Q has no area, so mult=12 gave one emitter: m=1 gives the same figures to the last digit. hold_pnp at tt (``signoff sim signoff/petal_clamp.toml hold_pnp --corner tt``, hold as schematic) gave 0.42 % of the charge to the substrate with the first junctions and one emitter, 0.75 % with the drawn junctions (kick on Mh's four inner strips, 58 um2) and one emitter, and 4.14 % (0.76 pC beside 17.56 pC on the gate) with m=5, five emitters for 58 um2. The gate's charge hardly moves (17.40 to 17.56 pC): the trigger supplies the substrate's share. The kit's two PNP sizes scale with emitter perimeter, not area (5.1 times between W0p68 and W3p40 at tt, against perimeters 5 and areas 25 times), so a count by perimeter, 30 for the 402 um of Mh's source, is the bound: it gives 37 % to the substrate with the gate at 17.49 pC. The bench and the top now place m=5.

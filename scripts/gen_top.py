@@ -36,9 +36,10 @@ xinj fire rc vdd5 vdd18 vss injector
 xsense gate vref sense_en sense_out rail_low vdd5 vdd18 vss gate_sense
 
 * Mh's source junction is the emitter of a vertical PNP whose collector is the substrate.
-* The MOS model returns that current to the well, so the kit's PNP sits here at Mh's source
-* area (12 x 11.6 um2), beside the drawn hold cell, which Magic extracts without it.
-xpnp vss well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=12
+* The MOS model returns that current to the well, so the kit's PNP sits here, beside the
+* drawn hold cell, which Magic extracts without it. The kit's mult only scales mismatch, so m
+* counts the emitters: five of 11.56 um2 for the 58 um2 of Mh's drawn source.
+xpnp vss well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 """
 
 
