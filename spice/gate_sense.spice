@@ -1,6 +1,6 @@
-* gate sense comparator
+* gate sense comparator and rail-sag detector
 
-.subckt gate_sense gate vref sense_en sense_out vdd18 vss
+.subckt gate_sense gate vref sense_en sense_out rail_low vdd5 vdd18 vss
 
 * divide the gate by four
 * Eight equal 300 kohm units (2.4 Mohm in all), six above the tap and two below, so that the
@@ -15,9 +15,10 @@ xrd7 tap d7 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd8 d7 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * compensate the divider
-* The top capacitor is larger than a third of the bottom ones because it also carries the input
-* pair's gate (about 200 fF seen from the tap). Without it the tap lags the gate by about 100 ns.
-xct gate tap sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+* The top capacitor is well over a third of the bottom ones because it also carries the input
+* pair's gate (about 0.4 pF seen from the tap). It is sized for no lag at typical. A larger one
+* makes the tap lead, and lifts it past 1.75 V when the gate steps to 7 V.
+xct gate tap sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 xcb1 tap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcb2 tap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcb3 tap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -33,31 +34,55 @@ xmsm copy_low sense_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 xmb pbias pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmpb pbias sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
-* tail at twice the reference
-xmt1 tail pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmt2 tail pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* hold both tails at vss while disabled
+* The tails are the pairs' sources and wells, and with the tail devices off nothing else would
+* hold them. The inverter and the pull-downs are short enough to hold the tails against a zap's edge
+* coupling through the pairs, and long enough to leak little.
+xmen en_b sense_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmep en_b sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmtd tail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmrtd sag_tail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* hold the sag pair's drains at vss while disabled
+* In a powered zap the held clamp pulls vdd5 down by volts, and the rail tap, left at vdd5 by the
+* open foot, drags the drain of its pair below vss through the overlap, 2.01 V under sag_swing at
+* tt and 4 kV. The loads are diodes and cannot hold a node below their source. Both sides get a
+* switch so that the two stay alike.
+xmrsa sag_side_a en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmrsb sag_side_b en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* tail at six times the reference
+* The current sets the speed: the preamplifier's nodes and the folded node both slew from it.
+xmt tail pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.06 pd=15.48 ps=18.06
+
+* hold the tail in a zap
+* With vdd18 unpowered the tail floats, and the pair's gate then loads the tap through it far
+* less than in operation, so the compensated tap would overshoot. The capacitor keeps the two
+* cases alike and does nothing to a differential input.
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * input pair
-* 64 um2 of gate each for offset. The wells are tied to the common source, which removes the
-* body effect and leaves the tail device enough headroom at 1.62 V.
-xm1 side_a tap tail tail sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-xm2 side_b vref tail tail sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
+* 128 um2 of gate each, because the pair alone gives 0.73 mV of offset at one sigma. The wells
+* are tied to the common source, which removes the body effect and leaves the tail device
+* enough headroom at 1.62 V.
+xm1 side_a tap tail tail sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=33.16 ps=49.74
+xm2 side_b vref tail tail sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=33.16 ps=49.74
 
 * diode loads with weak cross coupling
-* The cross-coupled pair is a fifth of the diode, which raises the preamplifier gain without
-* hysteresis.
-xmda side_a side_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmdb side_b side_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmxa side_a side_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1 ps=1
-xmxb side_b side_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1 ps=1
+* Long loads keep their transconductance well under the pair's, so their mismatch is divided.
+* The cross-coupled devices are 0.43 of the diodes, which raises the gain without hysteresis.
+xmda side_a side_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xmdb side_b side_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xmxa side_a side_b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 ad=0.38 as=0.38 pd=1.88 ps=1.88
+xmxb side_b side_a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 ad=0.38 as=0.38 pd=1.88 ps=1.88
 
 * fold both sides onto one node
-xm5 copy_a side_a low_a vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xms5 low_a sense_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xm6 swing side_b low_b vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xms6 low_b sense_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xm7 copy_a copy_a vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xm8 swing copy_a vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* No switch in their sources: with the tail cut, the diodes hold both gates at vss, and a switch
+* would leave its node floating between two devices that are off.
+xm5 copy_a side_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xm6 swing side_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xm7 copy_a copy_a vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=12.58 ps=12.58
+xm8 swing copy_a vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=12.58 ps=12.58
 
 * hold the output low while disabled
 xmps swing sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -67,5 +92,59 @@ xmps swing sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 * PMOS is long, because at L = 0.15 it leaks 15 nA at ff and 125 C while disabled.
 xmon sense_out swing vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmop sense_out swing vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1 ps=1
+
+* divide vdd5 by fifteen
+* Equal 100 kohm units, fourteen above the tap and one below. The trip is vref times the ratio,
+* 2.25 V, so it follows no device threshold. With sense_en low the foot is open, the divider
+* carries no current and the tap rises to vdd5, so only thick-oxide gates sit on it.
+xrs1 vdd5 s1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs2 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs3 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs4 s3 s4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs5 s4 s5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs6 s5 s6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs7 s6 s7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs8 s7 s8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs9 s8 s9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs10 s9 s10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs12 s11 s12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs13 s12 s13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs14 s13 rail_tap vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrs15 rail_tap rail_foot vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* switch the foot
+* Its 3 kohm at 1.62 V lowers the trip by 3 %, and the long channel keeps it to a few nA at
+* 7 V and 125 C.
+xmfoot rail_foot sense_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* sag tail at twice the reference
+xmrt sag_tail pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+
+* sag input pair
+* Thick oxide, because the rail tap reaches vdd5 while the foot is open. Their well is the
+* common source. vref sits on the side whose current feeds the mirror, so rail_low is high
+* while the tap is below vref.
+xmra sag_side_a vref sag_tail sag_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+xmrb sag_side_b rail_tap sag_tail sag_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+
+* sag loads
+xmrda sag_side_a sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmrdb sag_side_b sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmrxa sag_side_a sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=1.42 ps=1.42
+xmrxb sag_side_b sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=1.42 ps=1.42
+
+* sag fold
+xmr7 sag_copy sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmr8 sag_swing sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmr9 sag_copy sag_copy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmr10 sag_swing sag_copy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* hold rail_low low while disabled
+xmrps sag_swing sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* rail_low inverter
+xmrn rail_low sag_swing vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmrp rail_low sag_swing vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1 ps=1
 
 .ends gate_sense

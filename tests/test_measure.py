@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches.measure import netlist, rawfile, zap  # noqa: E402
+from benches.measure import netlist, rawfile, stress, zap  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "measure")
 
@@ -155,3 +155,53 @@ def test_spaces_around_equals_do_not_become_nodes():
         ("xma", "sky130_fd_pr__nfet_g5v0d10v5", ["rail", "mid", "0", "0"]),
         ("xmb", "sky130_fd_pr__nfet_01v8", ["lowv", "mid", "0", "0"]),
     ]
+
+
+def write_two_pairs(tmp_path, low_a, low_b):
+    """A run of two_pairs_deck.sp with the gates at 0 V and each 1.8 V drain held at its level."""
+    zero = np.zeros_like(TIME)
+    write_raw(tmp_path / "pairs.raw", {"time": TIME, "v(rail)": zero + 3.0, "v(mid)": zero,
+                                       "v(lowa)": zero + low_a, "v(lowb)": zero + low_b})
+    deck = tmp_path / "run.sp"
+    deck.write_text(open(os.path.join(CASES, "two_pairs_deck.sp")).read())
+    (tmp_path / "stress_cells.spice").write_text(open(os.path.join(CASES, "stress_cells.spice")).read())
+    return tmp_path / "pairs.raw", deck
+
+
+def test_stress_reads_only_the_named_instance(tmp_path):
+    raw, deck = write_two_pairs(tmp_path, 1.2, 1.6)
+    assert stress.worst_1v8(str(raw), str(deck), ["xa"])[0] == pytest.approx(1.2, abs=1e-9)
+    assert stress.worst_1v8(str(raw), str(deck), ["xb"])[0] == pytest.approx(1.6, abs=1e-9)
+
+
+def test_stress_picks_the_worse_instance_in_either_order(tmp_path):
+    for low_a, low_b, device in ((1.2, 1.6, "xb.xmb"), (1.6, 1.2, "xa.xmb")):
+        raw, deck = write_two_pairs(tmp_path, low_a, low_b)
+        volts, worst = stress.worst_1v8(str(raw), str(deck), ["xa", "xb"])
+        assert volts == pytest.approx(1.6, abs=1e-9)
+        assert device in worst
+
+
+def test_stress_command_prints_each_figure(tmp_path):
+    write_two_pairs(tmp_path, 1.2, 1.6)
+    result = subprocess.run([sys.executable, "-m", "benches.measure.stress", "--dir", str(tmp_path),
+                             "--raw", "pairs.raw", "--figure", "low_v=xa", "--figure", "both_v=xa,xb"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "low_v = 1.2000" in result.stdout
+    assert "both_v = 1.6000" in result.stdout
+
+
+def test_stress_fails_on_an_absent_instance(tmp_path):
+    raw, deck = write_two_pairs(tmp_path, 1.2, 1.6)
+    with pytest.raises(netlist.NetlistError):
+        stress.worst_1v8(str(raw), str(deck), ["xc"])
+
+
+def test_stress_command_fails_on_a_missing_raw(tmp_path):
+    write_two_pairs(tmp_path, 1.2, 1.6)
+    result = subprocess.run([sys.executable, "-m", "benches.measure.stress", "--dir", str(tmp_path),
+                             "--raw", "absent.raw", "--figure", "low_v=xa"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "low_v =" not in result.stdout

@@ -8,17 +8,21 @@ rdomain vdd18 0 1g
 ren sense_en 0 10k
 rref vref 0 10k
 
-* clamp gate in a zap
+* clamp gate and rail in a zap
 vgate gate 0 pwl(0 0 1n 7 300n 7 3u 0)
+vrail vdd5 0 pwl(0 0 1n 7 300n 7 3u 0)
 
-xsense gate vref sense_en sense_out vdd18 0 gate_sense
+xsense gate vref sense_en sense_out rail_low vdd5 vdd18 0 gate_sense
 cload sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1
 save v(gate) v(vdd18) v(vref) v(sense_en) v(sense_out) v(xsense.tap) v(xsense.tail)
 + v(xsense.side_a) v(xsense.side_b) v(xsense.copy_a) v(xsense.swing) v(xsense.nbias)
-+ v(xsense.pbias) v(xsense.ref_low) v(xsense.copy_low) v(xsense.low_a) v(xsense.low_b)
++ v(xsense.pbias) v(xsense.ref_low) v(xsense.copy_low) v(xsense.en_b)
++ v(rail_low) v(xsense.sag_tail) v(xsense.sag_side_a) v(xsense.sag_side_b) v(xsense.sag_copy)
++ v(xsense.sag_swing)
 tran 0.05n 3u uic
 
 * bound every 1.8 V device by the spread of all its nets
@@ -27,7 +31,7 @@ tran 0.05n 3u uic
 let nets = 0
 let high = v(vdd18)
 let low = v(vdd18)
-foreach net vref sense_en sense_out xsense.tap xsense.tail xsense.side_a xsense.side_b xsense.copy_a xsense.swing xsense.nbias xsense.pbias xsense.ref_low xsense.copy_low xsense.low_a xsense.low_b
+foreach net vref sense_en sense_out xsense.tap xsense.tail xsense.side_a xsense.side_b xsense.copy_a xsense.swing xsense.nbias xsense.pbias xsense.ref_low xsense.copy_low xsense.en_b rail_low xsense.sag_tail xsense.sag_side_a xsense.sag_side_b xsense.sag_copy xsense.sag_swing
   let node = v($net)
   let high = (high + node + abs(high - node)) / 2
   let low = (low + node - abs(low - node)) / 2

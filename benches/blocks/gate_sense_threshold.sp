@@ -3,14 +3,17 @@ gate sense threshold and delay
 
 * supplies and inputs
 vdd vdd18 0 {vdd18}
+vtester tester 0 3.3
+rtester tester vdd5 10
 ven sense_en 0 {vdd18}
 vref_source vref_drive 0 0.15
 rref vref_drive vref 1k
 vgate gate_drive 0 pwl(0 1.3 1u 1.3 6u 0.3 7u 0.3 12u 1.3 13u 1.3) ac 1
 rgate gate_drive gate 1k
 
-xsense gate vref sense_en sense_out vdd18 0 gate_sense
+xsense gate vref sense_en sense_out rail_low vdd5 vdd18 0 gate_sense
 cload sense_out 0 50f
+crail_low rail_low 0 50f
 
 .control
 set num_threads=1
