@@ -14,7 +14,8 @@ CROSSINGS = [
     ("x_ff_hot_slow_passives", "ff", 5.5, 125, "high", 1.98, "fast transistors, slow passives"),
 ]
 
-BENCHES = ["hbm2kv", "ramp", "leak", "selftest", "injector_fire", "gate_sense_threshold", "hold_pnp"]
+BENCHES = ["hbm2kv", "hbm_powered", "ramp", "leak", "selftest", "injector_fire", "gate_sense_threshold",
+           "rail_sag", "hold_pnp"]
 
 
 def value(item):
@@ -60,7 +61,7 @@ def configuration(source):
 def run(job, config, out):
     bench, corner = job
     folder = os.path.join(out, f"{bench}.{corner}")
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", folder],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", folder],
                             capture_output=True, text=True)
     lines = result.stdout.strip().splitlines() or ["(no output)"]
     kept = [lines[0]] + [line for line in lines[1:] if line.startswith("row ")]

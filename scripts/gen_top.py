@@ -6,7 +6,7 @@ import sys
 
 ROWS = 4
 SLICES_PER_ROW = 25
-SLICE_WIDTH_UM = 50
+SLICE_WIDTH_UM = 60
 
 # strap and trunk layers, with the kit's resistor and Magic's capacitance per layer
 # (area aF/um2 and fringe aF/um to the substrate, sky130A.tech). vdd5 sits on vssc, so its

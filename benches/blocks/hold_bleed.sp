@@ -11,8 +11,8 @@ rsense sense_src sense_en 1k
 vkick kick_src 0 pwl(0 0 100n 0 101n 6 200n 6 201n 0)
 rkick kick_src kick 10
 
-* clamp gate stand-in, 5 mm at the on-state 1.74 fF/um
-cgate gate 0 8.7p
+* clamp gate stand-in, 6 mm at the on-state 1.74 fF/um
+cgate gate 0 10.4p
 
 xdut vdd5 kick gate well sense_en 0 hold
 

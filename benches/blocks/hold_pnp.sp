@@ -17,9 +17,9 @@ xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 vsubstrate collector 0 0
 rsense_en sense_en 0 10k
 
-* clamp gate stand-in, 5 mm at the off-state 1.03 fF/um, through an ammeter
+* clamp gate stand-in, 6 mm at the off-state 1.03 fF/um, through an ammeter
 vgate gate gate_load 0
-cgate gate_load 0 5.2p
+cgate gate_load 0 6.2p
 
 .control
 set num_threads=1
