@@ -54,9 +54,17 @@ set channel_nets {
     upper {vss vdd18 nbias d7 tail tap gate vdd5 rail_tap}
     lower {vss gate d2 d4 tap rail_foot}
 }
-# trunks at the left edge, one per net that has tracks in more than one channel
-set trunks {vss vdd18 tail nbias pbias en_b side_a side_b copy_a swing sag_side_a sag_side_b
-    sag_copy sag_swing tap rail_tap gate rail_foot}
+# trunks: metal2 columns that join a net's tracks in several channels
+# The supplies and nbias run at the left edge, the rail divider's nets at the right edge, and
+# the comparator's nodes in the gap after the named device, 0.4 um either side of its middle,
+# so that their tracks stay short.
+set left_trunks {vss vdd18 nbias}
+set right_trunks {rail_tap rail_foot}
+set gap_trunks {
+    pbias xmb -0.4  en_b xmen -0.4  tail xmt -0.4  tap xmt 0.4  side_a xm_dummy_right -0.4
+    side_b xm_dummy_right 0.4  copy_a xm6 -0.4  swing xm8 -0.4  sag_side_a xmrsb -0.4
+    sag_side_b xmrsb 0.4  sag_copy xmr8 -0.4  sag_swing xmrps -0.4
+}
 
 # rows, um: the device row is centred on y = 0
 set row_half 8.83
@@ -149,13 +157,14 @@ proc row {x entries} {
         set hx [expr {$nf * $p / 2.0 + $edge}]
         set x [expr {$x + $hx_prev + $gap + $hx}]
         mos $kind $name $x {*}[lrange $args 2 end]
+        set ::ring_right($name) [expr {$x + $hx}]
         set hx_prev $hx
     }
     return [expr {$x + $hx_prev}]
 }
 
 # the devices, left to right
-set trunk_end [expr {$pitch * [llength $trunks]}]
+set trunk_end [expr {$pitch * [llength $left_trunks]}]
 set row_start [expr {$trunk_end + 2.0}]
 set lv 2.2
 set hv 4.0
@@ -170,9 +179,6 @@ set row_end [row $row_start [list \
     [list $lv pfet_01v8 xmep 2 0.5 1 {vdd18 en_b} sense_en vdd18] \
     [list $lv nfet_01v8 xmen 1 0.5 1 {vss en_b} sense_en vss] \
     [list $lv nfet_01v8 xmtd 1 0.5 1 {vss tail} en_b vss] \
-    [list $lv nfet_01v8 xmrtd 1 0.5 1 {vss sag_tail} en_b vss] \
-    [list $lv nfet_01v8 xmrsa 1 0.5 1 {vss sag_side_a} en_b vss] \
-    [list $lv nfet_01v8 xmrsb 1 0.5 1 {vss sag_side_b} en_b vss] \
     [list $lv pfet_01v8 xmt 4 2 6 {vdd18 tail vdd18 tail vdd18 tail vdd18} pbias vdd18] \
     [list $lv pfet_01v8 xm_dummy_left 16 2 2 $tail_pair tail tail] \
     [list 0 pfet_01v8 xm1_left 16 2 2 {tail side_a tail} tap tail] \
@@ -195,7 +201,10 @@ set row_end [row $row_start [list \
     [list $hv pfet_g5v0d10v5 xmra 10 2 2 {sag_tail sag_side_a sag_tail} vref sag_tail] \
     [list 0 pfet_g5v0d10v5 xmrb 10 2 2 {sag_tail sag_side_b sag_tail} rail_tap sag_tail] \
     [list $hv nfet_g5v0d10v5 xmfoot 4 1 1 {vss rail_foot} sense_en vss] \
-    [list $hv nfet_01v8 xmrda 2 4 1 {vss sag_side_a} sag_side_a vss] \
+    [list $hv nfet_01v8 xmrtd 1 0.5 1 {vss sag_tail} en_b vss] \
+    [list $lv nfet_01v8 xmrsa 1 0.5 1 {vss sag_side_a} en_b vss] \
+    [list $lv nfet_01v8 xmrsb 1 0.5 1 {vss sag_side_b} en_b vss] \
+    [list $lv nfet_01v8 xmrda 2 4 1 {vss sag_side_a} sag_side_a vss] \
     [list $lv nfet_01v8 xmrxa 0.84 4 1 {vss sag_side_a} sag_side_b vss] \
     [list $lv nfet_01v8 xmrxb 0.84 4 1 {vss sag_side_b} sag_side_a vss] \
     [list $lv nfet_01v8 xmrdb 2 4 1 {vss sag_side_b} sag_side_b vss] \
@@ -243,7 +252,9 @@ proc ring_corner {x y hx hy} {
 # tap and B1, B2 from the tap to vss. Each unit enters on its left strip and leaves on its
 # right one, on the opposite end, and the units' ends alternate so that neighbours in the chain
 # meet at the same end.
-set divider_x [expr {$row_start + 12.0}]
+# It lies under the input pair, with the tap's and the gate's trunks just left of its ring.
+set pair_gap [expr {$ring_right(xmt) + 1.1}]
+set divider_x [expr {$pair_gap + 2.0 + 11.115}]
 set heads {0 top vss 0 bottom vss 25 top vss 25 bottom vss}
 set bridges {}
 # unit slot, entry end, entry net, exit net
@@ -265,7 +276,7 @@ foreach {slot entry in out} $units {
 set res_bottom [resistors gate_divider $divider_x 26 100 $heads $bridges]
 
 # reference resistor: 577 um as six 96.165 um strips in series, both ends on top
-set ref_x [expr {$divider_x + 18.0}]
+set ref_x [expr {$row_start + 5.0}]
 resistors reference $ref_x 6 96.165 {0 top vdd18 5 top nbias} {0 bottom 1 top 2 bottom 3 top 4 bottom}
 
 # rail divider: fifteen 100 kohm strips in series, far from the gate divider
@@ -296,33 +307,43 @@ proc capacitor {name left size top bottom} {
     stub upper $top $centre [expr {$plate_top + 1.9}] via2
     return [expr {$x + $gx}]
 }
-set x [expr {$ref_x + 8.0}]
+set x [expr {$divider_x + 14.0}]
 set x [capacitor xctail $x 16 tail vss]
 set x [capacitor xct [expr {$x + 3.0}] 9.4 gate tap]
 foreach name {xcb1 xcb2 xcb3} {
     set x [capacitor $name [expr {$x + 3.0}] 5 tap vss]
 }
-puts "capacitors end at $x, rail divider at $rail_x"
+if {$x > $rail_x - 10.0} { error "the capacitors reach the rail divider" }
 
 # draw each track from its trunk, or its first stub, to its last stub
 set index 0
-foreach net $trunks {
+foreach net $left_trunks {
     set trunk_x($net) [expr {0.4 + $pitch * $index}]
     incr index
 }
+set right_edge [expr {max($row_end, $rail_x + 6.55) + 1.0}]
+set index 0
+foreach net $right_trunks {
+    set trunk_x($net) [expr {$right_edge + $pitch * $index}]
+    incr index
+}
+foreach {net device offset} $gap_trunks {
+    set trunk_x($net) [expr {$ring_right($device) + 1.1 + $offset}]
+}
+set trunk_x(gate) [expr {$pair_gap + 1.2}]
 dict for {key xs} $reach {
     lassign [split $key /] channel net
     set y [track_y $channel $net]
-    set x1 [tcl::mathfunc::min {*}$xs]
     if {[info exists trunk_x($net)]} {
-        set x1 $trunk_x($net)
-        via2 $x1 $y
+        via2 $trunk_x($net) $y
         lappend trunk_ys($net) $y
+        lappend xs $trunk_x($net)
     }
+    set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
     rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }
-foreach net $trunks {
+foreach net [array names trunk_x] {
     set ys $trunk_ys($net)
     if {[llength $ys] < 2} { error "trunk $net reaches only one channel" }
     set x $trunk_x($net)
@@ -334,7 +355,7 @@ set order 0
 foreach {name channel} {gate lower vref gates sense_en gates sense_out top rail_low top vdd5 upper
         vdd18 top vss top} {
     set xs [dict get $reach $channel/$name]
-    set x [expr {[info exists trunk_x($name)] ? $trunk_x($name) : [tcl::mathfunc::min {*}$xs]}]
+    set x [tcl::mathfunc::min {*}$xs]
     set y [track_y $channel $name]
     box [format %.3f $x]um [format %.3f $y]um [format %.3f $x]um [format %.3f $y]um
     label $name c metal3
