@@ -3,8 +3,9 @@
 # Every device is the kit's generator cell inside its own ring, in one row. Sources, drains and
 # rings leave upward and gates downward on metal2, each to its net's metal3 track in the channel
 # above or below the row. The dividers, the reference resistor and the capacitors sit under the
-# row, with a channel above and below them. Nets in more than one channel meet on metal2 trunks
-# at the left edge.
+# row, with a channel above and below them. Nets in more than one channel meet on metal2 trunks.
+# The input pair is two two-finger halves of each device, in the order A B B A between two
+# dummies, all sharing their ring bars and one n-well on tail.
 
 drc off
 load gate_sense
@@ -29,7 +30,7 @@ proc via1 {x y} { contact via1 0.16 metal1 metal2 $x $y }
 proc via2 {x y} { contact via2 0.2 metal2 metal3 $x $y }
 proc via3 {x y} { contact via3 0.2 metal3 metal4 $x $y }
 
-# generate a kit device with its origin at x y, and return its ring's half width and height
+# generate a kit device with its origin at x y, and return its ring's corners about that origin
 proc place {kind name x y args} {
     box 0um 0um 0um 0um
     set p [sky130::sky130_fd_pr__${kind}_defaults]
