@@ -26,7 +26,7 @@ The first weak pull-down on fire_hv was L = 20 um with its gate on vdd5. Its 8 u
 Comparator offset and delay above target
 ----------------------------------------
 
-The comparator's preamplifier gain is only 2 to 3, so the mismatch of its small load and fold devices is barely divided down. Its offset is 11.9 mV at 3 sigma at the tap against a 5 mV target (comparator_offset row, gate_sense_threshold over 10 seeds at tt in ``make test``), and its delay is 28 to 73 ns (gate_sense_threshold at the four corners, development configuration of the comparator alone). Attempts with a mirror-loaded two-stage, stronger cross-coupling and a third stage were all slower. The delay acts on both edges, so the count still agrees with the transistors' hold within a clock. The offset row stays pending.
+The first comparator's preamplifier gain was only 2 to 3, so the mismatch of its small load and fold devices was barely divided down. Its offset was 11.9 mV at 3 sigma at the tap against the project's 5 mV (comparator_offset row, gate_sense_threshold over 10 seeds at tt), and its delay 28 to 73 ns (gate_sense_threshold at the four corners, development configuration of the comparator alone). Three attempts with a mirror-loaded two-stage, stronger cross-coupling and a third stage were all slower. The fix attacks the mismatch itself. The input pair went to 128 um2 of gate each (W = 64, L = 2 um), the loads and the fold to L = 8 um so that their transconductance stays well under the pair's, and the tail to six times the reference current to keep the nodes slewing. The offset is then 2.64 mV at 3 sigma (gate_sense_threshold over 10 seeds at tt, ``signoff sim signoff/petal_clamp.toml gate_sense_threshold --corner tt``, schematic). The delay rose to 58 to 114 ns over the same seeds, because the bench's gate falls at only 50 mV/us at the tap, so each 0.84 mV of offset moves the trip by 17 ns. The count still agrees with the comparator's own high time within a clock.
 
 Comparator output pulse at enable
 ---------------------------------
@@ -53,7 +53,7 @@ hold_pnp read the PNP's collector through the hold cell's vss pin, which also ca
 Clamp slice below the planned drive
 -----------------------------------
 
-The plan budgeted 5 mm of clamp to carry 1.33 A at ss_hot with about 2.9 V on the gate and at most 4.8 V on the drain. The drawn slice carries 11.5 mA at that point at ss_hot and 12.8 mA at ff_hot, against 13.3 mA (slice_drive, extracted), so 100 slices carry 1.15 A. 13.3 mA needs 3.19 V on the gate at ss_hot. The whole clamp still holds the 2 kV rail to 3.95 V at ss_hot, because the trigger lifts the gate to about 3.2 V. The row stays unmet and listed.
+The plan budgeted 5 mm of clamp to carry 1.33 A at ss_hot with about 2.9 V on the gate and at most 4.8 V on the drain. The first drawn slice, a finger pair of 25 um, carried 11.5 mA at that point at ss_hot and 12.8 mA at ff_hot, against 13.3 mA (slice_drive, extracted), so 100 slices carried 1.15 A. The fingers are now 30 um, 6 mm of clamp in all, which scales the drive by 1.2. slice_drive then gives 17.3 mA at tt (``signoff sim signoff/clamp_slice.toml slice_drive --corner tt``, extracted). The wider array adds a fifth to the gate's capacitance, so the test-mode hold at tt went from 5.80 to 6.66 us and the count from 116 to 133 (selftest at tt, schematic gate_sense).
 
 Clamp slice drawing
 -------------------
@@ -74,3 +74,22 @@ Parasitic PNP counted as one emitter
 ------------------------------------
 
 The top and hold_pnp placed Mh's PNP as sky130_fd_pr__pnp_05v5_W3p40L3p40 with mult=12, meant as twelve emitters of 11.56 um2 for the 140 um2 source of the first schematic. The kit's subcircuit reads mult only to divide its mismatch offsets by sqrt(mult), and its one Q has no area, so mult=12 gave one emitter: m=1 gives the same figures to the last digit. hold_pnp at tt (``signoff sim signoff/petal_clamp.toml hold_pnp --corner tt``, hold as schematic) gave 0.42 % of the charge to the substrate with the first junctions and one emitter, 0.75 % with the drawn junctions (kick on Mh's four inner strips, 58 um2) and one emitter, and 4.14 % (0.76 pC beside 17.56 pC on the gate) with m=5, five emitters for 58 um2. The gate's charge hardly moves (17.40 to 17.56 pC): the trigger supplies the substrate's share. The kit's two PNP sizes scale with emitter perimeter, not area (5.1 times between W0p68 and W3p40 at tt, against perimeters 5 and areas 25 times), so a count by perimeter, 30 for the 402 um of Mh's source, is the bound: it gives 37 % to the substrate with the gate at 17.49 pC. The bench and the top now place m=5.
+
+Rail-sag detector's tails left floating while disabled
+------------------------------------------------------
+
+With sense_en low the tail devices are off, and nothing held the two tails, which are also the pairs' wells. In a zap on the powered rail the open foot leaves the rail tap at vdd5, and the tap coupled into the sag tail through the thick-oxide pair's gate, which put 2.24 V (2 kV) and 2.97 V (4 kV) across the sag tail's 1.8 V device (hbm_powered at tt, gate_sense as the first rail-sag detector). An inverter of sense_en now drives a pull-down on each tail. The fold devices' source switches went at the same time, because with the tail cut the diode loads hold the fold gates at vss, and a switch would only leave its node floating between two devices that are off.
+
+Sag pair's drains dragged below vss in a powered zap
+----------------------------------------------------
+
+With the tails held, the held clamp pulls the powered rail down by volts after the zap, and the rail tap followed it and pulled the drain of its pair to -0.21 V through the overlap capacitance. That left 1.90 V (2 kV) and 2.01 V (4 kV) between sag_swing, held at vdd18, and the drain (hbm_powered at tt). The diode loads cannot hold a node below their source. Both drains of the sag pair now have a pull-down on the same enable, so the worst 1.8 V device in the powered zap is at 1.85 V (hbm_powered at tt, 4 kV, schematic gate_sense), and rail_sag gives 1.87 V with vdd5 stepped to 7 V.
+
+Comparator drawing
+------------------
+
+The first drawing joined each net's channels by metal2 trunks at the cell's left edge, which put 90 to 140 fF on side_a, side_b, copy_a, swing and the sag nodes. The extracted delay rose to 183 to 361 ns against 70 to 204 ns on the schematic, and the falling trip dropped to 0.549 V at ss_cold (gate_sense_threshold under the block's own configuration at the four corners). The trunks now run in the gaps beside their devices and the gate divider sits under the input pair, which cuts the wiring to 16 to 52 fF and the extracted delay to 111 to 248 ns. The tap still lags the gate by 13.6 ns at tt against 4.2 ns on the schematic, because of about 78 fF of wiring on the tap, and xct was sized on the schematic.
+
+The thick-oxide devices were first recognised by a name prefix that never matched, so the sag pair got the 1.8 V ring width and its shared bar broke diff/tap.3, licon.2, li.3 and met2.2. They now get the 2.96 um ring half-width. The via pads of the L = 0.15 um inverters came 0.12 um apart (met1.2), and the generator's upper gate pad was under metal1's minimum area, so every other via sits 0.5 um lower and the pad is longer. Metal3 tracks with a single via and the capacitors' top-plate landings were under the 0.24 um2 minimum area (met3.6), so tracks are at least 0.6 um long and landings 0.7 um tall.
+
+A missing bracket in the script once left the previous GDS in build/layout, and ``make layout`` passed, because Magic exits 0 on a script error. The layout rule now removes a cell's old GDS before it draws the cell.
