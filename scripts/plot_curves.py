@@ -38,7 +38,8 @@ def selftest(raw, output):
     vectors = rawfile.read_raw(raw)
     time_us = vectors["time"] * 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for name, label in (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"), ("fire", "fire")):
+    for name, label in (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"), ("rail_low", "rail_low"),
+                        ("fire", "fire")):
         axis.plot(time_us, rawfile.node(vectors, name), label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")

@@ -36,6 +36,7 @@ def main():
         print("plot_layout: PDK_ROOT is not set", file=sys.stderr)
         return 1
     layer_properties = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    os.makedirs(args.out_dir, exist_ok=True)
     for cell in args.cells:
         gds = os.path.join(args.layout_dir, f"{cell}.gds")
         if not os.path.isfile(gds):
