@@ -299,7 +299,8 @@ foreach side {-1 1} {
 # capacitors beside the gate divider, in two rows: the upper row hangs from the upper channel
 # and the lower row from the lower channel
 # Each top plate leaves on metal4 and drops to metal3 1.9 um outside its MIM. The bottom plate
-# leaves on its own metal3, at the left. Each records its metal4 keep-out.
+# leaves on its own metal3, at the left. The generator also joins each bottom plate to metal4
+# along its right edge, 1.3 um outside the cell's fixed box, so trunks keep 2 um from that box.
 set keepout {}
 proc capacitor {name left size top bottom channel} {
     global first step pitch keepout
@@ -341,7 +342,7 @@ set rail_bridges {}
 for {set k 0} {$k < 29} {incr k} {
     lappend rail_bridges $k [expr {$k % 2 ? "top" : "bottom"}]
 }
-set rail_left [expr {$caps_right + 2.0}]
+set rail_left [expr {$caps_right + 3.0}]
 lassign [resistors rail_divider $rail_left 30 $strip {0 rail_foot 2 rail_tap 29 vdd5} \
     $rail_bridges] rail_x rail_y rail_right
 
@@ -364,7 +365,8 @@ set trunks [list \
     vref [expr {$centre(xm2_left) + 2.0}] {core_gates sag_gates} \
     tap [expr {$centre(xm1_right) + 1.0}] {core_gates upper lower} \
     tail [expr {$centre(xm_dummy_right) + 1.0}] {core_top core_gates upper sag_top} \
-    gate [expr {$divider_right + 1.0}] {upper lower} \
+    gate [strip_x $divider_x $divider_strips 1.5] {upper lower} \
+    gate [expr {$caps_right + 2.0}] {upper lower} \
     side_a [expr {$centre(xmxa) + 0.8}] {core_top core_gates} \
     side_b [expr {$centre(xmxb) - 0.8}] {core_top core_gates} \
     copy_a [expr {$centre(xm7) - 1.5}] {core_top core_gates} \
@@ -400,7 +402,7 @@ foreach {net x channels} $trunks {
     }
     foreach area $keepout {
         lassign $area kx1 kx2 ky1 ky2
-        if {$x > $kx1 - 1.0 && $x < $kx2 + 1.0 && $y1 < $ky2 && $y2 > $ky1} {
+        if {$x > $kx1 - 2.0 && $x < $kx2 + 2.0 && $y1 < $ky2 && $y2 > $ky1} {
             error "trunk $net crosses a capacitor"
         }
     }
