@@ -357,6 +357,10 @@ lassign [resistors reference $ref_left 12 48.085 {0 vdd18 11 nbias} $ref_bridges
 # trunks: net, x and the channels that its metal4 column joins
 # The supplies and sense_en run at the left edge. The others sit over the resistors, or among
 # the devices of their own row, so that their tracks stay short.
+# The gate gets a second trunk over the divider, so that its tracks run beside the tap's in both
+# channels. That coupling adds to xct, and with one trunk the tap lagged the gate 9 ns more at tt.
+# The trunk stays far from nbias's: 1.4 um apart, a gate step coupled nbias past 1.8 V in the
+# rail-sag bench.
 proc strip_x {x strips k} { expr {$x + ($k - ($strips - 1) / 2.0) * 0.83} }
 set trunks [list \
     vss 0.4 {core_top upper lower sag_top} \
@@ -365,7 +369,7 @@ set trunks [list \
     vref [expr {$centre(xm2_left) + 2.0}] {core_gates sag_gates} \
     tap [expr {$centre(xm1_right) + 1.0}] {core_gates upper lower} \
     tail [expr {$centre(xm_dummy_right) + 1.0}] {core_top core_gates upper sag_top} \
-    gate [strip_x $divider_x $divider_strips 1.5] {upper lower} \
+    gate [strip_x $divider_x $divider_strips 25.5] {upper lower} \
     gate [expr {$caps_right + 2.0}] {upper lower} \
     side_a [expr {$centre(xmxa) + 0.8}] {core_top core_gates} \
     side_b [expr {$centre(xmxb) - 0.8}] {core_top core_gates} \
