@@ -93,3 +93,5 @@ The first drawing joined each net's channels by metal2 trunks at the cell's left
 The thick-oxide devices were first recognised by a name prefix that never matched, so the sag pair got the 1.8 V ring width and its shared bar broke diff/tap.3, licon.2, li.3 and met2.2. They now get the 2.96 um ring half-width. The via pads of the L = 0.15 um inverters came 0.12 um apart (met1.2), and the generator's upper gate pad was under metal1's minimum area, so every other via sits 0.5 um lower and the pad is longer. Metal3 tracks with a single via and the capacitors' top-plate landings were under the 0.24 um2 minimum area (met3.6), so tracks are at least 0.6 um long and landings 0.7 um tall.
 
 A missing bracket in the script once left the previous GDS in build/layout, and ``make layout`` passed, because Magic exits 0 on a script error. The layout rule now removes a cell's old GDS before it draws the cell.
+
+The first drawing was 317 by 169 um, most of it empty beside 100 um resistor strips. The redrawing in two device rows around a band of 50 um strips and the capacitors, 136 by 137 um, met three failures. The kit's capacitor generator joins each bottom plate to metal4 along its right edge, 1.3 um outside the cell's fixed box, and a gate trunk 1 um from that box touched xcb3's bottom plate, so LVS found the gate shorted to vss. Trunks now keep 2 um from every capacitor's box, and the script refuses one that comes closer. Folding each 300 kohm unit into six strips doubled the divider's junctions, and the first cut also lost about 9 fF of gate-to-tap coupling that the old wiring gave, so the tap's lag rose from 13.6 to 29.7 ns and the comparator's delay from 127 to 143 ns at tt (gate_sense_threshold, extracted). A second gate trunk over the divider runs the gate's tracks beside the tap's, which brings the lag to 18.3 ns and the delay to 132 and 131 ns. That trunk at first ran 1.4 um from nbias's trunk, and a gate step coupled nbias, which floats while disabled, so xmbn saw 2.365 V and rail_sag_stress_1v8 failed at tt. The trunk now runs about 18 um away, and the figure is 1.867 V.
