@@ -17,8 +17,9 @@ module selftest_ctrl (
 
     // The windows are timed on the synchronised comparator, which trails
     // sense_out by two clocks, so the rise window is two clocks longer than
-    // the 16 clocks allowed after fire.
-    localparam logic [5:0] SETTLE_LAST = 6'd19;
+    // the 16 clocks allowed after fire. The settle is 40 clocks, because the
+    // comparator's output can pulse high for up to 1 us after sense_en rises.
+    localparam logic [5:0] SETTLE_LAST = 6'd39;
     localparam logic [5:0] RISE_LAST   = 6'd17;
     localparam logic [5:0] GUARD_LAST  = 6'd39;
     localparam logic [7:0] COUNT_MIN   = 8'd20;

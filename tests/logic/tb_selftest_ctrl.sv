@@ -204,8 +204,8 @@ module tb_selftest_ctrl;
         join
         ok = finished && pass && count >= 60 && count <= 100;
         report("healthy", ok, $sformatf("done=%b pass=%b count=%0d", finished, pass, count));
-        report("fire_20_clocks_after_sense_en",
-               fire_rise - sense_en_rise == 20 * CLOCK_NS,
+        report("fire_40_clocks_after_sense_en",
+               fire_rise - sense_en_rise == 40 * CLOCK_NS,
                $sformatf("%0.1f ns", fire_rise - sense_en_rise));
         report("fire_high_2_clocks", fire_fall - fire_rise == 2 * CLOCK_NS && fire_pulses == 1,
                $sformatf("%0.1f ns, %0d pulse(s)", fire_fall - fire_rise, fire_pulses));
@@ -250,6 +250,21 @@ module tb_selftest_ctrl;
         report("rail_low_at_settle_end", ok,
                $sformatf("done=%b pass=%b fire pulses=%0d", finished, pass, fire_pulses));
         rail_low = 1'b0;
+        repeat (60) @(posedge clk);
+
+        // Check a comparator that pulses high after sense_en and settles low in time
+        fork
+            begin
+                @(posedge sense_en);
+                #300 sense_out = 1'b1;
+                #1000 sense_out = 1'b0;
+            end
+            comparator(300.0, 4000.0, -1, 0);
+            rail(200.0, 3000.0);
+            run_test(finished);
+        join
+        ok = finished && pass && count >= 79 && count <= 81;
+        report("startup_pulse", ok, $sformatf("done=%b pass=%b count=%0d", finished, pass, count));
         repeat (60) @(posedge clk);
 
         // Check settle with comparator still high
