@@ -114,7 +114,7 @@ The locked corners hold process, supply and temperature together. ``make crossin
 
 No block stops working and the self-test passes at every crossing. Three figures are worth noting.
 
-With vdd18 at 1.98 V, a 1.8 V device that spans vdd18 and vss sits at the specification's 1.98 V before any transient, and a fast vdd5 edge adds tens of millivolts. The powered zap gives 2.007 V across xmpb in gate_sense, because keep's fall couples through Mk's overlap onto sense_en, which the bench holds low through 10 kohm. rail_sag gives 2.047 V across xmbn, because nbias is held at vdd18 only through 577 kohm while the comparator is disabled, and the 7 V step kicks it. The locked corners run vdd18 at 1.8 V or less, so no row sees this. It stands in signoff/pending.
+With vdd18 at 1.98 V, a 1.8 V device that spans vdd18 and vss sits at the specification's 1.98 V before any transient, and a fast vdd5 edge adds tens of millivolts. The powered zap gives 2.007 V across xmpb in gate_sense, because keep's fall couples through Mk's overlap onto sense_en, which the bench holds low through 10 kohm. rail_sag gives 2.047 V across xmbn, because nbias is held at vdd18 only through 577 kohm while the comparator is disabled, and the 7 V step kicks it. The locked ff_hot corner also runs vdd18 at 1.98 V, and there the sign-off run misses powered_stress_1v8 and rail_sag_stress_1v8 for the same reason. Both rows stand in signoff/pending.
 
 The hold is longest with fast transistors and slow passives (9.06 us, 181 clocks), because the bleed and the divider are at their highest resistance. That is inside the 10 us and 200-clock limits, with less margin than at the locked corners.
 

@@ -95,3 +95,19 @@ The thick-oxide devices were first recognised by a name prefix that never matche
 A missing bracket in the script once left the previous GDS in build/layout, and ``make layout`` passed, because Magic exits 0 on a script error. The layout rule now removes a cell's old GDS before it draws the cell.
 
 The first drawing was 317 by 169 um, most of it empty beside 100 um resistor strips. The redrawing in two device rows around a band of 50 um strips and the capacitors, 136 by 137 um, met three failures. The kit's capacitor generator joins each bottom plate to metal4 along its right edge, 1.3 um outside the cell's fixed box, and a gate trunk 1 um from that box touched xcb3's bottom plate, so LVS found the gate shorted to vss. Trunks now keep 2 um from every capacitor's box, and the script refuses one that comes closer. Folding each 300 kohm unit into six strips doubled the divider's junctions, and the first cut also lost about 9 fF of gate-to-tap coupling that the old wiring gave, so the tap's lag rose from 13.6 to 29.7 ns and the comparator's delay from 127 to 143 ns at tt (gate_sense_threshold, extracted). A second gate trunk over the divider runs the gate's tracks beside the tap's, which brings the lag to 18.3 ns and the delay to 132 and 131 ns. That trunk at first ran 1.4 um from nbias's trunk, and a gate step coupled nbias, which floats while disabled, so xmbn saw 2.365 V and rail_sag_stress_1v8 failed at tt. The trunk now runs about 18 um away, and the figure is 1.867 V.
+
+Comparator high at the end of the settle at ss_cold
+---------------------------------------------------
+
+With the wider comparator the self-test failed at ss_cold with pass = 0 and no fire (selftest in the sign-off run of ``make test``). When sense_en rises the tail climbs from vss to about 1.35 V, and through the gate-to-well capacitance of the 128 um2 input pair it kicks the tap up to 0.42 V, above vref. The tap then decays through the divider with a time constant of about 0.35 us, so sense_out went high 0.44 us after sense_en and fell only 0.98 us after it, too late for the logic's 20-clock settle. A matched network on the vref side (450 kohm and a MIM like the tap's) cut the pulse to 15 ns, but it made vref's input high-impedance, which added kickback hysteresis and lowered the falling trip to 0.554 V at ss_cold against the 0.55 V limit (gate_sense_threshold, schematic trial), so it was not kept. The logic's settle is now 40 clocks, and the project row comparator_enable_settle holds the pulse's end under the settle less the synchroniser (gate_sense_enable gives 942 ns at ss_cold, extracted, ``signoff sim signoff/petal_clamp.toml gate_sense_enable --corner ss_cold``). The self-test at ss_cold then passes with a count of 134.
+
+1.8 V stress at ff_hot, where vdd18 is 1.98 V
+---------------------------------------------
+
+The ff_hot corner runs vdd18 at 1.98 V, the specification's limit across a 1.8 V device. Every device with one terminal on a node held at vdd18 and another on a node held at vss is then at the limit before any transient, and a 7 V step on vdd5 or the gate couples millivolts through every overlap onto nodes that switches hold at a rail. The sign-off run of ``make test`` gives 2.0096 V in the powered zap at 4 kV (xmpb in gate_sense, because keep's fall couples through Mk's overlap onto sense_en, which the bench holds low through 10 kohm) and 2.0483 V in rail_sag (xmbn, because nbias is held at vdd18 only through 577 kohm while disabled). The other three corners meet both rows. Three attempts are recorded:
+
+1. Pull-downs on both tails and on the sag pair's drains (the two sections above). They hold the figures at tt to 1.85 V and 1.87 V, and leave ff_hot as above.
+2. A g5v0d10v5 inverter on sense_en, so that the pin drives only thick-oxide gates, a buffered enable for every 1.8 V switch, and a pfet that holds nbias at vdd18 while disabled. rail_sag at ff_hot gave 1.989 V (schematic trial), now limited by en_b, which the step lifts 9 mV above vdd18.
+3. Attempt 2 with en_b driven by a pfet four times wider and pbias held by a pfet four times wider. rail_sag at ff_hot gave 2.037 V, now limited by the sag tail device xmrt, whose tail node the step kicks below vss, and the powered zap at 4 kV gave 1.986 V against 2.015 V for the present schematic (hbm_powered at ff_hot, all blocks schematic, trial).
+
+Any switch that holds a node at a rail has some resistance, so a coupled edge moves the node by a few millivolts, and at 1.98 V there is no margin left for that. The two rows therefore stay unmet at ff_hot and listed, and the circuit was left as it is.
