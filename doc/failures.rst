@@ -31,7 +31,7 @@ The first comparator's preamplifier gain was only 2 to 3, so the mismatch of its
 Comparator output pulse at enable
 ---------------------------------
 
-When sense_en rises, sense_out goes high for about 170 ns (4.18 to 4.36 us, selftest at tt) before the comparator settles low, because the folded output node starts from its disabled state. The logic reads sense_out only at the end of the 1 us settle, so the pulse does not reach the result. It is left as it is, and a logic that sampled sense_out earlier would need to mask it.
+With the first comparator, sense_out went high for about 170 ns (4.18 to 4.36 us, selftest at tt) when sense_en rose, before the comparator settled low, because the folded output node starts from its disabled state. The logic reads sense_out only at the end of the settle, so the pulse did not reach the result. The wider comparator's pulse is longer, which the section on the settle at ss_cold below describes.
 
 Keeper draining the held gate on a powered rail
 -----------------------------------------------
