@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The locked corners hold process, supply and temperature together. ``make crossings`` runs each block's short bench once, outside sign-off, at the crossings that the specification's ranges allow: fast and hot at the lowest supply (2.7 V, vdd18 at 1.62 V), slow transistors with fast passives at -40 C (vdd18 at 1.62 V), and fast transistors with slow passives at 125 C (vdd18 at 1.98 V). It writes build/crossings/crossings.toml from the cells and benches of the project's configuration, without its rows, which are set for the locked corners, and runs ``signoff sim`` on it. Every figure below is from that run, with all five blocks extracted from their layouts. hbm_powered runs its default point, 2 kV on the rail powered at the crossing's supply.
+The locked corners hold process, supply and temperature together. ``make crossings`` runs each block's short bench once, outside sign-off, at the crossings that the specification's ranges allow: fast and hot at the lowest supply (2.7 V, vdd18 at 1.62 V), slow transistors with fast passives at -40 C (vdd18 at 1.62 V), and fast transistors with slow passives at 125 C (vdd18 at 1.98 V). It writes build/crossings/crossings.toml from the cells and benches of the project's configuration, without its rows, which are set for the locked corners, and runs ``signoff sim`` on it. Every figure below is from that run, with all five blocks extracted from their layouts and the logic's 40-clock settle. hbm_powered runs its default point, 2 kV on the rail powered at the crossing's supply.
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +57,14 @@ The locked corners hold process, supply and temperature together. ``make crossin
      - 3.13 uA
      - leakage_fast_hot, at most 10 uA
    * - selftest pass, hold_us, count
-     - 1, 6.74 us, 134
+     - 1, 6.73 us, 134
      - 1, 5.05 us, 101
-     - 1, 9.06 us, 181
+     - 1, 9.05 us, 181
      - test_pass, test_hold (1 to 10 us)
    * - selftest count_error_clk
-     - 0.75
-     - 0.05
-     - 0.21
+     - 0.56
+     - 0.10
+     - 0.07
      - test_count, at most 1 clock
    * - selftest rail_min_v
      - 0.87 V
@@ -116,6 +116,6 @@ No block stops working and the self-test passes at every crossing. Three figures
 
 With vdd18 at 1.98 V, a 1.8 V device that spans vdd18 and vss sits at the specification's 1.98 V before any transient, and a fast vdd5 edge adds tens of millivolts. The powered zap gives 2.007 V across xmpb in gate_sense, because keep's fall couples through Mk's overlap onto sense_en, which the bench holds low through 10 kohm. rail_sag gives 2.047 V across xmbn, because nbias is held at vdd18 only through 577 kohm while the comparator is disabled, and the 7 V step kicks it. The locked ff_hot corner also runs vdd18 at 1.98 V, and there the sign-off run misses powered_stress_1v8 and rail_sag_stress_1v8 for the same reason. Both rows stand in signoff/pending.
 
-The hold is longest with fast transistors and slow passives (9.06 us, 181 clocks), because the bleed and the divider are at their highest resistance. That is inside the 10 us and 200-clock limits, with less margin than at the locked corners.
+The hold is longest with fast transistors and slow passives (9.05 us, 181 clocks), because the bleed and the divider are at their highest resistance. That is inside the 10 us and 200-clock limits, with less margin than at the locked corners.
 
 Slow passives lengthen keep's lag, so the ramp's worst clamp current is at that crossing (73.2 uA against 100 uA). About 24 uA of any 1 us ramp's figure is displacement current through the capacitance between the vdd5 and vssc straps: at tt the 1 us ramp gives 24.4 uA and the 10 us ramp exactly a tenth of it (ramp at tt, extracted).
