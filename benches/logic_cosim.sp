@@ -10,12 +10,12 @@ vstart start_source 0 pwl(0 0 512n 0 513n {vdd18} 612n {vdd18} 613n 0)
 rstart start_source start 50
 
 * Stand in for the comparator with a 4 us high time starting 320 ns after fire
-vsense sense_source 0 pulse(0 {vdd18} 1870n 2n 2n 4u 100u)
+vsense sense_source 0 pulse(0 {vdd18} 2870n 2n 2n 4u 100u)
 rsense sense_source sense_out 1k
 csense sense_out 0 20f
 
 * Stand in for the rail-sag flag, high from 200 ns after fire for 3 us
-vrail rail_source 0 pulse(0 {vdd18} 1750n 2n 2n 3u 100u)
+vrail rail_source 0 pulse(0 {vdd18} 2750n 2n 2n 3u 100u)
 rrail rail_source rail_low 1k
 crail rail_low 0 20f
 
@@ -71,7 +71,7 @@ ccount_0  count_0  0 20f
 .control
 set num_threads=1
 save vdd18 clk sense_out sense_en fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
-tran 0.5n 9u
+tran 0.5n 11u
 
 * Time the sequence on the analog nodes
 let half = v(vdd18)[0] / 2
