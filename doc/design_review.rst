@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, and building the circuit found D10. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, on the schematic, unless a row names a development run or an estimate.
+The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, the first review of the built clamp added R4, and the architecture change A1 that answers R1 was reviewed in the same way. Building and drawing the circuit found D10 to D14. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, with every block extracted from its layout, unless a row names a development run, the schematic or an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -16,42 +16,42 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - On a 1 us ramp to 5.5 V the clamp's gate-drain capacitance pushes about 8 uA onto the gate, which the bleed alone lets reach 1.0 to 1.3 V, so the clamp draws tens of mA.
      - serious
      - A keeper (Mpd) on the gate, driven from vdd5 through R_keep, and switched off by sense_en in test mode. The first cut with a 100 ns lag and a weak keeper still let the gate reach 0.48 V (723 uA, ramp at ff_hot in a development run with the injector and comparator as stand-ins); see D10 for the final form.
-     - ramp, 1 us and 10 us, vdd18 off, on, rising after and falling while vdd5 is up: false_trigger 2.9 uA at tt, 17.8 uA at ff_hot, 27.6 uA at the crossing of fast transistors with slow passives. The gate peaks at 0.25 V at ff_hot but at 0.34 V at ss_cold, above the plan's 0.25 V, where the clamp's threshold is near 0.95 V and it draws 2.3 uA.
+     - ramp, 1 us and 10 us, vdd18 off, on, rising after and falling while vdd5 is up: false_trigger 24.4 uA at tt and 48.6 uA at ff_hot, the worst, against 100 uA. The gate peaks at 0.27 V at ff_hot but at 0.33 V at ss_cold, above the plan's 0.25 V, where the clamp's threshold is near 0.95 V. Most of that current is displacement current through the extracted capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
    * - D2
      - With vdd18 off the level shifter powers up in a state set by mismatch, and fire_hv high would hold rc low and short the supply.
      - serious
      - Mf, gated by fire itself, in series with Mi; a res_high_po pull-down on fire; a weak pull-down and skew MIM capacitors on fire_hv; fire gated with rst_n in the logic.
-     - injector_ramp over 10 seeds at tt (own row injector_powerup): 0.042 uA worst against 1 uA. The whole-clamp ramp bench covers vdd18 off, rising after and falling while vdd5 is up. The logic's reset test and the planted fault fire_not_reset_gated cover the rst_n gate.
+     - injector_ramp over 10 seeds at tt (own row injector_powerup): 0.048 uA worst against 1 uA. The whole-clamp ramp bench covers vdd18 off, rising after and falling while vdd5 is up. The logic's reset test and the planted fault fire_not_reset_gated cover the rst_n gate.
    * - D3
      - Mh's source junction is the emitter of a vertical PNP that BSIM4 and Magic cannot see, so the gate would charge faster in simulation than in silicon.
      - serious
-     - Mh's n-well reaches the gate through R_well (about 100 kohm), and the kit's pnp_05v5 at Mh's source area is part of the hold block, so every bench carries it.
-     - hold_pnp: 0.78 pC of 17.8 pC goes to the substrate in the first 60 ns (4.4 %, bleed included) at tt, 4.3 % at ss_hot; the well lags kick by at most 0.81 V.
+     - Mh's n-well reaches the gate through R_well (about 100 kohm). The kit's pnp_05v5 sits in the top netlist beside the drawn hold, with the well as a port of hold, as five emitters of 11.56 um2 for Mh's 58 um2 of drawn source. The kit's mult only scales mismatch, so the count is the instance's m.
+     - hold_pnp at tt with the drawn hold and a 6.2 pF gate: 2.64 pC of 21.0 pC goes to the substrate (11.2 %), 9.1 to 11.2 % at the three crossings of ``make crossings``; the well lags kick by at most 0.82 V. A count by emitter perimeter, the bound, gave 37 % with the 5 mm clamp (Design failures).
    * - D4
      - The clamp array's vdd5 and vssc straps were in no netlist, though each 0.1 ohm adds 0.13 V at 1.3 A.
      - serious
-     - scripts/gen_top.py types out four rows of 25 slices, each row fed at its centre, joined by ladders of the kit's metal resistors (metal5 and metal4 straps 30 um wide, a metal3 gate strap) at an 8 um slice pitch.
-     - hbm2kv peak_rail_2kv on the top netlist with the ladders: 3.57 V at tt. The ladder is checked against drawn straps once the slice is drawn (pending, layout).
+     - scripts/gen_top.py types out four rows of 25 slices, each row fed at its centre from a trunk that runs from the pins, joined by ladders of the kit's metal resistors with each segment's capacitance. The slice pitch (2.94 um), row pitch and strap widths (metal5 vdd5 35.78 um, metal4 vssc 30.14 um, metal3 gate 2 um) are read from the drawn slice's script.
+     - hbm2kv peak_rail_2kv on the top with the ladders and every block extracted: 3.33 V at tt and 3.64 V at ss_hot, the worst.
    * - D5
      - The locked configuration is kind models, so extracted rows, DRC and LVS had no configuration.
      - serious
-     - A drawn block gets layout in signoff/petal_clamp.toml and a configuration of kind analog of its own.
-     - Not built: no block is drawn yet (pending, layout).
+     - Every drawn block has its layout key in signoff/petal_clamp.toml and a configuration of kind analog of its own with one row on that block.
+     - detector, hold, clamp_slice, injector and gate_sense each end SIGNOFF PASS with DRC (both decks) and LVS clean in ``make test``; every row of signoff/petal_clamp.toml runs on the five extracted blocks.
    * - D6
      - Test-mode levels were mis-budgeted: the rail sags further and the gate peaks lower than planned.
      - minor
      - vref of 0.15 V (0.6 V on the gate), hold budgeted as charge over bleed current. With the bench's 10 ohm and 1 nF the rail sags to 0.92 V and the gate peaks at 1.84 V at tt. The bleed was cut to 520 kohm so that the hold sits mid-window.
-     - selftest: hold_us 4.55 us at tt, 5.23 us at ss_hot, 4.58 us at ff_hot, 4.41 to 4.62 us over 10 seeds.
+     - selftest: hold_us 6.74 us at tt, 6.69 us at ss_cold, 7.76 us at ss_hot, 6.84 us at ff_hot, and 6.72 to 6.78 us over 10 seeds at tt. The hold grew from 4.55 us at tt on the first schematic when the clamp went to 6 mm (D11).
    * - D7
      - The logic had no end for a comparator that never falls, missed a start while the gate was still held, and could not see a re-trigger.
      - minor
      - done with pass low on saturation, sense_out required low at the end of the settle, a second rise within 40 clocks fails, fire gated with rst_n.
-     - tests/logic/tb_selftest_ctrl.sv (45 cases in make test); selftest at tt passes with count 91.
+     - tests/logic/tb_selftest_ctrl.sv (45 cases in make test); selftest at tt passes with count 135.
    * - D8
      - hold_us could print the stop time when no edge is found, and gate_crossings alone passes a dead clamp.
      - minor
      - Every measure that finds no edge voids the run. clamp_fires catches a dead clamp.
-     - Planted fault dead_trigger, caught by the faults check of ``make test``; hbm2kv at tt on a copy with the patch applied gives clamp_charge_pct 63 % against 95 %. tests/test_measure.py covers the crossing count and the stress figures.
+     - Planted fault dead_trigger (the top wires the detector's kick pin to rc), caught by the faults check of ``make test``: hbm2kv at tt on a patched copy gives clamp_charge_pct 57.5 % against 95 % and a 10.3 V peak rail. The fault was first a slip in the detector's schematic, which stopped reaching the zap once the detector ran as extracted from its layout. tests/test_measure.py covers the crossing count and the stress figures.
    * - D9
      - The gate capacitance was rounded up to 2 fF/um.
      - minor
@@ -61,19 +61,59 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - In a zap the rail stays clamped at 2 to 4 V for about 100 ns, so a keeper gate that follows vdd5 turns Mpd on and drains the held gate while the zap still needs the clamp. A keeper weak enough to spare the held gate is too weak to hold the gate under 0.25 V on a 1 us ramp, because its current rises with the square of its overdrive.
      - serious
      - Mr, a small nfet_g5v0d10v5 from keep to vss gated by the clamp gate, pulls keep low whenever the gate is held above about 0.7 V. The keeper could then be made strong (W/L = 10) and keep's lag cut to about 20 ns. The loop has no pull-up on the gate, so it is no latch: the held gate still decays through the bleed.
-     - hbm2kv: the gate holds at 1.56 V 3 us after the zap at ss_hot with one rising crossing. ramp: false_trigger 17.8 uA at ff_hot.
+     - hbm2kv: one rising gate crossing at every corner (gate_crossings). ramp: false_trigger as in D1.
    * - R1
      - A part whose clamp drain or vssc strap is open still passes the self-test, because pass looks only at the gate's hold, which an unloaded rail lengthens into the same window.
      - serious
-     - Still open. The tester would also need to see the rail sag behind its 10 ohm, which takes a second comparator input and a change to the logic, so the architecture changes and needs its own review.
-     - Listed in signoff/pending (selftest-open-clamp).
+     - Architecture change A1: a rail-sag detector in gate_sense, the port rail_low, and a pass rule that needs the rail to sag after fire.
+     - Planted fault open_source_trunk (the generator leaves out the vssc trunk) fails test_pass at every corner in ``make test``. The self-test of a healthy part passes at every corner and over 10 seeds at tt.
    * - R2
      - C-only extraction drops the gate poly and finger metal, which with 50 um fingers would cost more than the overshoot budget.
      - serious
-     - The clamp slice uses 25 um fingers. A finger's gate poly is 50 squares (about 2.4 kohm, 0.8 kohm seen from one end) on 44 fF, about 35 ps. The source and drain metal of 200 fingers adds about 5 mohm per rail. The gate strap is in the ladder.
-     - Estimate only. The slice's resistance extraction waits for the layout (pending, layout).
+     - The clamp slice is drawn with 30 um fingers contacted at both ends. A finger's gate poly is 60 squares (about 2.9 kohm, about 1 kohm seen from its ends) on about 50 fF, some 50 ps. The gate strap is in the ladder.
+     - Estimate only. The extraction stays C-only, so no run measures the poly's delay.
    * - R3
      - The zap rows omitted the parasitic PNP that takes part of the trigger's charge just when the peak rail is set.
      - serious
-     - The kit's pnp_05v5 at Mh's source area is in the hold block itself, so hbm2kv and hbm4kv carry it.
-     - hbm2kv peak_rail_2kv 3.57 V at tt with the PNP; hold_pnp 4.4 % of the charge to the substrate.
+     - The kit's pnp_05v5 sits in the top netlist with m=5 (D3), so every whole-clamp bench carries it.
+     - hbm2kv and hbm4kv carry it at every corner: 3.33 V at tt and 3.64 V at ss_hot, the worst at 2 kV, 4.73 V at tt and 5.29 V at ss_hot at 4 kV.
+   * - R4
+     - A 2 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH with the domain's 1 nF lifted the rail to 13.3 V at tt, because the keeper, fully on when the zap arrives, drained the held gate, and the trigger's own gate dragged rc up with the rail.
+     - serious
+     - A 10 kohm res_high_po in the keeper's source caps it near 0.4 mA, Mr at W/L = 10 holds keep low against R_keep, and C_det is 1.8 pF with R_det cut to keep tau near 30 ns.
+     - hbm_powered at 2 kV and 4 kV powered and at 2 kV unpowered with 1 nF, at every corner: the rail peaks at 7.59 V (2 kV) and 7.75 V (4 kV) at tt and at 7.82 V at worst (ss_cold, 4 kV) against 8.0 V, the clamp carries at least 99.97 % of the charge with one rising gate crossing in every case, and the unpowered rail with 1 nF peaks at 3.47 to 3.79 V against 6.0 V.
+   * - A1
+     - The self-test could not see whether the clamp carries current (R1).
+     - serious
+     - A vdd5 divider whose foot is a g5v0d10v5 switch on sense_en, compared with vref by a thick-oxide pair, drives rail_low. The logic takes rail_low through a two-flip-flop synchroniser and passes only if it is low at the end of the settle and high on at least one clock in the 16 after fire.
+     - selftest passes at every corner with the rail at between 0.81 V (ff_hot) and 1.27 V (ss_cold), below the least V_sag of 2.03 V; the logic's testbench cases rail_never_sags, sags_without_rise, late_sag, sag_at_window_end and short_sag in ``make test``.
+   * - A1-F1
+     - rail_low as first sketched was high while the rail was above V_sag and while disabled, and its sense node floated with vdd5 off.
+     - serious
+     - rail_low is high only while vdd5 is below V_sag and low whenever sense_en is low. Every inner node is driven in every mode: an inverter of sense_en pulls both tails and the sag pair's drains to vss, and sag_swing is pulled to vdd18.
+     - rail_sag at every corner: rail_low stays under 10 nV with vdd5 off and vdd18 on (rail_sag_vdd5_off), under 0.1 mV at 3.3 V after sense_en rises (rail_sag_enable), and the vdd5 divider draws at most 0.78 nA with sense_en low (rail_sag_divider_off).
+   * - A1-F2
+     - A trip referred to a g5v0d10v5 threshold spreads by 1.56 over the corners, more than the 1.8 to 2.6 V window allows.
+     - serious
+     - The tap of a one-in-fifteen divider is compared with vref (0.15 V), so V_sag is 2.25 V less the foot switch's drop and follows no threshold.
+     - rail_sag_v_sag over the four corners and 10 seeds each: 2.03 to 2.34 V over 80 values against 1.8 to 2.6 V.
+   * - D11
+     - The plan's clamp drive (5 mm carrying 1.33 A at ss_hot with 2.9 V on the gate) was optimistic. The drawn 25 um slice carried 11.5 mA at ss_hot against 13.3 mA, 1.15 A for the array.
+     - minor
+     - The fingers are 30 um, 6 mm of clamp. The gate's capacitance grows by a fifth, which lengthens the test-mode hold.
+     - slice_drive, extracted, at every corner: 13.83 mA at ss_hot, the worst, to 18.18 mA, against 13.3 mA.
+   * - D12
+     - In test mode the injector's 1.8 V inverter left its rails by 11 to 15 mV on fire's edge, 1.993 V across it at the crossing of fast transistors, 125 C and slow passives.
+     - minor
+     - The inverter is built of g5v0d10v5 devices on vdd18, and Mf's gate is fed from fire through 50 kohm so that Mf lets go after Mi.
+     - injector_stress_1v8_test at every corner (1.98 V at ff_hot, the supply itself); 1.98 V, the supply itself, at that crossing in ``make crossings``.
+   * - D13
+     - At ff_hot vdd18 is 1.98 V, the limit across a 1.8 V device, so a device that spans nodes held at vdd18 and vss is at the limit before any transient, and a 7 V edge on vdd5 or the gate adds millivolts through every overlap. The powered zap at 4 kV gives 2.0096 V across xmpb (keep's fall couples through Mk onto sense_en, held low through 10 kohm) and rail_sag gives 2.0483 V across xmbn (nbias held at vdd18 only through 577 kohm).
+     - minor
+     - Still open after three recorded attempts (a thick-oxide enable input, a buffered enable, holds on nbias, en_b and pbias), whose best figures were 1.986 V and 1.989 V. Both rows are met at the other three corners.
+     - The sign-off run of ``make test`` at ff_hot; ``make crossings`` gives 2.007 V and 2.047 V at fast transistors, 125 C and slow passives. Both rows are listed in signoff/pending.
+   * - D14
+     - The wider comparator (for the 5 mV offset) pulses sense_out high when sense_en rises, because the tail's rise kicks the tap through the input pair's gate-to-well capacitance and the divider lets it decay in about 0.35 us. At ss_cold the pulse ended 0.98 us after sense_en, after the logic's 20-clock settle had read it, and the self-test failed with no fire.
+     - serious
+     - The logic's settle is 40 clocks. A matched vref network that cancels the kick was tried and left out, because its kickback lowered the falling trip to 0.554 V at ss_cold.
+     - comparator_enable_settle at every corner (580 to 942 ns, the worst at ss_cold, against 1850 ns); selftest at ss_cold passes (count 134); the logic's case startup_pulse in ``make test``.

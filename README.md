@@ -2,21 +2,21 @@
 
 petal-clamp is the supply ESD power clamp of the 5 V stimulator and charger domain (vdd5, 2.7 to 5.5 V) of a wearable medical chip on SKY130. It holds vdd5 under 6.0 V during a 2 kV human-body-model zap, stays off on any supply ramp of 1 us or slower, and has a test mode that the production tester fires to prove that the clamp works. It is placed beside the pads as a hard block.
 
-The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs no inverter chain and no latch. A zap lifts vdd5 faster than the RC node can follow, so the PMOS trigger opens and charges the gate of a 5 mm nfet_g5v0d10v5 through a diode-connected PMOS. The diode holds that charge when the rail collapses, and a res_high_po bleed lets the gate decay over microseconds, which keeps the clamp on for the whole pulse. On a slow ramp a keeper holds the clamp gate low against the clamp's own gate-drain coupling. The held gate switches the keeper off, so a zap's hold is never drained by it.
+The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs no inverter chain and no latch. A zap lifts vdd5 faster than the RC node can follow, so the PMOS trigger opens and charges the gate of a 6 mm nfet_g5v0d10v5 array through a diode-connected PMOS. The diode holds that charge when the rail collapses, and a res_high_po bleed lets the gate decay over microseconds, which keeps the clamp on for the whole pulse. On a slow ramp a keeper holds the clamp gate low against the clamp's own gate-drain coupling. The held gate switches the keeper off, so a zap's hold is never drained by it.
 
 ```
- vdd5 ──┬────────────┬──────────────┬──────────────────────┬──────────────┐
-      R_det      Mt trigger      R_keep                 clamp array       │
-        │ rc ───── gate           │ keep ── Mk ◄ sense_en (4 x 25 slices) │
-        │          drain kick     │   ▲                  gate ◄───┐       │
-      C_det          │           Mpd  Mr ◄ gate                   │  source ── vssc
-        │          Mh diode ──────┴──── gate ─────────────────────┤
-        │  ◄── Mi ◄ fire_hv    well via R_well            R_bleed, divider 1:4
-        │      Mf ◄ fire                                          │      │
+ vdd5 ──┬────────────┬──────────────┬──────────────────────┬──────────────────────────────┐
+      R_det      Mt trigger      R_keep                 clamp array       │               │
+        │ rc ───── gate           │ keep ── Mk ◄ sense_en (4 x 25 slices) │            divider 1:15
+        │          drain kick     │   ▲                  gate ◄───┐       │               ├─ tap ─► rail-sag ─► rail_low
+      C_det          │           Mpd  Mr ◄ gate                   │  source ── vssc       │         detector ◄ vref
+        │          Mh diode ──────┴──── gate ─────────────────────┤                    foot ◄ sense_en
+        │  ◄── Mi ◄ fire_hv    well via R_well, PNP       R_bleed, divider 1:4            │
+        │      Mf ◄ fire                                          │      │               vss
  vss ───┴─────────────────────────────────────────────────────────┘      └─► comparator ─► sense_out
 ```
 
-In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparator, then fire. The injector pulls the RC node low exactly as a zap would, the clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks.
+In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparator, then fire. The injector pulls the RC node low exactly as a zap would, the clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5.
 
 ## Ports
 
@@ -30,12 +30,13 @@ In test mode the tester logic raises sense_en, which switches the keeper off and
 | sense_en | input | 1.8 V | test mode: enables the comparator and switches the keeper off |
 | vref | input | analog | comparator reference from the tester, 0.15 V nominal |
 | sense_out | output | 1.8 V | comparator output to the tester logic |
+| rail_low | output | 1.8 V | rail-sag flag to the tester logic: high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
 
-The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It raises sense_en at start, fires for 2 clocks 20 clocks later, and counts the comparator's high time. pass is 1 only if the comparator is low at the end of the settle, rises within 16 clocks of fire, falls before the count saturates at 255, gives 20 to 200 clocks, and does not rise again within 40 clocks of its fall.
+The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It raises sense_en at start, fires for 2 clocks 40 clocks later, and counts the comparator's high time. rail_low reaches it through a two-flip-flop synchroniser. pass is 1 only if sense_out and rail_low are both low at the end of the settle, sense_out rises within 16 clocks of fire, rail_low is high on at least one clock in the 16 clocks after fire, sense_out falls before the count saturates at 255, the count is 20 to 200 clocks, and sense_out does not rise again within 40 clocks of its fall.
 
 ## Set-up and use
 
-You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
+You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen and KLayout, and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
 
 From a clean clone:
 
@@ -51,48 +52,68 @@ make test     # build, the measurement scripts' tests, the logic's tests, signof
 | make ramp VDD=5.5 TRISE=1us | the ramp bench at tt, which runs both the 1 us and the 10 us ramp |
 | make selftest CORNER=ff | the tester sequence on transistors at the corner of that process |
 | make crossings | each block's short bench at the crossings of the ranges, outside sign-off |
-| make layout extract, make model-check, make flow | not built yet: each stops with a message and a non-zero exit |
+| make layout | each cell's Magic script, which writes build/layout/CELL.gds |
+| make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
+| make model-check, make flow | not built yet: each stops with a message and a non-zero exit |
 | make test | what .ci/run runs |
 
 Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` in a clean clone, on the schematic (all five blocks as transistors, no block drawn yet). The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of this revision. All five blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
-| Row | Limit | Bench | tt | Range | Worst at |
-|---|---|---|---|---|---|
-| clamp_fires_tt, clamp_fires | at least 95 % | hbm2kv | 99.994 % | 99.992 to 99.994 % | ss_cold |
-| peak_rail_2kv | at most 6.0 V | hbm2kv | 3.57 V | 3.57 to 3.92 V | ss_hot |
-| stress_5v | at most 1.0 | hbm2kv | 1.00 | 1.00 | every corner (the clamp sees the rail) |
-| stress_1v8 | at most 1.98 V | hbm2kv | 0.52 V | 0.52 to 0.62 V | ss_hot |
-| gate_crossings | exactly 1 | hbm2kv | 1 | 1 | |
-| rail_settle | at most 1.0 V | hbm2kv | 0.0018 V | 0.0017 to 0.0018 V | ff_hot |
-| false_trigger | at most 100 uA | ramp | 2.9 uA | 2.3 to 17.8 uA | ff_hot |
-| leakage_tt | at most 1 uA | leak | 0.0085 uA | | tt only |
-| leakage_fast_hot | at most 10 uA | leak | | 2.63 uA | ff_hot only |
-| test_pass | 1 | selftest | 1 | 1 | |
-| test_hold | 1 to 10 us | selftest | 4.55 us | 4.49 to 5.23 us | ss_cold (low end) |
-| test_count | at most 1 clock | selftest | 0.08 | 0.08 to 0.68 | ff_hot |
-| test_hold_mismatch | 1 to 10 us | selftest | 4.41 to 4.62 us | | tt seeds |
-| test_count_mismatch | at most 1 clock | selftest | 0.03 to 0.62 | | tt seeds |
-| peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | 5.15 V | 5.05 to 5.77 V | ss_hot |
+| Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
+|---|---|---|---|---|---|---|
+| clamp_fires_tt, clamp_fires | at least 95 % | hbm2kv | extracted | 99.993 % | 99.992 to 99.993 % | ss_cold |
+| peak_rail_2kv | at most 6.0 V | hbm2kv | extracted | 3.33 V | 3.33 to 3.64 V | ss_hot |
+| stress_5v | at most 1.0 | hbm2kv | extracted | 1.00 | 1.00 | every corner (the clamp sees the rail) |
+| stress_1v8 | at most 1.98 V | hbm2kv | extracted | 0.52 V | 0.50 to 0.67 V | ss_hot |
+| gate_crossings | exactly 1 | hbm2kv | extracted | 1 | 1 | |
+| rail_settle | at most 1.0 V | hbm2kv | extracted | 0.0014 V | 0.0013 to 0.0015 V | ss_hot |
+| false_trigger | at most 100 uA | ramp | extracted | 24.4 uA | 24.3 to 48.6 uA | ff_hot |
+| leakage_tt | at most 1 uA | leak | extracted | 0.0106 uA | | tt only |
+| leakage_fast_hot | at most 10 uA | leak | extracted | | 3.13 uA | ff_hot only |
+| test_pass | 1 | selftest | extracted | 1 | 1 | |
+| test_hold | 1 to 10 us | selftest | extracted | 6.74 us | 6.69 to 7.76 us | ss_hot (high end) |
+| test_count | at most 1 clock | selftest | extracted | 0.29 | 0.16 to 0.75 | ff_hot |
+| test_hold_mismatch | 1 to 10 us | selftest | extracted | 6.72 to 6.78 us | | tt seeds |
+| test_count_mismatch | at most 1 clock | selftest | extracted | 0.13 to 0.53 | | tt seeds |
+| peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
 
-The same run meets the project's own rows: the HBM network's waveform, the injector's delay (9.5 ns worst, ss_hot), leakage share and zap immunity, its power-up over mismatch (0.042 uA), the logic inside ngspice, and the comparator's disabled current, output and stress (1.87 V worst, ss_cold, with the gate at 7 V). It misses the comparator's offset target: 11.9 mV at 3 sigma against 5 mV. The model, logic-bench and flow rows have no bench yet. Every unmet row and every part not built stands in signoff/pending.
+The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model, logic-bench and flow rows have no bench yet. Every unmet row and every part not built stands in signoff/pending.
 
-What has not been run: no block is drawn, so nothing is extracted and every row is judged on the schematic, and the model, the logic's command bench and its flow do not exist yet. Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in doc/crossings.rst). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+What has not been run: the model, the logic's command bench and its flow do not exist yet, and the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
+
+## Layout
+
+Each block is drawn by one Magic script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ that runs DRC (the KLayout deck and Magic's full rules), LVS and extraction, and one row on that block alone. `make layout` draws them into build/layout, and `make extract` extracts each through its configuration. The same `make test` run ends SIGNOFF PASS on all five.
+
+| Block | Size, um | Area, um2 | Own row, worst over the corners (extracted) |
+|---|---|---|---|
+| clamp_slice | 3.70 x 35.78 | 132.4 | slice_drive: 13.83 mA at ss_hot, at least 13.3 |
+| detector | 50.50 x 55.71 | 2813.4 | detector_drive: 14.52 mA at ss_cold, at least 10 |
+| hold | 50.60 x 62.14 | 3144.3 | hold_bleed: 7.01 us at ss_hot, 1 to 10 |
+| injector | 26.36 x 42.90 | 1130.8 | injector_fire_delay: 13.19 ns at ss_hot, at most 20 |
+| gate_sense | 136.08 x 137.37 | 18693 | gate_sense_trip: 0.568 V at ss_cold, 0.55 to 0.65 |
+
+The clamp array is 100 slices in four rows of 25 at a 2.94 um pitch, 73.5 by 143.1 um, which scripts/gen_top.py types out from the slice's drawn pitch and strap widths. The images below are drawn by `$PYTHON_EXE scripts/plot_layout.py CELL` from the built GDS (the slice at 120 pixels wide, the others at 400).
+
+| clamp_slice | detector | hold | injector | gate_sense |
+|---|---|---|---|---|
+| ![clamp_slice](doc/layout_clamp_slice.png) | ![detector](doc/layout_detector.png) | ![hold](doc/layout_hold.png) | ![injector](doc/layout_injector.png) | ![gate_sense](doc/layout_gate_sense.png) |
 
 ## Curves
 
 ![2 kV zap at tt](doc/zap_2kv_tt.png)
 
-The 2 kV zap at tt (hbm2kv): the trigger lifts kick and the clamp gate within the first nanosecond, the clamp carries the whole pulse, and the held gate is still above 0.8 V 3 us later while the rail has settled.
+The 2 kV zap at tt (hbm2kv): the trigger lifts kick and the clamp gate within the first nanosecond, the clamp carries the whole pulse, and the held gate is still near 1 V 3 us later while the rail has settled.
 
 ![self-test at tt](doc/selftest_tt.png)
 
-The tester sequence at tt (selftest): fire collapses the rail behind the tester's 10 ohm, the gate decays through the bleed, and sense_out is high for 4.55 us (91 clocks). Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of `signoff sim signoff/petal_clamp.toml hbm2kv --corner tt` and `... selftest --corner tt`.
+The tester sequence at tt (selftest): fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out is high for 6.74 us (135 clocks). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of the tt runs of hbm2kv and selftest in the same sign-off run (build/signoff/petal_clamp/spec/hbm2kv/tt/zap.raw and .../selftest/tt/selftest.raw).
 
 ## Layout of the repository
 
@@ -103,4 +124,5 @@ The tester sequence at tt (selftest): fire collapses the rail behind the tester'
 | benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the zap figures' script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, the logic's testbench, cases and planted faults |
-| doc/ | the design review and the design failures |
+| layout/ | one Magic script a drawn block |
+| doc/ | the design review, the design failures, the corner crossings and the plots |
