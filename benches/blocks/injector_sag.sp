@@ -1,6 +1,7 @@
 * injector with the rail sagged
 
 .include spice/injector.spice
+.include spice/detector.spice
 
 * tester supply stepping down to the sagged rail
 vtest tester 0 pwl(0 3.3 220n 3.3 222n 1.4)
@@ -8,10 +9,8 @@ rtest tester vdd5 10
 cdom vdd5 0 1n
 v18 vdd18 0 {vdd18}
 
-* detector and trigger gate as load
-xrdet vdd5 rc_det 0 sky130_fd_pr__res_high_po w=1.41 l=50
-xcdet rc_det 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmt kick rc_det vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=4 ad=50 as=50 pd=201 ps=201
+* detector as load
+xdet vdd5 rc_det kick 0 detector
 ckick kick 0 10p
 vrc rc_det rc 0
 
