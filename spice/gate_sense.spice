@@ -124,17 +124,20 @@ xmrt sag_tail pbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=
 * sag input pair
 * Thick oxide, because the rail tap reaches vdd5 while the foot is open. Their well is the
 * common source. vref sits on the side whose current feeds the mirror, so rail_low is high
-* while the tap is below vref.
+* while the tap is below vref. 40 um2 each is enough here, because the divider multiplies the
+* offset by fifteen into a window 0.8 V wide, not into millivolts.
 xmra sag_side_a vref sag_tail sag_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 xmrb sag_side_b rail_tap sag_tail sag_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 
 * sag loads
+* Half the comparator's length for the same reason, cross-coupled at 0.42 of the diodes.
 xmrda sag_side_a sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmrdb sag_side_b sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmrxa sag_side_a sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=1.42 ps=1.42
 xmrxb sag_side_b sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=1.42 ps=1.42
 
 * sag fold
+* One-to-one copies of the loads into a PMOS mirror at L = 2 um.
 xmr7 sag_copy sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmr8 sag_swing sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmr9 sag_copy sag_copy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -144,6 +147,7 @@ xmr10 sag_swing sag_copy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=
 xmrps sag_swing sense_en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * rail_low inverter
+* Skewed like the sense_out inverter, for the same folded-node level and leakage.
 xmrn rail_low sag_swing vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmrp rail_low sag_swing vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1 ps=1
 
