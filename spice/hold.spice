@@ -15,7 +15,7 @@ XRbleed gate vss vss sky130_fd_pr__res_high_po w=0.35 l=560
 * keeper gate follows vdd5 about 20 ns late, through 1 Mohm into Mpd's gate
 XRkeep vdd5 keep vss sky130_fd_pr__res_high_po w=0.35 l=1090
 
-* keeper, W/L = 10 so that it sinks the 8 uA that a 1 us ramp couples onto the gate at 0.1 V
+* keeper, W/L = 10 so that it sinks the 8 to 10 uA that a 1 us ramp couples onto 6 mm of gate at 0.1 V
 XMpd gate keep keep_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Source resistor, about 10 kohm. It drops under 0.1 V at the ramp's 8 uA but caps the keeper
 * near 0.4 mA with the gate at 4 V, so on a powered rail the trigger always outpulls it.
