@@ -91,7 +91,7 @@ The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 
 
 Each block is drawn by one Magic script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ that runs DRC (the KLayout deck and Magic's full rules), LVS and extraction, and one row on that block alone. `make layout` draws them into build/layout, and `make extract` extracts each through its configuration. The same `make test` run ends SIGNOFF PASS on all five.
 
-| Block | Size, um | Area, um2 | Own row, worst over the corners (extracted) |
+| Block | Size, um | Area, um2 | Own row in signoff/BLOCK.toml, worst over the four corners (extracted, same `make test` run) |
 |---|---|---|---|
 | clamp_slice | 3.70 x 35.78 | 132.4 | slice_drive: 13.83 mA at ss_hot, at least 13.3 |
 | detector | 50.50 x 55.71 | 2813.4 | detector_drive: 14.52 mA at ss_cold, at least 10 |
