@@ -1,0 +1,131 @@
+// Self-test controller around the clamp model
+
+`timescale 1ns / 1fs
+
+module tb_selftest_model;
+
+    localparam real CLOCK_NS    = 50.0;
+    localparam int  DONE_CLOCKS = 700;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start = 1'b0;
+    logic       sense_out;
+    logic       sense_seen;
+    logic       rail_low;
+    logic       sense_en;
+    logic       fire;
+    logic       done;
+    logic       pass;
+    logic [7:0] count;
+
+    string   case_name;
+    bit      want_pass;
+    bit      stuck_high;
+    bit      armed = 1'b0;
+    bit      risen = 1'b0;
+    int      failed = 0;
+    int      reset_unknowns = 0;
+    realtime fire_at = -1;
+    realtime rise_at = -1;
+    realtime fall_at = -1;
+    real     hold_ns;
+    int      hold_clocks;
+
+    petal_clamp_model clamp (
+        .fire      (fire),
+        .sense_en  (sense_en),
+        .sense_out (sense_out),
+        .rail_low  (rail_low)
+    );
+
+    // A comparator that never falls holds its output once it has risen
+    assign sense_seen = stuck_high ? (sense_out || risen) : sense_out;
+
+    selftest_ctrl dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .sense_out (sense_seen),
+        .rail_low  (rail_low),
+        .sense_en  (sense_en),
+        .fire      (fire),
+        .done      (done),
+        .pass      (pass),
+        .count     (count)
+    );
+
+    always #(CLOCK_NS / 2) clk = !clk;
+
+    // Time the model's comparator after fire
+    always @(posedge fire) if (fire_at < 0) fire_at = $realtime;
+    always @(posedge sense_out) if (fire_at >= 0 && rise_at < 0) begin
+        rise_at = $realtime;
+        risen   = 1'b1;
+    end
+    always @(negedge sense_out) if (rise_at >= 0 && fall_at < 0) fall_at = $realtime;
+
+    // Count unknown outputs from the first clock after reset is applied
+    always @(posedge clk) if (armed && (^{sense_en, fire, done, pass, count}) === 1'bx) begin
+        reset_unknowns++;
+        if (reset_unknowns <= 4)
+            $display("  unknown output at %0.1f ns: sense_en=%b fire=%b done=%b pass=%b count=%b",
+                     $realtime, sense_en, fire, done, pass, count);
+    end
+
+    task automatic check(input string name, input bit ok, input string detail);
+        if (!ok) failed++;
+        $display("case %-24s %s %s", name, ok ? "ok    " : "FAILED", detail);
+    endtask
+
+    initial begin
+        bit finished;
+
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb: +case=NAME is required");
+        if (!$value$plusargs("want_pass=%d", want_pass)) $fatal(1, "tb: +want_pass=0|1 is required");
+        stuck_high = $test$plusargs("stuck_high");
+        $display("selftest_ctrl around the clamp model, case %s", case_name);
+
+        // Hold reset while the tester supply comes up
+        rst_n = 1'b0;
+        @(posedge clk);
+        armed = 1'b1;
+        #3000;
+        @(negedge clk);
+        rst_n = 1'b1;
+        #1000;
+
+        // Start one test and wait for done
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        finished = 1'b0;
+        for (int clocks = 0; clocks < DONE_CLOCKS; clocks++) begin
+            @(posedge clk);
+            if (done) begin
+                finished = 1'b1;
+                break;
+            end
+        end
+
+        // Judge the verdict, and the count against the model's own high time
+        check({case_name, "_done"}, finished, $sformatf("done=%b", done));
+        check({case_name, "_verdict"}, pass === want_pass,
+              $sformatf("pass=%b, %b expected, count=%0d", pass, want_pass, count));
+        if (want_pass) begin
+            hold_ns     = (rise_at >= 0 && fall_at >= 0) ? fall_at - rise_at : -1.0;
+            hold_clocks = $rtoi(hold_ns / CLOCK_NS + 0.5);
+            check({case_name, "_count"}, hold_ns > 0 && count >= hold_clocks - 1 && count <= hold_clocks + 1,
+                  $sformatf("count=%0d, model high for %0.1f ns (%0d clocks)", count, hold_ns, hold_clocks));
+        end
+        check({case_name, "_reset_unknowns"}, reset_unknowns == 0, $sformatf("%0d", reset_unknowns));
+
+        $display("hold_ns = %0.1f", (rise_at >= 0 && fall_at >= 0) ? fall_at - rise_at : -1.0);
+        $display("rail_min_v = %0.4f", clamp.rail_min);
+        $display("failures = %0d", failed);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish(0);
+    end
+
+endmodule
