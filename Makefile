@@ -27,21 +27,29 @@ build: logic-build layout-build
 sim: build
 	$(SIGNOFF) sim $(CONFIG) hbm2kv --corner tt
 
-# zap bench at one process corner and temperature
+# value checks and corner choice for hbm, ramp and selftest
+PICK := $(PYTHON) scripts/pick_corner.py --config signoff/petal_clamp.limits.toml
+
+# more options for signoff sim, such as -j 2 or --out
+SIGNOFF_SIM_ARGS ?=
+
+# zap at any kV through hbm2kv's kv parameter, at the corner of a process nearest TEMP
 hbm: build
-	@case "$(KV)" in 2) bench=hbm2kv;; 4) bench=hbm4kv;; *) echo "make hbm: KV must be 2 or 4, the zap benches that exist"; exit 1;; esac; \
-	corner=$$($(PYTHON) scripts/pick_corner.py --config signoff/petal_clamp.limits.toml --process $(CORNER) $(if $(TEMP),--temp $(TEMP))) || exit 1; \
-	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner
+	@settings=$$($(PICK) --target "make hbm" --corner='$(CORNER)' $(if $(TEMP),--temp='$(TEMP)') --kv='$(KV)') || exit 1; \
+	echo "$(SIGNOFF) sim $(CONFIG) hbm2kv $$settings $(SIGNOFF_SIM_ARGS)"; \
+	$(SIGNOFF) sim $(CONFIG) hbm2kv $$settings $(SIGNOFF_SIM_ARGS)
 
-# power-up at typical; the bench always runs both the 1 us and the 10 us ramp
+# power-up at typical, a ramp of TRISE and one ten times longer
 ramp: build
-	@case "$(TRISE)" in 1us|10us) ;; *) echo "make ramp: TRISE must be 1us or 10us, the ramps the bench runs"; exit 1;; esac
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at vdd=$(VDD)
+	@settings=$$($(PICK) --target "make ramp" --corner=tt --vdd='$(VDD)' --trise='$(TRISE)') || exit 1; \
+	echo "$(SIGNOFF) sim $(CONFIG) ramp $$settings $(SIGNOFF_SIM_ARGS)"; \
+	$(SIGNOFF) sim $(CONFIG) ramp $$settings $(SIGNOFF_SIM_ARGS)
 
-# tester sequence at a process corner
+# tester sequence at the corner of a process nearest TEMP
 selftest: build
-	@corner=$$($(PYTHON) scripts/pick_corner.py --config signoff/petal_clamp.limits.toml --process $(CORNER) $(if $(TEMP),--temp $(TEMP))) || exit 1; \
-	$(SIGNOFF) sim $(CONFIG) selftest --corner $$corner
+	@settings=$$($(PICK) --target "make selftest" --corner='$(CORNER)' $(if $(TEMP),--temp='$(TEMP)')) || exit 1; \
+	echo "$(SIGNOFF) sim $(CONFIG) selftest $$settings $(SIGNOFF_SIM_ARGS)"; \
+	$(SIGNOFF) sim $(CONFIG) selftest $$settings $(SIGNOFF_SIM_ARGS)
 
 # each block's short bench at the crossings of the ranges, outside sign-off
 crossings: build

@@ -1,12 +1,16 @@
 ramp: power-up of vdd5 must not fire the clamp
 
 .include spice/petal_clamp.spice
-.param trise=1u v18_from=0 v18_to=0 v18_at=1.2 v18_edge=1u
+.param trise=1u
+.param tramp=1u v18_from=0 v18_to=0 v18_at=1.2 v18_edge=1u
+
+* fast ramp's rise, read by the control section
+.csparam trise={trise}
 
 * supplies; vdd18 from its own source through 1 kohm, either order
-vsupply supply 0 pwl(0 0 {trise} {vdd})
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd5 1
-vlow low_src 0 pwl(0 {v18_from*vdd18} {v18_at*trise} {v18_from*vdd18} {v18_at*trise+v18_edge} {v18_to*vdd18})
+vlow low_src 0 pwl(0 {v18_from*vdd18} {v18_at*tramp} {v18_from*vdd18} {v18_at*tramp+v18_edge} {v18_to*vdd18})
 rlow low_src vdd18 1k
 cvdd18 vdd18 0 1n
 
@@ -25,22 +29,31 @@ let worst_ua = 0
 let worst_gate = 0
 let worst_case = 0
 let case = 0
-* cases: 1 us and 10 us ramps; vdd18 mode 0 off, 1 on, 2 rising after vdd5, 3 falling while vdd5 is up
-foreach rise 1u 10u
+* Scale the vdd18 edge, the 2 us tail and the 2 ns step with trise, so that a run
+* takes about as long at any trise. The default 1 us is the run that false_trigger judges.
+let scale = trise/1u
+let edge = 1u*scale
+let step = 2n*scale
+alterparam v18_edge=$&edge
+
+* cases: trise and ten times trise; vdd18 mode 0 off, 1 on, 2 rising after vdd5, 3 falling while vdd5 is up
+foreach slow 1 10
   foreach mode 0 1 2 3
     let case = case + 1
-    alterparam trise=$rise
+    let rise = trise*$slow
+    let rise_us = rise*1e6
+    alterparam tramp=$&rise
     let from = $mode eq 1 | $mode eq 3
     let to = $mode eq 1 | $mode eq 2
     alterparam v18_from=$&from
     alterparam v18_to=$&to
     reset
-    let stop = 2.5*$rise + 2u
-    tran 2n $&stop
+    let stop = 2.5*rise + 2u*scale
+    tran $&step $&stop
     meas tran clamp_peak max i(vclamp)
     meas tran gate_peak max v(xdut.gate)
     let clamp_now = clamp_peak*1e6
-    echo "ramp case $&case: rise $rise vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V"
+    echo "ramp case $&case: rise $&rise_us us vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V"
     if clamp_now > worst_ua
       let worst_ua = clamp_now
       let worst_case = case

@@ -48,9 +48,9 @@ make test     # build, the measurement scripts' tests, the logic's tests, signof
 | Target | Runs |
 |---|---|
 | make sim | hbm2kv at tt |
-| make hbm KV=2 CORNER=ss TEMP=125 | the zap bench at that kV (2 or 4), at the corner of that process and temperature |
-| make ramp VDD=5.5 TRISE=1us | the ramp bench at tt, which runs both the 1 us and the 10 us ramp |
-| make selftest CORNER=ff | the tester sequence on transistors at the corner of that process |
+| make hbm KV=3 CORNER=ss TEMP=27 | hbm2kv at that kV, at the corner of that process nearest TEMP, run at TEMP |
+| make ramp VDD=2.7 TRISE=500ns | the ramp bench at tt and that supply, with a ramp of TRISE and one ten times longer |
+| make selftest CORNER=ff TEMP=27 | the tester sequence on transistors at the corner of that process nearest TEMP, run at TEMP |
 | make crossings | each block's short bench at the crossings of the ranges, outside sign-off |
 | make layout | each cell's Magic script, which writes build/layout/CELL.gds |
 | make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
@@ -58,6 +58,19 @@ make test     # build, the measurement scripts' tests, the logic's tests, signof
 | make test | what .ci/run runs |
 
 Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
+
+The values of make hbm, ramp and selftest are checked by scripts/pick_corner.py before any simulation starts. A value outside the table below stops the target with a one-line message and a non-zero exit.
+
+| Variable | Default | Takes |
+|---|---|---|
+| KV | 2 | above 0 and up to 8 kV |
+| CORNER | tt | a process (tt, ss, ff) or a corner name (ss_hot) |
+| TEMP | the corner's own | -40 to 125 C |
+| VDD | 5.5 | 2.7 to 5.5 V |
+| TRISE | 1us | 10 ns to 1 ms, written as 500ns, 1us, 0.5u or 10us |
+| SIGNOFF_SIM_ARGS | none | more options for `signoff sim` (-j 2, --out DIR) |
+
+Without TEMP, a process with one corner runs at that corner, and ss, which has two, needs TEMP. With TEMP, the corner of that process nearest in temperature is taken, the hotter one on a tie, and run at TEMP. So ss at 27 C runs ss_cold's models and supplies at 27 C. make hbm sets the kv parameter of hbm2kv, and hbm4kv is left to its own row. The ramp bench scales its vdd18 edge, its 2 us of settling and its 2 ns time step with TRISE, so a run takes about as long at any TRISE. At the default 1 us the run is the one that false_trigger judges. make selftest also runs the 10 mismatch samples of the test rows at the chosen corner, which `SIGNOFF_SIM_ARGS="--samples 0"` leaves out.
 
 ## Results
 
