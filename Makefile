@@ -60,8 +60,9 @@ extract: layout-build
 model-check:
 	@echo "make model-check: the real-number model is not written yet"; exit 1
 
+# the logic through the kit's OpenROAD flow, routed and timed at slow and fast
 flow:
-	@echo "make flow: the logic's OpenROAD flow script is not written yet"; exit 1
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # measurement scripts' own tests
 test-measure:

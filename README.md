@@ -36,7 +36,7 @@ The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It r
 
 ## Set-up and use
 
-You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen and KLayout, and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
+You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD, the OpenROAD flow scripts (ORFS) under $FLOW_HOME, and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
 
 From a clean clone:
 
@@ -54,7 +54,8 @@ make test     # build, the measurement scripts' tests, the logic's tests, signof
 | make crossings | each block's short bench at the crossings of the ranges, outside sign-off |
 | make layout | each cell's Magic script, which writes build/layout/CELL.gds |
 | make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
-| make model-check, make flow | not built yet: each stops with a message and a non-zero exit |
+| make flow | the tester logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners |
+| make model-check | not built yet: it stops with a message and a non-zero exit |
 | make test | what .ci/run runs |
 
 Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
@@ -81,11 +82,25 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | test_count_mismatch | at most 1 clock | selftest | extracted | 0.13 to 0.53 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
 
-The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model, logic-bench and flow rows have no bench yet. Every unmet row and every part not built stands in signoff/pending.
+The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model and logic-bench rows have no bench yet, and the flow rows were not yet part of this run (see Logic flow). Every unmet row and every part not built stands in signoff/pending.
 
-What has not been run: the model, the logic's command bench and its flow do not exist yet, and the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+What has not been run: the model and the logic's command bench do not exist yet, and the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
+
+## Logic flow
+
+`make flow` runs scripts/flow.sh through `signoff sim`. The script takes rtl/selftest_ctrl.sv through the kit's stock OpenROAD flow on sky130hd, from synthesis (Yosys with its built-in slang front end) to the routed 6_final stage, on two cores. The flow's work folders are placed in the bench's run folder under orfs/, and nothing is written under $FLOW_HOME. flow/config.mk sets the design, and flow/constraint.sdc sets the 50 ns clock on clk and the 5 % derate, early and late, on every cell and net.
+
+The flow repairs and times two corners in one run, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. Port budgets count from the mean clock arrival at the registers, so the flow's own repair after the clock tree is skipped, and flow/post_cts.tcl reads the constraints again against the built tree before it repairs timing and legalises. start, rst_n and every output have an external delay of 10 ns (max) and 0 ns (min). sense_out and rail_low are asynchronous, and each enters a two-flip-flop synchroniser. In place of a clocked budget, each is held to 5 ns from its pin to its first stage, and its hold check is dropped.
+
+| Figure | Limit | Value | Worst at |
+|---|---|---|---|
+| setup_slack_ns | at least 0 | 4.3745 ns | slow |
+| hold_slack_ns | at least 0 | 0.1376 ns | fast |
+| violations | at most 0 | 0 | |
+
+The slacks come from an OpenROAD session of their own (flow/timing.tcl) on 6_final.odb with both corners loaded, the flow's extracted 6_final.spef and the constraints read again as after the tree. The session's check_setup must be clean. The worst setup slack is the 5 ns bound on the synchronisers' inputs, and every clocked path has more than 27 ns. violations adds up the detailed router's DRC report, the nets that break the antenna rule after the router's last repair, and the final report's max slew, max capacitance and max fanout violators. The figures come from `signoff sim signoff/petal_clamp.toml flow --corner tt -j 2`, which takes about a minute. The flow's own `make lvs` is not run, because it fails as installed on sky130hd, and neither is its KLayout DRC.
 
 ## Layout
 
@@ -121,7 +136,8 @@ The tester sequence at tt (selftest): fire collapses the rail behind the tester'
 |---|---|
 | spice/ | one hand-written subcircuit a block; spice/petal_clamp.spice is typed out by scripts/gen_top.py |
 | rtl/ | the tester logic |
-| benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the zap figures' script |
+| flow/ | the OpenROAD flow's configuration, constraints and routed timing script for the tester logic |
+| benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the figures' scripts |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, the logic's testbench, cases and planted faults |
 | layout/ | one Magic script a drawn block |
