@@ -65,8 +65,9 @@ extract: layout-build
 		$(SIGNOFF) extract signoff/$$cell.toml || exit 1; \
 	done
 
-model-check:
-	@echo "make model-check: the real-number model is not written yet"; exit 1
+# the model against the blocks and the transistors, every corner
+model-check: build
+	$(SIGNOFF) sim $(CONFIG) model
 
 # the logic through the kit's OpenROAD flow, routed and timed at slow and fast
 flow:

@@ -15,7 +15,7 @@ from benches.model.common import BenchError, block_parameters, copy_deck, enviro
 MODEL_SOURCES = ["model/petal_clamp.sv", "benches/model/zap_model.sv"]
 
 # zaps on the model: (kV, stop, fixed step)
-MODEL_ZAPS = [(2, 400, 10), (4, 3000, 20)]
+MODEL_ZAPS = [(2, 3000, 20), (4, 3000, 20)]
 
 
 def read_wave(path):
@@ -62,6 +62,11 @@ def main():
     print(f"peak_rail_model_v = {peak_2kv:.4f}")
     print(f"peak_rail_transistors_v = {transistors:.4f}")
     print(f"peak_rail_error_v = {abs(peak_2kv - transistors):.4f}")
+    after = model[2]["time"] >= 1.001e-6
+    if not np.any(after):
+        print("model bench: the 2 kV model run ends before 1 us", file=sys.stderr)
+        return 1
+    print(f"rail_after_1us_model_v = {float(np.max(model[2]['rail'][after])):.4f}")
     print(f"peak_rail_model_4kv_v = {peak_4kv:.4f}")
     print(f"gate_peak_model_4kv_v = {float(np.max(gate_4kv)):.4f}")
     print(f"gate_rise_crossings_4kv = {rising_crossings(gate_4kv, 0.5 * float(np.max(gate_4kv)))}")

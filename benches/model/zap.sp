@@ -22,7 +22,7 @@ crail_low rail_low 0 50f
 .control
 set num_threads=1
 save vdd5 xdut.gate
-tran 0.05n 400n 0 0.5n
+tran 0.05n 3u 0 0.5n
 meas tran peak_rail_v max v(vdd5)
 meas tran peak_gate_v max v(xdut.gate)
 wrdata zap_transistors.txt v(vdd5) v(xdut.gate)
