@@ -26,5 +26,7 @@ meas tran q_zap integ i(vzap_in) from=0 to=3u
 meas tran q_clamp integ i(vclamp) from=0 to=3u
 let clamp_charge_pct = 100*q_clamp/q_zap
 print clamp_charge_pct
+set filetype=binary
+write zap.raw v(vdd5) v(xdut.gate) v(xdut.rc) v(xdut.kick) i(vzap_in) i(vclamp)
 .endc
 .end

@@ -52,6 +52,10 @@ foreach slow 1 10
     tran $&step $&stop
     meas tran clamp_peak max i(vclamp)
     meas tran gate_peak max v(xdut.gate)
+    if case = 2
+      set filetype=binary
+      write ramp_fast_on.raw v(vdd5) v(vdd18) v(xdut.gate) i(vclamp)
+    end
     let clamp_now = clamp_peak*1e6
     echo "ramp case $&case: rise $&rise_us us vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V"
     if clamp_now > worst_ua
