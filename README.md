@@ -55,7 +55,7 @@ make test     # build, the measurement scripts' tests, the logic's tests, signof
 | make layout | each cell's Magic script, which writes build/layout/CELL.gds |
 | make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
 | make flow | the tester logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners |
-| make model-check | not built yet: it stops with a message and a non-zero exit |
+| make model-check | the model bench at every corner: block simulations, the model's parameters, its 2 kV and 4 kV zaps and the transistors' 2 kV zap |
 | make test | what .ci/run runs |
 
 Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
@@ -100,6 +100,37 @@ The same run meets the project's own rows on the extracted blocks: the HBM netwo
 What has not been run: the model and the logic's command bench do not exist yet, and the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
+
+## Model
+
+model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulated in Icarus with a fixed time step. It holds the fourth-order HBM network with the 10 pF board (or, in test mode, the tester's 3.3 V behind 10 ohm onto the domain's 1 nF), and four nodes: the rail, the clamp gate, kick and rc. The clamp, the trigger and the hold diode are EKV channels (subthreshold to saturation, with mobility and length modulation). The capacitance between the four nodes is a Maxwell matrix, whose gate terms follow the gate voltage from off to inverted, so the gate-drain coupling is in it. The bleed, the sense divider, the keeper with its release and lag, the injector, the comparator's trip and delay, and the rail-sag detector's two thresholds complete it. Each step solves the four nodes by linearised backward Euler, because the clamp's conductance makes the rail stiff.
+
+The model has no parameter of its own. The model bench (benches/model/bench.py, a command bench of signoff/petal_clamp.toml) simulates the blocks at the corner through the netlists that signoff gives it (the slice's I-V over gate and drain and its capacitance, the trigger's I-V and RC, the hold diode with its PNP, the bleed, the keeper's sweep and step, the small blocks' capacitance, the comparator, the rail-sag detector and the injector), fits the parameters for that run only (benches/measure/model_params.py), runs the model at 2 kV and 4 kV for 3 us, and runs the transistors' 2 kV zap itself.
+
+| Figure | Row | Limit | tt (model bench run `signoff sim signoff/petal_clamp.toml model --corner tt`) |
+|---|---|---|---|
+| peak_rail_error_v | model_agreement | at most 0.3 V | 0.074 V (model 3.255 V, extracted transistors 3.329 V) |
+| peak_rail_model_v | model_peak_rail_2kv (own) | at most 6.0 V | 3.255 V |
+| rail_after_1us_model_v | model_rail_settle (own) | at most 1.0 V | 0.0015 V |
+| gate_rise_crossings_4kv | model_no_retrigger_4kv (stretch) | exactly 1 | 1 (peak rail 4.45 V on the model) |
+
+The model bench takes about 75 s a corner. The model follows the peak closely, and departs after about 50 ns, when the rail has fallen below the gate, because the slice's capacitance is taken with 3.3 V on the drain and its channel fit is loosest in triode and subthreshold (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.9 V against the transistors' 1.0 V.
+
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider 1.5 times), a fast hold (a tenth) and a comparator that never falls. It checks the verdict, the count against the model's own high time within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (52 cases). In the tt run, the healthy part held for 8.01 us on the model (160 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The model's healthy hold is longer than the transistors' 6.74 us, and its rail falls to 1.57 V against about 1 V.
+
+## Planted faults
+
+Each [[fault]] of signoff/petal_clamp.toml is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and the named row must fail on that copy.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| dead_trigger | the top wires the detector's kick pin to rc | clamp_fires |
+| open_source_trunk | the clamp array's source trunk is left open in the top | test_pass |
+| short_bleed | the bleed is drawn and entered at a tenth of its length (5.63 um fingers, l = 56) | model_rail_settle, on the model through its fitted bleed |
+| fire_not_reset_gated | fire leaves the logic without the reset gate | the logic's testbench |
+| slice_source_via | the slice's source columns lose their via3 (signoff/clamp_slice.toml) | LVS |
+
+Under short_bleed the model's rail rises to 6.87 V after the gate lets go, while the transistors' 2 kV run reaches 4.90 V, so the model also misses model_agreement there (`signoff sim` of the model bench at tt on a patched copy).
 
 ## Logic flow
 
@@ -149,6 +180,7 @@ The tester sequence at tt (selftest): fire collapses the rail behind the tester'
 |---|---|
 | spice/ | one hand-written subcircuit a block; spice/petal_clamp.spice is typed out by scripts/gen_top.py |
 | rtl/ | the tester logic |
+| model/ | the real-number model |
 | flow/ | the OpenROAD flow's configuration, constraints and routed timing script for the tester logic |
 | benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the figures' scripts |
 | signoff/ | the configuration, the locked limits and the pending list |
