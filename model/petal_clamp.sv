@@ -44,7 +44,7 @@ module petal_clamp_model (
     real injector_i_max, injector_v_knee;
     real comparator_trip_v, comparator_delay;
     real sag_fall_v, sag_rise_v;
-    real slice_cgg_off, slice_cgg_on, slice_cgd_off, slice_cgd_on, slice_cap_v, slice_cap_w;
+    real slice_cgg_off, slice_cgg_on, slice_cdg_off, slice_cdg_on, slice_cap_v, slice_cap_w, slice_cgd;
     real slice_cdd;
     real c_rail, c_gate, c_kick, c_rc;
     real c_rail_gate, c_rail_kick, c_rail_rc, c_gate_kick, c_gate_rc, c_kick_rc;
@@ -110,10 +110,11 @@ module petal_clamp_model (
         sag_rise_v        = required("sag_rise_v");
         slice_cgg_off     = required("slice_cgg_off");
         slice_cgg_on      = required("slice_cgg_on");
-        slice_cgd_off     = required("slice_cgd_off");
-        slice_cgd_on      = required("slice_cgd_on");
+        slice_cdg_off     = required("slice_cdg_off");
+        slice_cdg_on      = required("slice_cdg_on");
         slice_cap_v       = required("slice_cap_v");
         slice_cap_w       = required("slice_cap_w");
+        slice_cgd         = required("slice_cgd");
         slice_cdd         = required("slice_cdd");
         c_rail            = required("c_rail");
         c_gate            = required("c_gate");
@@ -174,8 +175,9 @@ module petal_clamp_model (
         return slice_cgg_off + (slice_cgg_on - slice_cgg_off) * sigmoid((gate - slice_cap_v) / slice_cap_w);
     endfunction
 
-    function automatic real slice_cgd(input real gate);
-        return slice_cgd_off + (slice_cgd_on - slice_cgd_off) * sigmoid((gate - slice_cap_v) / slice_cap_w);
+    // Drain charge against the gate; in inversion the channel shares its charge with the drain
+    function automatic real slice_cdg(input real gate);
+        return slice_cdg_off + (slice_cdg_on - slice_cdg_off) * sigmoid((gate - slice_cap_v) / slice_cap_w);
     endfunction
 
     // Source into the rail: the HBM coil, or the tester behind its resistor
@@ -206,13 +208,14 @@ module petal_clamp_model (
         f_rc   = i_det - i_inj;
     endtask
 
-    // Maxwell capacitance matrix at the present gate voltage
+    // Capacitance matrix at the present gate voltage
+    // A MOS transistor's transcapacitances are not reciprocal, so the rail's row takes the slice's
+    // drain-gate term and the gate's row its gate-drain term. The other couplings are symmetric.
     task automatic capacitance(input real gate);
         cap[RAIL][RAIL] = C_BOARD + (test_mode ? C_DOMAIN : 0.0) + slices * slice_cdd + c_rail;
         cap[GATE][GATE] = slices * slice_cgg(gate) + c_gate;
         cap[KICK][KICK] = c_kick;
         cap[RC][RC]     = c_rc;
-        cap[RAIL][GATE] = -slices * slice_cgd(gate) + c_rail_gate;
         cap[RAIL][KICK] = c_rail_kick;
         cap[RAIL][RC]   = c_rail_rc;
         cap[GATE][KICK] = c_gate_kick;
@@ -221,6 +224,8 @@ module petal_clamp_model (
         for (int row = 0; row < N; row++)
             for (int col = 0; col < row; col++)
                 cap[row][col] = cap[col][row];
+        cap[RAIL][GATE] = -slices * slice_cdg(gate) + c_rail_gate;
+        cap[GATE][RAIL] = -slices * slice_cgd + c_rail_gate;
     endtask
 
     // Solve jac dv = rhs in place by Gaussian elimination with partial pivoting

@@ -166,11 +166,11 @@ def parameters(folder, top_netlist, temperature_c):
     result.update(zip(("clamp_is", "clamp_vt", "clamp_n", "clamp_theta", "clamp_lambda"), clamp))
 
     # clamp slice capacitance
-    gate_rows = np.array([[float(bias)] + values for bias, values in _rows(path("slice_cap.txt"), "gate_cap", 3)])
+    gate_rows = np.array([[float(bias)] + values for bias, values in _rows(path("slice_cap.txt"), "gate_cap", 4)])
     drain_rows = np.array([[float(bias)] + values for bias, values in _rows(path("slice_cap.txt"), "drain_cap", 3)])
-    cgg_off, cgg_on, cgd_off, cgd_on, centre, width = fit_logistic(gate_rows[:, 0], gate_rows[:, 1], gate_rows[:, 2])
-    result.update(slice_cgg_off=cgg_off, slice_cgg_on=cgg_on, slice_cgd_off=cgd_off, slice_cgd_on=cgd_on,
-                  slice_cap_v=centre, slice_cap_w=width)
+    cgg_off, cgg_on, cdg_off, cdg_on, centre, width = fit_logistic(gate_rows[:, 0], gate_rows[:, 1], gate_rows[:, 2])
+    result.update(slice_cgg_off=cgg_off, slice_cgg_on=cgg_on, slice_cdg_off=cdg_off, slice_cdg_on=cdg_on,
+                  slice_cap_v=centre, slice_cap_w=width, slice_cgd=float(np.mean(gate_rows[:, 3])))
     span = drain_rows[:, 0] <= 5.5
     result["slice_cdd"] = float(np.trapezoid(drain_rows[span, 1], drain_rows[span, 0]) / 5.5)
 
