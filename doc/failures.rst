@@ -111,3 +111,13 @@ The ff_hot corner runs vdd18 at 1.98 V, the specification's limit across a 1.8 V
 3. Attempt 2 with en_b driven by a pfet four times wider and pbias held by a pfet four times wider. rail_sag at ff_hot gave 2.037 V, now limited by the sag tail device xmrt, whose tail node the step kicks below vss, and the powered zap at 4 kV gave 1.986 V against 2.015 V for the present schematic (hbm_powered at ff_hot, all blocks schematic, trial).
 
 Any switch that holds a node at a rail has some resistance, so a coupled edge moves the node by a few millivolts, and at 1.98 V there is no margin left for that. The two rows therefore stay unmet at ff_hot and listed, and the circuit was left as it is.
+
+Model gate pulled down by the slice's drain-gate capacitance
+------------------------------------------------------------
+
+The first model used one gate-drain capacitance for the slice, read with the gate driven (the drain's charge against the gate, 40 fF a slice in inversion). In test mode the collapsing rail then coupled the held gate down by about 0.2 V, so the model's gate held 1.2 V, its rail fell only to 1.57 V and its hold was 8.0 us against the transistors' 6.74 us (logic bench at tt against selftest at tt). On the zap its rail was 1.9 V at 100 ns against 1.0 V. In inversion the channel shares its charge with the drain, so a MOS transistor's transcapacitances are not reciprocal, and the gate's charge against the drain is only 22 fF a slice. The slice bench now drives the gate and the drain in turn at each gate bias, and the model's rail row takes the drain-gate term and its gate row the gate-drain term. The hold is then 7.03 us with the rail at 1.24 V, and the 2 kV peak agrees within 0.013 V (model and logic benches at tt, ``signoff sim``).
+
+Model in Icarus
+---------------
+
+Icarus Verilog 13 refused a ``case`` on a string, an associative array and a task named ``solve`` (a SystemVerilog keyword), so the model takes its parameters as plusargs, one ``$value$plusargs`` each, and a missing one stops the run. At a 2 ps step a microsecond of zap took about 130 s, so the zap runs use 20 ps, which moved the 2 kV peak by 0.5 mV against 5 ps (model at tt, parameters of the tt model bench run).

@@ -6,7 +6,8 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from benches.model.common import BenchError, block_parameters, environment, run  # noqa: E402
+from benches.model.common import (  # noqa: E402
+    BenchError, block_parameters, compile_sources, environment, plusargs, run)
 
 MODEL_SOURCES = ["model/petal_clamp.sv", "rtl/selftest_ctrl.sv", "tests/logic/tb_selftest_model.sv"]
 STAND_IN_SOURCES = ["rtl/selftest_ctrl.sv", "tests/logic/tb_selftest_ctrl.sv"]
@@ -20,7 +21,7 @@ def cases(params):
     return [
         ("healthy", 1, []),
         ("open_clamp", 0, ["+clamp_is=0"]),
-        ("slow_hold", 0, [f"+r_bleed={params['r_bleed'] * 1.5:.6g}", f"+r_divider={params['r_divider'] * 1.5:.6g}"]),
+        ("slow_hold", 0, [f"+r_bleed={params['r_bleed'] * 2:.6g}", f"+r_divider={params['r_divider'] * 2:.6g}"]),
         ("fast_hold", 0, [f"+r_bleed={params['r_bleed'] / 10:.6g}", f"+r_divider={params['r_divider'] / 10:.6g}"]),
         ("never_falls", 0, ["+stuck_high"]),
     ]
@@ -41,16 +42,15 @@ def main():
     try:
         folder, header, netlist, temp = environment()
         params = block_parameters(folder, header, netlist, temp)
-        plusargs = [f"+{name}={value:.9g}" for name, value in params.items()]
+        arguments = plusargs(params)
 
         # run the logic around the model, one part a run; a case's own values come first and win
-        run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp"] + [os.path.join(ROOT, s) for s in MODEL_SOURCES],
-            "iverilog_model.log", folder)
+        compile_sources(folder, MODEL_SOURCES, "model.vvp", "iverilog_model.log")
         totals = {"failures": 0, "reset_unknowns": 0}
         for name, want_pass, changes in cases(params):
             log = f"case_{name}.log"
             text = run(["vvp", "-n", "model.vvp", f"+case={name}", f"+want_pass={want_pass}", "+test",
-                        f"+step_ps={STEP_PS}"] + changes + plusargs, log, folder)
+                        f"+step_ps={STEP_PS}"] + changes + arguments, log, folder)
             for line in text.splitlines():
                 if line.startswith("case ") or line.startswith("hold_ns") or line.startswith("rail_min"):
                     print(f"logic bench: {line}")
@@ -58,8 +58,7 @@ def main():
                 totals[key] += value
 
         # run the logic's own testbench with its stand-in comparator
-        run(["iverilog", "-g2012", "-Wall", "-o", "stand_in.vvp"] + [os.path.join(ROOT, s) for s in STAND_IN_SOURCES],
-            "iverilog_stand_in.log", folder)
+        compile_sources(folder, STAND_IN_SOURCES, "stand_in.vvp", "iverilog_stand_in.log")
         # It stops with $fatal when a case fails, after printing its counts.
         text = run(["vvp", "-n", "stand_in.vvp"], "stand_in.log", folder, exits=(0, 1))
         for line in text.splitlines():

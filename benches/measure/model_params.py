@@ -17,11 +17,7 @@ class ParameterError(Exception):
 
 def read_table(path, columns, header=True):
     """Rows of numbers from an ngspice wrdata file, exactly `columns` wide."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ParameterError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     rows = []
     for number, line in enumerate(lines[1:] if header else lines, start=2 if header else 1):
         if not line.strip():
@@ -41,15 +37,18 @@ def read_table(path, columns, header=True):
     return table
 
 
-def read_named(path):
-    """Lines of 'key value value ...' as {key: [values]}."""
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise ParameterError(f"cannot read {path}: {error}") from error
+
+
+def read_named(path):
+    """Lines of 'key value value ...' as {key: [values]}."""
     named = {}
-    for line in lines:
+    for line in read_lines(path):
         words = line.split()
         if not words:
             continue
@@ -126,11 +125,7 @@ def crossing_time(time, signal, level):
 
 def top_capacitance(path):
     """Capacitors of the top netlist to ground: (on the rail, on the gate)."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ParameterError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     rail = 0.0
     gate = 0.0
@@ -245,13 +240,8 @@ def parameters(folder, top_netlist, temperature_c):
 
 def _rows(path, key, count):
     """Lines of path that start with key, as (first number, remaining numbers)."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ParameterError(f"cannot read {path}: {error}") from error
     rows = []
-    for line in lines:
+    for line in read_lines(path):
         words = line.split()
         if words and words[0] == key:
             if len(words) != count + 1:

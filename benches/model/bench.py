@@ -10,7 +10,8 @@ sys.path.insert(0, ROOT)
 
 from benches.measure import model_params  # noqa: E402
 from benches.measure.zap import rising_crossings  # noqa: E402
-from benches.model.common import BenchError, block_parameters, copy_deck, environment, run  # noqa: E402
+from benches.model.common import (  # noqa: E402
+    BenchError, block_parameters, compile_sources, copy_deck, environment, plusargs, run)
 
 MODEL_SOURCES = ["model/petal_clamp.sv", "benches/model/zap_model.sv"]
 
@@ -32,15 +33,14 @@ def main():
     try:
         folder, header, netlist, temp = environment()
         params = block_parameters(folder, header, netlist, temp)
-        plusargs = [f"+{name}={value:.9g}" for name, value in params.items()]
+        arguments = plusargs(params)
 
         # zap the model
-        run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp"] + [os.path.join(ROOT, s) for s in MODEL_SOURCES],
-            "iverilog.log", folder)
+        compile_sources(folder, MODEL_SOURCES, "model.vvp", "iverilog.log")
         model = {}
         for kv, stop_ns, step_ps in MODEL_ZAPS:
             wave_file = f"model_{kv}kv.csv"
-            run(["vvp", "-n", "model.vvp"] + plusargs +
+            run(["vvp", "-n", "model.vvp"] + arguments +
                 [f"+kv={kv}", f"+stop_ns={stop_ns}", f"+step_ps={step_ps}", f"+wave={wave_file}", "+every=5"],
                 f"model_{kv}kv.log", folder)
             model[kv] = read_wave(os.path.join(folder, wave_file))

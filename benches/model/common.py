@@ -70,3 +70,13 @@ def block_parameters(folder, header, netlist, temp):
     for name, error in fits.items():
         print(f"model parameters: {name} channel fit, rms weighted error {error:.3f}")
     return params
+
+
+def compile_sources(folder, sources, output, log):
+    """Compile SystemVerilog from the project into the run folder."""
+    run(["iverilog", "-g2012", "-Wall", "-o", output] + [os.path.join(ROOT, source) for source in sources], log, folder)
+
+
+def plusargs(params):
+    """The model's parameters as vvp plusargs."""
+    return [f"+{name}={value:.9g}" for name, value in params.items()]
