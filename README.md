@@ -2,6 +2,8 @@
 
 petal-clamp is the supply ESD power clamp of the 5 V stimulator and charger domain (vdd5, 2.7 to 5.5 V) of a wearable medical chip on SKY130. It holds vdd5 under 6.0 V during a 2 kV human-body-model zap, stays off on any supply ramp of 1 us or slower, and has a test mode that the production tester fires to prove that the clamp works. It is placed beside the pads as a hard block.
 
+The user guide for the chip integrator and the production test engineer, with the electrical characteristics, curves and self-test procedure, is doc/datasheet.md.
+
 The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs no inverter chain and no latch. A zap lifts vdd5 faster than the RC node can follow, so the PMOS trigger opens and charges the gate of a 6 mm nfet_g5v0d10v5 array through a diode-connected PMOS. The diode holds that charge when the rail collapses, and a res_high_po bleed lets the gate decay over microseconds, which keeps the clamp on for the whole pulse. On a slow ramp a keeper holds the clamp gate low against the clamp's own gate-drain coupling. The held gate switches the keeper off, so a zap's hold is never drained by it.
 
 ```

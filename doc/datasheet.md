@@ -1,0 +1,274 @@
+# petal-clamp datasheet
+
+petal-clamp is the supply ESD power clamp of the 5 V stimulator and charger domain (vdd5) of a wearable medical chip on SKY130. It holds vdd5 under 6.0 V during a 2 kV human-body-model (HBM) zap, stays off on any supply ramp of 1 us or slower, and has a test mode that the production tester fires to show that the clamp conducts. You place it beside the pads as a hard block, with its tester logic (selftest_ctrl) in the 1.8 V domain.
+
+## How it works
+
+The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs no inverter chain and no latch.
+
+A zap lifts vdd5 faster than the RC discriminator can follow. R_det (res_high_po, about 12 kohm) and C_det (a 30 by 30 um cap_mim_m3_1 of about 1.8 pF) set a time constant near 30 ns, so the rc node lags the rail and the PMOS trigger Mt (pfet_g5v0d10v5, 400 um at L = 0.5 um) opens. Mt drives the kick node, and the diode-connected PMOS Mh (pfet_g5v0d10v5, 400 um) passes that charge onto the clamp gate. When the rail collapses, Mh turns off and holds the charge on the gate. A res_high_po bleed of about 520 kohm, in parallel with the comparator's 2.4 Mohm divider, lets the gate decay over microseconds, which keeps the clamp on for the whole HBM pulse. Mh's n-well reaches the gate through R_well (about 100 kohm), so the well follows kick and the channel, not the source junction, carries the charge.
+
+The clamp itself is 6 mm of nfet_g5v0d10v5 at L = 0.5 um, built as 100 slices of one finger pair each (two 30 um fingers) in four rows of 25. Each slice has its own p+ guard ring. The drains are on vdd5, the sources on vssc and the bodies on vss. The slices are joined by metal straps (vdd5 on metal5, vssc on metal4, the gate on metal3), and each row is fed at its centre from a trunk that runs from the pins midway up the array.
+
+On a slow supply ramp rc follows the rail, so the trigger stays off. The clamp's own gate-drain capacitance still couples about 8 uA onto its gate on a 1 us ramp, and the bleed alone would let the gate rise past the clamp's threshold. The gate keeper Mpd (nfet_g5v0d10v5, W/L = 10) holds the gate near vss. Its gate, keep, follows vdd5 through R_keep (about 1 Mohm) about 20 ns late, and a 10 kohm res_high_po in its source caps its current near 0.4 mA, so the trigger always outpulls it. In a zap the held gate turns on Mr, which pulls keep low whenever the gate is above about 0.7 V, so the keeper releases and does not drain a held gate. Mr has no pull-up on the gate, so the held gate still decays through the bleed.
+
+In test mode the tester logic raises sense_en first. sense_en turns on Mk, which pulls keep low so that the bleed alone sets the hold, and it enables the comparator and the rail-sag detector. The logic then raises fire for two clocks. The fire injector pulls rc low through Mi and Mf (nfet_g5v0d10v5, 10 um each) exactly as a zap would. Mi is driven from fire through a 1.8 V to 5 V cross-coupled level shifter (fire_hv), and Mf is gated by fire itself through 50 kohm, so the injector conducts only while the 1.8 V domain drives fire high, whatever state the shifter powered up in. A res_high_po pull-down of about 100 kohm holds an undriven fire low. The clamp then fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed.
+
+The gate-sense comparator runs from vdd18. A res_high_po divider of eight 300 kohm units puts a quarter of the gate on one input of a pfet_01v8 pair, and vref (0.15 V) is on the other, so sense_out is high while the gate is above about 0.6 V. Beside it, the rail-sag detector divides vdd5 by fifteen and compares the tap with the same vref on a thick-oxide pair, so rail_low is high while vdd5 is below V_sag. V_sag is 2.25 V less the drop of the divider's foot switch and follows no device threshold. A clamp that conducts pulls the tester's supply well below V_sag, so rail_low shows that the clamp carries current and not only that its gate holds charge. With sense_en low the divider's foot is open and draws no current from vdd5, and sense_out and rail_low are held low.
+
+The tester logic, selftest_ctrl, is synthesised on sky130_fd_sc_hd and clocked at 20 MHz. It takes sense_out and rail_low through two-flip-flop synchronisers, counts the comparator's high time in 50 ns clocks and returns done, pass and an 8-bit count. Its sequence and pass rule are given under Self-test procedure.
+
+## Block diagram
+
+```
+ vdd5 ──┬────────────┬──────────────┬──────────────────────┬──────────────────────────────┐
+      R_det      Mt trigger      R_keep                 clamp array       │               │
+        │ rc ───── gate           │ keep ── Mk ◄ sense_en (4 x 25 slices) │            divider 1:15
+        │          drain kick     │   ▲                  gate ◄───┐       │               ├─ tap ─► rail-sag ─► rail_low
+      C_det          │           Mpd  Mr ◄ gate                   │  source ── vssc       │         detector ◄ vref
+        │          Mh diode ──────┴──── gate ─────────────────────┤                    foot ◄ sense_en
+        │  ◄── Mi ◄ fire_hv    well via R_well, PNP       R_bleed, divider 1:4            │
+        │      Mf ◄ fire                                          │      │               vss
+ vss ───┴─────────────────────────────────────────────────────────┘      └─► comparator ─► sense_out
+```
+
+The block and the tester logic are connected as below in test mode.
+
+```
+ tester 3.3 V ── 10 ohm ──┬── vdd5          petal_clamp          selftest_ctrl
+                    1 nF ─┘                                      (vdd18 domain)
+ tester 0.15 V ── 1 kohm ──── vref          sense_en  ◄───────── sense_en
+                                            fire      ◄───────── fire             ◄── clk (20 MHz)
+ 1.8 V supply ─────────────── vdd18         sense_out ─────────► sense_out        ◄── rst_n, start
+ VSS pad ──┬───────────────── vss           rail_low  ─────────► rail_low         ──► done, pass
+           └── strap ──────── vssc                                                ──► count[7:0]
+```
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdd5 | supply | 2.7 to 5.5 V | protected rail and clamp drain |
+| vss | ground | | substrate, every body, the small blocks |
+| vssc | ground | | clamp sources only, joined to vss at the VSS pad outside the block |
+| vdd18 | supply | 1.8 V | level shifter's input stage, comparator and rail-sag detector |
+| fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
+| sense_en | input | 1.8 V | selects test mode, which enables the comparator and rail-sag detector and switches the keeper off |
+| vref | input | analog | reference from the tester, 0.15 V nominal |
+| sense_out | output | 1.8 V | high while sense_en is high and the clamp gate is above four times vref, low whenever sense_en is low |
+| rail_low | output | 1.8 V | high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
+
+The tester logic has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 20 MHz clock from the tester |
+| rst_n | input | asynchronous reset, active low, which also gates fire, so fire is low in reset and at power-up |
+| start | input | a rising edge, sampled on clk, begins one test |
+| sense_out | input | from the comparator, through a two-flip-flop synchroniser |
+| rail_low | input | from the rail-sag detector, through a two-flip-flop synchroniser |
+| sense_en | output | to the block, high from the start of a test until done |
+| fire | output | to the block, high for two clocks |
+| done | output | the result is valid |
+| pass | output | 1 if the test passed, valid while done is high |
+| count[7:0] | output | comparator high time in clocks, saturating at 255 |
+
+### Pins and supplies
+
+No top cell of the whole clamp is drawn. You receive five drawn cells and the top netlist, spice/petal_clamp.spice, which scripts/gen_top.py types out from the drawn slice's pitch and strap widths. The ports of each cell are labelled on these layers.
+
+| Cell | Ports and layers |
+|---|---|
+| clamp_slice | vdd5 on metal5, vssc on metal4, gate on metal3, vss on metal1 of the ring |
+| detector | vdd5, rc and kick on metal2, vss on metal1 |
+| hold | vdd5, kick, well and sense_en on metal2, gate on metal3, vss on metal1 |
+| injector | fire, rc, vdd5, vdd18 and vss on metal1 |
+| gate_sense | every port on metal3 |
+
+The array is assembled from slices at a 2.94 um pitch, four rows of 25, with the vdd5 strap 35.78 um wide on metal5, the vssc strap 30.14 um wide on metal4 and the gate strap 2 um wide on metal3. The vdd5, vssc and gate trunks enter midway up the array and feed each row at its centre, which is what the top netlist's strap ladders assume. Bring vdd5 and vssc to that point from the pads by the shortest path you can, because every resistance in the zap's path adds directly to the peak rail.
+
+vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up. The ramp bench covers each of these orders. Mf keeps the injector off in all of them, because it conducts only while fire is driven high.
+
+## Operating conditions
+
+| Condition | Value | Notes |
+|---|---|---|
+| vdd5 | 2.7 to 5.5 V | the locked corners run 5.5 V, and the corner crossings add 2.7 V |
+| vdd5 power-up ramp | 1 us or slower | faster ramps are not covered |
+| Temperature | -40 to 125 C | |
+| vdd18 | 1.8 V | the corners run 1.62 V (ss) and 1.98 V (ff) |
+| Domain decoupling on vdd5 | 1 nF | as in the powered zap and self-test benches |
+| Tester supply in test mode | 3.3 V through 10 ohm onto vdd5 | the rail-sag check depends on the 10 ohm |
+| vref in test mode | 0.15 V through 1 kohm | as the test-mode benches drive it |
+| clk | 20 MHz (50 ns) | |
+| fire, sense_en | 1.8 V logic from selftest_ctrl | hold both low outside test mode |
+| Zap | positive HBM on vdd5 to vss, 2 kV (4 kV stretch) | the benches use the fourth-order network of Verhaege et al. (100 pF, 1.5 kohm, 7.5 uH, 1 pF stray) with 10 pF of board at the pin |
+
+## Electrical characteristics
+
+Each figure in the table below is marked model, schematic or extracted, after the netlist that gave it. The sign-off run that gave the values is named under the table.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## Curves
+
+Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from `signoff sim` runs on signoff/petal_clamp.toml, with every block extracted from its layout.
+
+![2 kV zap at tt](zap_2kv_tt.png)
+
+The 2 kV zap (hbm2kv at tt, extracted). The trigger lifts kick and the clamp gate within the first nanosecond, the clamp carries the whole pulse, and the held gate is still near 1 V 3 us later while the rail has settled.
+
+![4 kV zap at tt](zap_4kv_tt.png)
+
+The 4 kV zap (hbm4kv at tt, extracted). The circuit is the same, and the rail peaks higher against the 7.0 V stretch row.
+
+![model against transistors at 2 kV](model_2kv_tt.png)
+
+The real-number model against the extracted transistors during the 2 kV zap (the model bench at tt). The model's parameters come from the block simulations of the same run.
+
+![1 us ramp at tt](ramp_1us_tt.png)
+
+A 1 us ramp of vdd5 to 5.5 V with vdd18 on (ramp at tt, extracted). The keeper holds the clamp gate near vss. Most of the small clamp current on a 1 us ramp is displacement current through the capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
+
+![self-test at tt](selftest_tt.png)
+
+The self-test sequence on transistors with the logic acting (selftest at tt, extracted). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out stays high for the hold time given under Reading count.
+
+![hold time at each corner](hold_corners.png)
+
+The comparator's high time after fire (hold_us of the selftest bench) at each corner of the sign-off run, against the 1 to 10 us window.
+
+### Layout
+
+Each cell is drawn by one Magic script in layout/ from the kit's device generators, and the images are drawn by `scripts/plot_layout.py` from the built GDS. The sizes are those of the drawn cells. The array of 100 slices, as the top netlist assumes it, spans 73.5 by 143.1 um.
+
+| Cell | Size, um | Area, um2 |
+|---|---|---|
+| clamp_slice | 3.70 x 35.78 | 132.4 |
+| detector | 50.50 x 55.71 | 2813.4 |
+| hold | 50.60 x 62.14 | 3144.3 |
+| injector | 26.36 x 42.90 | 1130.8 |
+| gate_sense | 136.08 x 137.37 | 18693 |
+
+| clamp_slice | detector | hold | injector | gate_sense |
+|---|---|---|---|---|
+| ![clamp_slice](layout_clamp_slice.png) | ![detector](layout_detector.png) | ![hold](layout_hold.png) | ![injector](layout_injector.png) | ![gate_sense](layout_gate_sense.png) |
+
+## Self-test procedure
+
+The self-test fires the clamp from the tester and checks three things on silicon: that the gate charges and holds for a time inside the window, that the comparator falls again, and that the rail sags, which only a clamp that carries current can cause.
+
+### Set-up
+
+Apply the supplies and inputs in this order, as the selftest bench does:
+
+1. Connect the tester's 3.3 V supply to vdd5 through 10 ohm. The domain's 1 nF is the only other load that the bench places on vdd5, so keep the domain's own circuits idle.
+2. Power vdd18 at 1.8 V.
+3. Apply vref at 0.15 V through 1 kohm.
+4. Start the 20 MHz clock on clk.
+5. Release rst_n.
+6. Raise start. Change start and rst_n from the clk domain, away from the rising edge. The logic is timed for both arriving at most 10 ns after a rising edge of clk.
+
+### Sequence
+
+The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done and pass and raises sense_en. sense_en switches the keeper off and enables the comparator and the rail-sag detector.
+
+The logic then waits 40 clocks (2 us) for the comparator to settle. When sense_en rises, the comparator's tail kicks the divider tap, and sense_out can pulse high for up to about 1 us before it settles low. The settle covers that pulse. At the end of the settle the logic raises fire for two clocks, and the clamp fires.
+
+After fire the logic watches the synchronised sense_out and rail_low. It counts every clock on which the synchronised sense_out is high, and waits for it to fall. After the fall it waits 40 more clocks, then raises done, lowers sense_en and sets pass.
+
+### Pass rule
+
+pass is 1 only if every condition below holds. The windows are timed on the synchronised signals, which trail the pins by two clocks.
+
+| Check | Condition |
+|---|---|
+| settle | sense_out and rail_low are both low on the 40th clock after sense_en rises |
+| rise | sense_out is high on one of the 18 clock edges after fire rises (16 clocks at the pin) |
+| sag | rail_low is high on one of the same 18 clock edges |
+| fall | sense_out falls before count reaches 255 |
+| hold | count is 20 to 200 clocks (1 to 10 us) |
+| guard | sense_out does not rise again within 40 clocks of its fall |
+
+A failed settle check or a missing rise ends the test at once with pass low. A count that reaches 255, or a second rise in the guard, also ends it with pass low.
+
+### Reading count
+
+count is the comparator's high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 6.74 us, a count of 135. Over the four corners of the sign-off run it is 6.69 to 7.76 us, and at the corner crossings of the specification's ranges 5.05 to 9.05 us (101 to 181 clocks). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
+
+### On a fail
+
+| done, pass, count | What it means |
+|---|---|
+| done stays low | the logic did not begin, so check clk, rst_n and start's rising edge |
+| 1, 0, 0 with done 40 clocks after the test began | sense_out or rail_low was high at the end of the settle, because the gate is still held from an earlier test or zap, the comparator is stuck high, or vdd5 is below V_sag |
+| 1, 0, 0 with done 58 clocks after the test began | sense_out did not rise within the window after fire, because the injector, trigger, hold diode or comparator does not work, or vref is wrong |
+| 1, 0, 1 to 19 | the hold is too short, because the gate charged too little or bleeds too fast |
+| 1, 0, 201 to 255 | the hold is too long, or the comparator did not fall |
+| 1, 0, 20 to 200 | the rail did not sag after fire, so the clamp did not carry current, or sense_out rose again after its fall |
+
+Before you reject a part, check the set-up: the 3.3 V supply and its 10 ohm, vdd18, vref and the clock. A stiffer supply or a missing resistor keeps the rail above V_sag, and every part then fails the sag check. vref sets both thresholds, the gate's trip at four times vref and V_sag at about fifteen times vref, so an error in vref moves the count and the sag check together. Then wait at least 10 us, so that the gate has bled off, and raise start again. A new test can begin as soon as done is high. A part that fails again with a correct set-up has failed the self-test.
+
+## Integration notes
+
+Place the block beside the vdd5 and VSS pads, so that the trunks from the pads to the array are short and wide. The zap's full current flows in them (1.27 A peak at 2 kV into a short, hbm_short in the sign-off run), and the simulations place the pads at the block's pins.
+
+Join vssc to vss at the VSS pad by a strap of its own to the pad, not through the core's ground grid. The benches take vssc straight to ground at the pad, so any resistance that you add between vssc and the pad adds to the peak rail, and zap current in the core grid would lift the core's ground. Note that vss also carries part of the zap current. On a powered rail the kit's model sends 17 to 27 % of the clamp's drain current to its body by impact ionisation, and that current leaves through vss (hbm_powered at the four corners, schematic).
+
+Every 5 V PMOS well in the blocks sits inside an n+ ring and every NMOS group inside a p+ ring. When you place the detector, the hold and the injector beside the array, keep their 5 V PMOS wells at the kit's latch-up spacing from the clamp slices. Mh's source junction is the emitter of a vertical PNP that sends part of the trigger's charge into the substrate during a zap, and the clamp slices inject substrate current of their own.
+
+Add no capacitance to the clamp gate. The gate is an internal node, but its trunk and straps run across the array, so keep other wiring off them. The gate's rise in the first nanosecond of a zap sets the peak rail, and the gate's capacitance sets the test-mode hold. Going from 5 to 6 mm of clamp moved the hold at tt from 5.80 to 6.66 us (selftest at tt, schematic gate_sense).
+
+The benches give the domain 1 nF of decoupling. Unpowered, a 2 kV zap with that capacitor peaks at 3.47 to 3.79 V (hbm_powered, sign-off run). In test mode the gate's peak is set by a race between the trigger charging the gate and the clamp emptying that capacitor, so a domain with more decoupling changes the gate's peak, the sag and the hold from what was simulated.
+
+On a powered rail the clamp cannot hold vdd5 to 6.0 V, because the trigger opens only after the rail has stepped by more than its threshold. A 2 or 4 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH with the 1 nF peaks at 7.41 to 7.82 V against the project's own limit of 8.0 V (hbm_powered, sign-off run), and the clamp carries at least 99.97 % of the charge. After such a zap the held clamp goes on drawing current from the powered domain until the gate has bled off, which pulls the domain down by volts for several microseconds. No row judges the depth or length of that sag, so the circuits on the domain must tolerate it.
+
+The self-test shows that the trigger opens, that the hold diode and bleed hold the gate for a time inside the window, and that the clamp conducts at least (3.3 V - V_sag)/10 ohm, which is 70 to 150 mA over the 1.8 to 2.6 V window that V_sag is held to. It does not show the rest:
+
+- A clamp with one of its four rows open still sags the rail and passes.
+- The 2 kV peak rail itself is not measured on silicon by the test.
+- The injector pulls rc low directly, so the test does not show that the RC discriminator responds to a fast edge.
+- The keeper is switched off by sense_en during the test, so its hold on a supply ramp is not tested.
+
+## Model
+
+model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp gate, kick and rc. It contains:
+
+- the fourth-order HBM network and the 10 pF board, or in test mode the tester's 3.3 V behind 10 ohm with the domain's 1 nF
+- EKV channel currents for the clamp (100 slices), the trigger and the hold diode, which conducts one way only, with the share of the diode's current that reaches the gate
+- R_det, the bleed and the divider as resistances
+- the clamp slice's gate and gate-drain capacitance as smooth off-to-on steps in the gate voltage, and the small blocks' capacitance matrix with the straps' capacitance from the top netlist
+- the keeper as a first-order relaxation that releases above a gate voltage, and the injector's current
+- the comparator as a trip voltage with a delay, and the rail-sag detector as a falling and a rising threshold
+
+Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the bleed, divider and keeper, the injector, the comparator's trip and delay and the rail-sag thresholds. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
+
+`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.2551 V against 3.3286 V on the transistors, an error of 0.0736 V against the specification's 0.3 V. The model's rail after 1 us stays at 0.0015 V, and at 4 kV the model's gate crosses half its peak once (`signoff sim signoff/petal_clamp.toml model --corner tt`, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold and a comparator that never falls.
+
+The model has known limits:
+
+- It has no snapback and no junction breakdown, only channel currents.
+- Its clamp fit is worst in subthreshold, because the fit weights currents under 0.1 mA by their absolute error. With the planted short bleed (the bleed at a tenth of its length) the model's rail climbs after 1 us to 6.87 V, while the transistors' rail peaks at 4.90 V (model bench at tt on the patched copy, extracted).
+- In test mode it holds the gate longer and sags the rail less than the transistors. The logic bench's healthy part gives a count of 160 (8.01 us) with the rail at 1.57 V at tt, where the transistors give 135 clocks with the rail between 0.81 and 1.27 V over the corners. No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
+
+## Open items
+
+These rows stand in signoff/pending:
+
+| Row | Reason |
+|---|---|
+| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device. A 4 kV zap on the powered rail puts 2.0096 V across xmpb in gate_sense (extracted), because keep's fall couples through Mk onto sense_en, which the bench holds low through 10 kohm. Three recorded attempts (Design failures, 1.8 V stress at ff_hot, where vdd18 is 1.98 V) reached 1.986 V at best. Any node that a switch holds at a rail moves by millivolts on a 7 V edge, and 1.98 V leaves no margin for it. The row is met at tt, ss_cold and ss_hot. |
+| rail_sag_stress_1v8 | At ff_hot the rail_sag bench puts 2.0483 V across xmbn in gate_sense (extracted), because nbias is held at vdd18 only through 577 kohm while the comparator is disabled. Three recorded attempts reached 1.989 V at best, for the same reason. The row is met at the other three corners. |
+| datasheet | The row for this guide, which is taken off the list when the guide lands. |
+
+Not run, or out of scope for now:
+
+- The extraction is capacitance-only. The resistance of the slice's gate poly and finger metal is an estimate (a finger's gate is about 1 kohm seen from its ends, some 50 ps), and no run measures it.
+- The whole clamp is not drawn as one cell. The array, trunks and straps are simulated from the typed-out top netlist with estimated loads, and no DRC or LVS runs on an assembled clamp.
+- Negative zaps and pin-to-pin protection are out of scope for now and come next, as the specification states.
+- The kit's model does not show the clamp's parasitic NPN or the local p-well rise that a large substrate current causes in silicon.
+- The sag of a powered domain after a zap has no row.
+- Each block's short bench has been run once at the crossings of the specification's ranges, outside sign-off.
+- hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row.
+- The flow's own LVS and KLayout DRC of the tester logic are not run.
