@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - The logic had no end for a comparator that never falls, missed a start while the gate was still held, and could not see a re-trigger.
      - minor
      - done with pass low on saturation, sense_out required low at the end of the settle, a second rise within 40 clocks fails, fire gated with rst_n.
-     - tests/logic/tb_selftest_ctrl.sv (45 cases in make test); selftest at tt passes with count 135.
+     - tests/logic/tb_selftest_ctrl.sv (52 cases in make test); selftest at tt passes with count 135.
    * - D8
      - hold_us could print the stop time when no edge is found, and gate_crossings alone passes a dead clamp.
      - minor

@@ -132,7 +132,7 @@ Each [[fault]] of signoff/petal_clamp.toml is a patch in tests/faults/ that `sig
 | fire_not_reset_gated | fire leaves the logic without the reset gate | the logic's testbench |
 | slice_source_via | the slice's source columns lose their via3 (signoff/clamp_slice.toml) | LVS |
 
-Under short_bleed the model's rail rises to 6.87 V after the gate lets go, while the transistors' 2 kV run reaches 4.90 V, so the model also misses model_agreement there (`signoff sim` of the model bench at tt on a patched copy).
+Under short_bleed the held gate lets go while the zap still has charge, and the model's rail rises again after the first microsecond.
 
 ## Logic flow
 

@@ -238,19 +238,19 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp
 - the fourth-order HBM network and the 10 pF board, or in test mode the tester's 3.3 V behind 10 ohm with the domain's 1 nF
 - EKV channel currents for the clamp (100 slices), the trigger and the hold diode, which conducts one way only, with the share of the diode's current that reaches the gate
 - R_det, the bleed and the divider as resistances
-- the clamp slice's gate and gate-drain capacitance as smooth off-to-on steps in the gate voltage, and the small blocks' capacitance matrix with the straps' capacitance from the top netlist
+- the clamp slice's gate capacitance and its drain-gate capacitance as smooth off-to-on steps in the gate voltage, with the gate-drain capacitance apart (the two are not reciprocal in inversion), and the small blocks' capacitance matrix with the straps' capacitance from the top netlist
 - the keeper as a first-order relaxation that releases above a gate voltage, and the injector's current
 - the comparator as a trip voltage with a delay, and the rail-sag detector as a falling and a rising threshold
 
-Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the bleed, divider and keeper, the injector, the comparator's trip and delay and the rail-sag thresholds. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
+Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the bleed, divider and keeper, the injector, the comparator's trip and delay and the rail-sag thresholds. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.019. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
 
-`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.2551 V against 3.3286 V on the transistors, an error of 0.0736 V against the specification's 0.3 V. The model's rail after 1 us stays at 0.0015 V, and at 4 kV the model's gate crosses half its peak once (`signoff sim signoff/petal_clamp.toml model --corner tt`, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold and a comparator that never falls.
+`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.342 V against 3.329 V on the transistors, an error of 0.013 V against the specification's 0.3 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model's gate crosses half its peak once (`signoff sim signoff/petal_clamp.toml model --corner tt`, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold and a comparator that never falls.
 
 The model has known limits:
 
 - It has no snapback and no junction breakdown, only channel currents.
-- Its clamp fit is worst in subthreshold, because the fit weights currents under 0.1 mA by their absolute error. With the planted short bleed (the bleed at a tenth of its length) the model's rail climbs after 1 us to 6.87 V, while the transistors' rail peaks at 4.90 V (model bench at tt on the patched copy, extracted).
-- In test mode it holds the gate longer and sags the rail less than the transistors. The logic bench's healthy part gives a count of 160 (8.01 us) with the rail at 1.57 V at tt, where the transistors give 135 clocks with the rail between 0.81 and 1.27 V over the corners. No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
+- Its clamp fit is loosest in triode and subthreshold, because the fit weights currents under 0.1 mA by their absolute error. Between 50 and 150 ns of a 2 kV zap its rail falls more slowly than the transistors' (1.37 V against 0.97 V at 100 ns, tt), and a clamp whose gate has let go while the zap still has charge leaves the model's rail well above the transistors'.
+- In test mode it holds the gate longer and sags the rail less than the transistors. The logic bench's healthy part gives a count of 140 (7.03 us) with the rail at 1.24 V at tt, where the transistors give 135 clocks (6.74 us) with the rail at about 1.0 V. No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
 
 ## Open items
 
@@ -260,7 +260,6 @@ These rows stand in signoff/pending:
 |---|---|
 | powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device. A 4 kV zap on the powered rail puts 2.0096 V across xmpb in gate_sense (extracted), because keep's fall couples through Mk onto sense_en, which the bench holds low through 10 kohm. Three recorded attempts (Design failures, 1.8 V stress at ff_hot, where vdd18 is 1.98 V) reached 1.986 V at best. Any node that a switch holds at a rail moves by millivolts on a 7 V edge, and 1.98 V leaves no margin for it. The row is met at tt, ss_cold and ss_hot. |
 | rail_sag_stress_1v8 | At ff_hot the rail_sag bench puts 2.0483 V across xmbn in gate_sense (extracted), because nbias is held at vdd18 only through 577 kohm while the comparator is disabled. Three recorded attempts reached 1.989 V at best, for the same reason. The row is met at the other three corners. |
-| datasheet | The row for this guide, which is taken off the list when the guide lands. |
 
 Not run, or out of scope for now:
 
