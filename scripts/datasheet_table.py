@@ -61,7 +61,7 @@ def worst(row, values):
 
 def limit(row):
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
+        return f"exactly {row['min']:g}" if row["min"] == row["max"] else f"{row['min']:g} to {row['max']:g}"
     return f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
 
 
@@ -81,7 +81,10 @@ def table(rows, values, unmet):
             continue
         cells = [worst(row, found[corner]) if corner in found else "" for corner in CORNERS]
         about = row.get("about", row["name"])
-        about = about[0].upper() + about[1:]
+        # Capitalise a plain word, never a signal name such as sense_out or vdd18
+        first = about.split()[0]
+        if first.isalpha():
+            about = about[0].upper() + about[1:]
         if row.get("stretch"):
             about += " (stretch)"
         if row["name"] in unmet:

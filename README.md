@@ -77,7 +77,7 @@ Without TEMP, a process with one corner runs at that corner, and ss, which has t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of this revision. All five blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 3fcb8d9 (the datasheet's table is written from the same run's values.csv). All five blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -96,10 +96,15 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | test_hold_mismatch | 1 to 10 us | selftest | extracted | 6.72 to 6.78 us | | tt seeds |
 | test_count_mismatch | at most 1 clock | selftest | extracted | 0.13 to 0.53 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
+| model_agreement | at most 0.3 V | model | model against extracted | 0.013 V | 0.013 to 0.169 V | ss_cold |
+| model_no_retrigger_4kv (stretch) | exactly 1 | model | model | 1 | 1 | |
+| logic_bench, logic_reset | 0 | logic | Icarus, around the model | 0, 0 | | no corner |
+| flow_setup, flow_hold | at least 0 ns | flow | routed | 4.37 ns, 0.138 ns | | slow, fast |
+| flow_violations | 0 | flow | routed | 0 | | |
 
-The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model and logic-bench rows have no bench yet, and the flow rows were not yet part of this run (see Logic flow). Every unmet row and every part not built stands in signoff/pending.
+The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model's own rows are met too: its peak rail at 2 kV is 3.32 to 3.57 V against 6.0 V and its rail after 1 us at most 0.0012 V. The four planted faults are each caught, short_bleed at every corner (the model's rail after 1 us at 5.46 to 9.18 V). Every unmet row and every part not built stands in signoff/pending.
 
-What has not been run: the model and the logic's command bench do not exist yet, and the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
 
@@ -174,7 +179,7 @@ The 2 kV zap at tt (hbm2kv): the trigger lifts kick and the clamp gate within th
 
 ![self-test at tt](doc/selftest_tt.png)
 
-The tester sequence at tt (selftest): fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out is high for 6.74 us (135 clocks). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of the tt runs of hbm2kv and selftest in the same sign-off run (build/signoff/petal_clamp/spec/hbm2kv/tt/zap.raw and .../selftest/tt/selftest.raw).
+The tester sequence at tt (selftest): fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out is high for 6.74 us (135 clocks). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of the tt runs of hbm2kv and selftest in the same sign-off run (build/signoff/petal_clamp/spec/hbm2kv/tt/zap.raw and .../selftest/tt/selftest.raw). The datasheet adds the 4 kV zap, the model against the transistors, the 1 us ramp and the hold time at each corner, drawn from the same run.
 
 ## Layout of the repository
 

@@ -109,11 +109,67 @@ vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up. The ramp be
 Each figure in the table below is marked model, schematic or extracted, after the netlist that gave it. The sign-off run that gave the values is named under the table.
 
 <!-- characteristics: begin -->
+| Characteristic | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Share of the 2 kV zap's charge that leaves through the clamp, whole circuit on transistors at typical | at least 95 | 99.99 |  |  |  | % | extracted |
+| Share of the 2 kV zap's charge that leaves through the clamp, transistors | at least 95 | 99.99 | 99.99 | 99.99 | 99.99 | % | extracted |
+| Peak rail during a 2 kV HBM zap, extracted | at most 6 | 3.329 | 3.402 | 3.638 | 3.351 | V | extracted |
+| Highest voltage across any two terminals of any 5 V device, over the peak rail, extracted | at most 1 | 1 | 1 | 1 | 1 |  | extracted |
+| Highest voltage across any two terminals of any 1.8 V device during the zap, extracted | at most 1.98 | 0.5245 | 0.5013 | 0.6704 | 0.5919 | V | extracted |
+| Rising crossings of half the peak clamp-gate voltage during the zap, transistors | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
+| Highest rail voltage from 1 us after the zap to the end of the run, transistors | at most 1 | 0.001368 | 0.001287 | 0.001494 | 0.001468 | V | extracted |
+| Peak clamp current for a 1 us supply ramp to 5.5 V, transistors | at most 100 | 24.42 | 24.29 | 32.09 | 48.57 | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 1 | 0.0106 |  |  |  | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 10 |  |  |  | 3.132 | uA | extracted |
+| Pass bit of the tester sequence at 3.3 V through 10 ohms, transistors with the logic acting | at least 1 | 1 | 1 | 1 | 1 |  | extracted |
+| Comparator high time after fire, transistors | 1 to 10 | 6.735 | 6.692 | 7.76 | 6.838 | us | extracted |
+| Difference between the logic's count and the transistors' hold time, in 50 ns clocks | at most 1 | 0.2946 | 0.1637 | 0.1912 | 0.7503 | clocks | extracted |
+| Comparator high time after fire, fixed-seed mismatch at typical | 1 to 10 | 6.717 to 6.777 |  |  |  | us | extracted |
+| Count against transistors, fixed-seed mismatch at typical | at most 1 | 0.5345 |  |  |  | clocks | extracted |
+| real-number model against the extracted transistors, peak rail at 2 kV | at most 0.3 | 0.0128 | 0.1693 | 0.068 | 0.0289 | V | model against extracted |
+| Failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
+| Worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 4.375 |  |  |  | ns | routed logic |
+| Worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.1376 |  |  |  | ns | routed logic |
+| Routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  |  | routed logic |
+| Peak rail during a 4 kV HBM zap, extracted (stretch) | at most 7 | 4.729 | 4.683 | 5.294 | 4.973 | V | extracted |
+| Rising crossings of half the peak clamp gate on the model at 4 kV (stretch) | exactly 1 | 1 | 1 | 1 | 1 |  | model |
+| Peak current of the bench's HBM network into a short at 2 kV | 1.2 to 1.48 | 1.273 |  |  |  | A | tester network |
+| 10 to 90 % rise of the network's current into a short | 2 to 10 | 7.414 |  |  |  | ns | tester network |
+| Decay of the network's current into a short, from its peak to 36.8 % | 130 to 170 | 147 |  |  |  | ns | tester network |
+| Current through the injector on a vdd5 ramp with vdd18 off, fixed-seed mismatch at typical | at most 1 | 0.04833 |  |  |  | uA | extracted |
+| Comparator offset referred to the divider tap, fixed-seed mismatch at typical | -5 to 5 | -2.468 to 2.526 |  |  |  | mV | extracted |
+| Peak rail for a 2 kV and a 4 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH, with the domain's 1 nF | at most 8 | 7.749 | 7.823 | 7.815 | 7.649 | V | extracted |
+| Share of the zap's charge that the clamp carries on the powered rail, to its source and body, less what the supply delivers | at least 95 | 99.97 | 99.99 | 100 | 99.98 | % | extracted |
+| Rising crossings of half the peak clamp gate in the 10 us after a zap on the powered rail | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
+| Worst voltage across two terminals of a 1.8 V device in a 2 kV and a 4 kV zap on the powered rail, with vdd18 up and sense_en low (unmet, see open items) | at most 1.98 | 1.83 | 1.65 | 1.649 | 2.01 | V | extracted |
+| Peak rail for a 2 kV zap on the unpowered rail with the domain's 1 nF | at most 6 | 3.469 | 3.515 | 3.791 | 3.481 | V | extracted |
+| Share of the 2 kV zap's charge that the clamp carries on the unpowered rail with the domain's 1 nF | at least 95 | 100 | 100 | 100 | 100 | % | extracted |
+| Rising crossings of half the peak clamp gate after a 2 kV zap on the unpowered rail with the domain's 1 nF | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
+| The logic passes a healthy stand-in comparator inside ngspice | at least 1 | 1 | 1 | 1 | 1 |  | logic in ngspice |
+| Fire rising to rc below vdd5 - 1.5 V, with the 3.3 V tester supply and the detector as load | at most 20 | 8.471 | 11 | 13.54 | 7.386 | ns | extracted |
+| Worst voltage between fire, vdd18 and vss while the injector fires in test mode, the stress on the 1.8 V cell that drives fire | at most 1.98 | 1.8 | 1.62 | 1.62 | 1.98 | V | extracted |
+| The injector's share of the standby current from vdd5 at 5.5 V | at most 0.3 | 3.214e-05 | 1.858e-05 | 0.00111 | 0.004737 | uA | extracted |
+| Current into the injector's rc pin on a 1 ns edge to 6 V with vdd18 floating | at most 100 | 13.7 | 14.03 | 12.17 | 13.59 | uA | extracted |
+| vdd18 current of the comparator with sense_en low | at most 10 | 0.0377 | 0.03122 | 0.3725 | 0.4601 | nA | extracted |
+| sense_out with sense_en low and the gate at 1.3 V | at most 0.1 | 8.608e-10 | 6.847e-10 | 6.062e-09 | 4.696e-09 | V | extracted |
+| Worst voltage across two terminals of a 1.8 V device with the gate at 7 V and vdd18 floating | at most 1.98 | 1.717 | 1.749 | 1.797 | 1.681 | V | extracted |
+| sense_en rising to sense_out's last fall, with the gate held low by the bleed and vdd5 at the tester's 3.3 V | at most 1850 | 742.7 | 941.9 | 825.4 | 579.8 | ns | extracted |
+| rail_low after sense_en rises with vdd5 at the tester's 3.3 V | at most 0.1 | 2.007e-05 | 2.121e-05 | 3.192e-05 | 2.256e-05 | V | extracted |
+| vdd5 at which rail_low rises on the falling sweep and falls on the rising one, fixed-seed mismatch at every corner | 1.8 to 2.6 | 2.069 to 2.312 | 2.064 to 2.338 | 2.032 to 2.304 | 2.057 to 2.285 | V | extracted |
+| vdd5 stepping across V_sag, either way, to rail_low crossing half of vdd18 | at most 200 | 83.43 | 101.3 | 109.1 | 69.27 | ns | extracted |
+| vdd5 current of the block with sense_en low and vdd5 at 7 V, vdd18 floating or on | at most 10 | 0.1836 | 0.1455 | 0.4615 | 0.7785 | nA | extracted |
+| Worst voltage across two terminals of a 1.8 V device with vdd5 and the gate at 7 V and sense_en low, vdd18 floating or on (unmet, see open items) | at most 1.98 | 1.867 | 1.75 | 1.75 | 2.048 | V | extracted |
+| rail_low with vdd5 off, vdd18 on and sense_en low | at most 0.1 | 8.608e-10 | 6.847e-10 | 6.062e-09 | 4.696e-09 | V | extracted |
+| Peak rail during a 2 kV zap on the real-number model | at most 6 | 3.341 | 3.572 | 3.571 | 3.322 | V | model |
+| Highest rail from 1 us to 3 us after a 2 kV zap on the real-number model | at most 1 | 0.0006 | 0.0005 | 0.0012 | 0.0012 | V | model |
+
+*Generated by scripts/datasheet_table.py from the values.csv of signoff run signoff/petal_clamp.toml in the .ci/run of commit 3fcb8d9 in a clean clone. Each figure is the worst at that corner over its cases and samples, or their span for a row with two limits.*
 <!-- characteristics: end -->
 
 ## Curves
 
-Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from `signoff sim` runs on signoff/petal_clamp.toml, with every block extracted from its layout.
+Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the run folders of the same sign-off run as the table (`signoff run signoff/petal_clamp.toml` in the .ci/run of commit 3fcb8d9), with every block extracted from its layout. `signoff sim signoff/petal_clamp.toml BENCH --corner tt` leaves the same files for one bench.
 
 ![2 kV zap at tt](zap_2kv_tt.png)
 
