@@ -25,7 +25,7 @@ build: logic-build layout-build
 
 # whole clamp, 2 kV zap at typical
 sim: build
-	$(SIGNOFF) sim $(CONFIG) hbm2kv --corner tt
+	$(SIGNOFF) sim $(CONFIG) hbm2kv --corner tt $(SIGNOFF_SIM_ARGS)
 
 # value checks and corner choice for hbm, ramp and selftest
 PICK := $(PYTHON) scripts/pick_corner.py --config signoff/petal_clamp.limits.toml
@@ -67,11 +67,11 @@ extract: layout-build
 
 # the model against the blocks and the transistors, every corner
 model-check: build
-	$(SIGNOFF) sim $(CONFIG) model
+	$(SIGNOFF) sim $(CONFIG) model $(SIGNOFF_SIM_ARGS)
 
 # the logic through the kit's OpenROAD flow, routed and timed at slow and fast
 flow:
-	$(SIGNOFF) sim $(CONFIG) flow
+	$(SIGNOFF) sim $(CONFIG) flow $(SIGNOFF_SIM_ARGS)
 
 # measurement scripts' own tests
 test-measure:

@@ -54,7 +54,7 @@ foreach slow 1 10
     meas tran gate_peak max v(xdut.gate)
     if case = 2
       set filetype=binary
-      write ramp_fast_on.raw v(vdd5) v(vdd18) v(xdut.gate) i(vclamp)
+      write ramp_fast_on.raw v(vdd5) v(vdd18) v(xdut.gate) v(xdut.rc) i(vclamp)
     end
     let clamp_now = clamp_peak*1e6
     echo "ramp case $&case: rise $&rise_us us vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V"

@@ -270,6 +270,7 @@ module petal_clamp_model (
     task automatic step_keeper();
         real target;
         target = (!sense_en && v[GATE] < keeper_release_v) ? 1.0 : 0.0;
+        // Scale the keeper down below 1 V of rail, because keep comes from the rail through R_keep.
         if (v[RAIL] < 1.0) target = target * v[RAIL];
         keep += step * (target - keep) / keeper_tau;
     endtask
@@ -308,7 +309,9 @@ module petal_clamp_model (
         if (!sense_out && v[GATE] > comparator_trip_v) begin
             if (sense_rise_at < 0.0) sense_rise_at = t + comparator_delay;
             if (t >= sense_rise_at) sense_out = 1'b1;
-        end else if (sense_out && v[GATE] < comparator_trip_v) begin
+        end else if (!sense_out) begin
+            sense_rise_at = -1.0;
+        end else if (v[GATE] < comparator_trip_v) begin
             sense_out     = 1'b0;
             sense_rise_at = -1.0;
         end
@@ -327,7 +330,7 @@ module petal_clamp_model (
         load_parameters;
         test_mode = $test$plusargs("test");
         if (!test_mode && !$value$plusargs("kv=%f", kv)) $fatal(1, "model: +kv=N or +test is required");
-        if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = test_mode ? 20.0 : 2.0;
+        if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = test_mode ? 100.0 : 20.0;
         step = step_ps * 1e-12;
         every = 1;
         void'($value$plusargs("every=%d", every));

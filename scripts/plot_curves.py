@@ -15,15 +15,26 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches.measure import rawfile  # noqa: E402
 
 
+def voltages(axis, time, vectors, nodes, legend="upper right"):
+    """Plot node voltages by their ngspice names, each with its label."""
+    for name, label in nodes:
+        axis.plot(time, rawfile.node(vectors, name), label=label)
+    axis.set_ylabel("V")
+    axis.legend(loc=legend)
+    axis.grid(True, alpha=0.3)
+
+
+def finish(figure, title, output):
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def zap(raw, output, title="2 kV HBM zap on vdd5"):
     vectors = rawfile.read_raw(raw)
     time_ns = vectors["time"] * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    for name, label in (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("xdut.rc", "rc"), ("xdut.kick", "kick")):
-        top.plot(time_ns, rawfile.node(vectors, name), label=label)
-    top.set_ylabel("V")
-    top.legend(loc="upper right")
-    top.grid(True, alpha=0.3)
+    voltages(top, time_ns, vectors, (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("xdut.rc", "rc"), ("xdut.kick", "kick")))
     bottom.plot(time_ns, vectors["i(vzap_in)"], label="zap current")
     bottom.plot(time_ns, vectors["i(vclamp)"], "--", label="clamp current")
     bottom.set_ylabel("A")
@@ -31,48 +42,34 @@ def zap(raw, output, title="2 kV HBM zap on vdd5"):
     bottom.set_xscale("symlog", linthresh=10)
     bottom.legend(loc="upper right")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(title)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-
-
-def selftest(raw, output):
-    vectors = rawfile.read_raw(raw)
-    time_us = vectors["time"] * 1e6
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for name, label in (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"), ("rail_low", "rail_low"),
-                        ("fire", "fire")):
-        axis.plot(time_us, rawfile.node(vectors, name), label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.legend(loc="upper right")
-    axis.grid(True, alpha=0.3)
-    figure.suptitle("Self-test at 3.3 V through 10 ohm")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    finish(figure, title, output)
 
 
 def zap_4kv(raw, output):
     zap(raw, output, "4 kV HBM zap on vdd5")
 
 
+def selftest(raw, output):
+    vectors = rawfile.read_raw(raw)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    voltages(axis, vectors["time"] * 1e6, vectors, (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"),
+                                                    ("rail_low", "rail_low"), ("fire", "fire")))
+    axis.set_xlabel("time (us)")
+    finish(figure, "Self-test at 3.3 V through 10 ohm", output)
+
+
 def ramp(raw, output):
     vectors = rawfile.read_raw(raw)
     time_us = vectors["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
-    for name, label in (("vdd5", "vdd5"), ("vdd18", "vdd18"), ("xdut.gate", "clamp gate")):
-        top.plot(time_us, rawfile.node(vectors, name), label=label)
-    top.set_ylabel("V")
-    top.legend(loc="upper left")
-    top.grid(True, alpha=0.3)
+    voltages(top, time_us, vectors, (("vdd5", "vdd5"), ("xdut.rc", "rc"), ("vdd18", "vdd18"), ("xdut.gate", "clamp gate")),
+             legend="upper left")
     bottom.plot(time_us, vectors["i(vclamp)"] * 1e6, label="clamp current")
     bottom.set_ylabel("uA")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("1 us power-up to 5.5 V with vdd18 on")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    finish(figure, "1 us power-up to 5.5 V with vdd18 on", output)
 
 
 def model(folder, output):
@@ -89,9 +86,7 @@ def model(folder, output):
     axis.set_ylabel("V")
     axis.legend(loc="upper right")
     axis.grid(True, alpha=0.3)
-    figure.suptitle("2 kV zap: real-number model and transistors")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    finish(figure, "2 kV zap: real-number model and transistors", output)
 
 
 def hold_corners(values, output):
@@ -108,9 +103,7 @@ def hold_corners(values, output):
     axis.set_ylabel("hold time (us)")
     axis.set_ylim(0, 11)
     axis.grid(True, axis="y", alpha=0.3)
-    figure.suptitle("Comparator high time after fire, extracted, with its 1 to 10 us limits")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    finish(figure, "Comparator high time after fire, extracted, with its 1 to 10 us limits", output)
 
 
 def main(argv=None):

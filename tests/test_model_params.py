@@ -70,15 +70,16 @@ def test_fit_logistic_recovers_both_steps():
     assert centre == pytest.approx(0.6, abs=0.02)
 
 
-def test_top_capacitance_sums_rail_and_gate_straps():
-    rail, gate = mp.top_capacitance(os.path.join(CASES, "top.spice"))
+def test_top_netlist_counts_slices_and_sums_rail_and_gate_straps():
+    slices, rail, gate = mp.top_netlist(os.path.join(CASES, "top.spice"))
+    assert slices == 3
     assert rail == pytest.approx(10e-15)
     assert gate == pytest.approx(0.25e-15)
 
 
-def test_top_capacitance_refuses_a_garbled_value():
+def test_top_netlist_refuses_a_garbled_value():
     with pytest.raises(mp.ParameterError):
-        mp.top_capacitance(os.path.join(CASES, "top_garbled.spice"))
+        mp.top_netlist(os.path.join(CASES, "top_garbled.spice"))
 
 
 def test_read_table_refuses_a_short_row_and_a_missing_file():

@@ -6,6 +6,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
+from benches.measure.model_params import ParameterError  # noqa: E402
 from benches.model.common import (  # noqa: E402
     BenchError, block_parameters, compile_sources, environment, plusargs, run)
 
@@ -66,7 +67,7 @@ def main():
                 print(f"logic bench: stand-in {line}")
         for key, value in figures(text, "stand_in.log").items():
             totals[key] += value
-    except BenchError as error:
+    except (BenchError, ParameterError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,6 @@ import numpy as np
 from scipy.optimize import least_squares
 
 K_OVER_Q = 8.617333e-5
-SLICES = 100
 
 
 class ParameterError(Exception):
@@ -123,15 +122,20 @@ def crossing_time(time, signal, level):
     return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
 
 
-def top_capacitance(path):
-    """Capacitors of the top netlist to ground: (on the rail, on the gate)."""
+def top_netlist(path):
+    """Clamp slices and capacitors to ground of the top netlist: (slices, on the rail, on the gate)."""
     lines = read_lines(path)
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    slices = 0
     rail = 0.0
     gate = 0.0
     for line in lines:
         words = line.split()
-        if not words or not words[0].upper().startswith("C"):
+        if not words:
+            continue
+        if words[0].upper().startswith("X") and words[-1] == "clamp_slice":
+            slices += 1
+        if not words[0].upper().startswith("C"):
             continue
         match = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3]) if len(words) >= 4 else None
         if not match:
@@ -142,15 +146,18 @@ def top_capacitance(path):
             rail += value
         elif "gate" in nodes:
             gate += value
+    if slices == 0:
+        raise ParameterError(f"{path}: no clamp_slice instance")
     if rail == 0 or gate == 0:
         raise ParameterError(f"{path}: no strap capacitance on the rail or the gate")
-    return rail, gate
+    return slices, rail, gate
 
 
-def parameters(folder, top_netlist, temperature_c):
+def parameters(folder, top_netlist_path, temperature_c):
     """All the model's parameters from one run folder."""
     ut = K_OVER_Q * (temperature_c + 273.15)
-    result = {"temperature_c": temperature_c, "slices": SLICES}
+    slices, strap_rail, strap_gate = top_netlist(top_netlist_path)
+    result = {"temperature_c": temperature_c, "slices": slices}
     path = lambda name: os.path.join(folder, name)
 
     # clamp slice channel
@@ -169,7 +176,7 @@ def parameters(folder, top_netlist, temperature_c):
     span = drain_rows[:, 0] <= 5.5
     result["slice_cdd"] = float(np.trapezoid(drain_rows[span, 1], drain_rows[span, 0]) / 5.5)
 
-    # trigger, source at 7 V
+    # trigger, with the source at the deck's 7 V
     table = read_table(path("detector_iv.txt"), 3)
     vsg, vsd, current = 7 - table[:, 0], 7 - table[:, 1], table[:, 2]
     used = vsd > 0
@@ -216,6 +223,8 @@ def parameters(folder, top_netlist, temperature_c):
     rc, current = table[:, 0], table[:, 1]
     fit = least_squares(lambda q: q[0] * np.tanh(rc / q[1]) - current, [np.max(current), 0.5],
                         bounds=([0, 1e-3], [1, 10]))
+    if not fit.success:
+        raise ParameterError(f"injector fit failed: {fit.message}")
     result["injector_i_max"], result["injector_v_knee"] = (float(value) for value in fit.x)
 
     # comparator and rail-sag detector
@@ -228,7 +237,6 @@ def parameters(folder, top_netlist, temperature_c):
     named = read_named(path("blocks_cap.txt"))
     matrix = np.array([need(named, node, 4, "blocks_cap.txt") for node in order]).T
     matrix = (matrix + matrix.T) / 2
-    strap_rail, strap_gate = top_capacitance(top_netlist)
     result.update(c_rail=matrix[0, 0] + strap_rail, c_gate=matrix[1, 1] + strap_gate,
                   c_kick=matrix[2, 2], c_rc=matrix[3, 3],
                   c_rail_gate=matrix[0, 1], c_rail_kick=matrix[0, 2], c_rail_rc=matrix[0, 3],

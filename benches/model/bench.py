@@ -29,6 +29,24 @@ def read_wave(path):
     return wave
 
 
+def figures(zap_2kv, zap_4kv, transistors):
+    """The model's zap figures, and its 2 kV peak against the transistors' peak."""
+    after = zap_2kv["time"] >= 1.001e-6
+    if not np.any(after):
+        raise BenchError("the 2 kV model run ends before 1 us")
+    peak_2kv = float(np.max(zap_2kv["rail"]))
+    gate_4kv = zap_4kv["gate"]
+    return {
+        "peak_rail_model_v": peak_2kv,
+        "peak_rail_transistors_v": transistors,
+        "peak_rail_error_v": abs(peak_2kv - transistors),
+        "rail_after_1us_model_v": float(np.max(zap_2kv["rail"][after])),
+        "peak_rail_model_4kv_v": float(np.max(zap_4kv["rail"])),
+        "gate_peak_model_4kv_v": float(np.max(gate_4kv)),
+        "gate_rise_crossings_4kv": rising_crossings(gate_4kv, 0.5 * float(np.max(gate_4kv))),
+    }
+
+
 def main():
     try:
         folder, header, netlist, temp = environment()
@@ -55,21 +73,13 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    # compare and count
-    peak_2kv = float(np.max(model[2]["rail"]))
-    peak_4kv = float(np.max(model[4]["rail"]))
-    gate_4kv = model[4]["gate"]
-    print(f"peak_rail_model_v = {peak_2kv:.4f}")
-    print(f"peak_rail_transistors_v = {transistors:.4f}")
-    print(f"peak_rail_error_v = {abs(peak_2kv - transistors):.4f}")
-    after = model[2]["time"] >= 1.001e-6
-    if not np.any(after):
-        print("model bench: the 2 kV model run ends before 1 us", file=sys.stderr)
+    try:
+        found = figures(model[2], model[4], transistors)
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
         return 1
-    print(f"rail_after_1us_model_v = {float(np.max(model[2]['rail'][after])):.4f}")
-    print(f"peak_rail_model_4kv_v = {peak_4kv:.4f}")
-    print(f"gate_peak_model_4kv_v = {float(np.max(gate_4kv)):.4f}")
-    print(f"gate_rise_crossings_4kv = {rising_crossings(gate_4kv, 0.5 * float(np.max(gate_4kv)))}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

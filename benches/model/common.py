@@ -16,7 +16,7 @@ class BenchError(Exception):
 
 def run(command, log, folder, exits=(0,)):
     """Run one tool in the run folder; another exit or an error line in its log fails the bench."""
-    print(f"model bench: {' '.join(command[:2])} ...", flush=True)
+    print(f"bench: {' '.join(command[:2])} ...", flush=True)
     with open(os.path.join(folder, log), "w") as handle:
         status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(os.path.join(folder, log)) as handle:
@@ -55,7 +55,7 @@ def environment():
 
 
 def block_parameters(folder, header, netlist, temp):
-    """Simulate the blocks at this corner and fit the model's parameters; returns plusargs."""
+    """Simulate the blocks at this corner and fit the model's parameters, {name: value}."""
     link(folder, header, "header.spice")
     link(folder, netlist, "cells.spice")
     link(folder, "spice/petal_clamp.spice", "petal_clamp.spice")

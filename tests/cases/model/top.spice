@@ -1,5 +1,8 @@
-* strap capacitors of a two-segment top
+* strap capacitors and three slices of a small top
 .subckt top vdd5 vss vssc gate
+xc_r0_0 vdd5_r0_0 gate_r0_0 vssc_r0_0 vss clamp_slice
+xc_r0_1 vdd5_r0_1 gate_r0_1 vssc_r0_1 vss clamp_slice
+xc_r0_2 vdd5_r0_2 gate_r0_2 vssc_r0_2 vss clamp_slice
 Cvdd5_r0_0 vdd5_r0_1 vssc_r0_1 7.5f
 Cvdd5_r0_1 vdd5_r0_2 vssc_r0_2 2.5f
 Cgate_r0_0 gate_r0_1 vss 0.25f

@@ -114,16 +114,16 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulate
 
 The model has no parameter of its own. The model bench (benches/model/bench.py, a command bench of signoff/petal_clamp.toml) simulates the blocks at the corner through the netlists that signoff gives it (the slice's I-V over gate and drain and its capacitance, the trigger's I-V and RC, the hold diode with its PNP, the bleed, the keeper's sweep and step, the small blocks' capacitance, the comparator, the rail-sag detector and the injector), fits the parameters for that run only (benches/measure/model_params.py), runs the model at 2 kV and 4 kV for 3 us, and runs the transistors' 2 kV zap itself.
 
-| Figure | Row | Limit | tt (`signoff sim signoff/petal_clamp.toml model --corner tt`) |
+| Figure | Row | Limit | tt (model bench, the sign-off run named under Results; `signoff sim signoff/petal_clamp.toml model --corner tt` gives the same) |
 |---|---|---|---|
 | peak_rail_error_v | model_agreement | at most 0.3 V | 0.013 V (model 3.342 V, extracted transistors 3.329 V) |
 | peak_rail_model_v | model_peak_rail_2kv (own) | at most 6.0 V | 3.342 V |
 | rail_after_1us_model_v | model_rail_settle (own) | at most 1.0 V | 0.0006 V |
 | gate_rise_crossings_4kv | model_no_retrigger_4kv (stretch) | exactly 1 | 1 (peak rail 4.45 V on the model, 4.73 V on the transistors) |
 
-The model bench takes about 75 s a corner. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.37 V against the transistors' 0.97 V. The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
+The model bench takes about 75 s a corner. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.37 V against the transistors' 0.97 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
-The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth) and a comparator that never falls. It checks the verdict, the count against the model's own high time within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (52 cases). In the tt run the healthy part held for 7.03 us on the model (140 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.74 us at tt, and their rail falls to about 1.0 V against the model's 1.24 V.
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth) and a comparator that never falls. It checks the verdict, the count against the model's own high time within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (52 cases). In the logic bench of the sign-off run named under Results, the healthy part held for 7.03 us on the model (140 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.74 us at tt, and their rail falls to about 1.0 V against the model's 1.24 V.
 
 ## Planted faults
 

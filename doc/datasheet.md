@@ -10,7 +10,7 @@ A zap lifts vdd5 faster than the RC discriminator can follow. R_det (res_high_po
 
 The clamp itself is 6 mm of nfet_g5v0d10v5 at L = 0.5 um, built as 100 slices of one finger pair each (two 30 um fingers) in four rows of 25. Each slice has its own p+ guard ring. The drains are on vdd5, the sources on vssc and the bodies on vss. The slices are joined by metal straps (vdd5 on metal5, vssc on metal4, the gate on metal3), and each row is fed at its centre from a trunk that runs from the pins midway up the array.
 
-On a slow supply ramp rc follows the rail, so the trigger stays off. The clamp's own gate-drain capacitance still couples about 8 uA onto its gate on a 1 us ramp, and the bleed alone would let the gate rise past the clamp's threshold. The gate keeper Mpd (nfet_g5v0d10v5, W/L = 10) holds the gate near vss. Its gate, keep, follows vdd5 through R_keep (about 1 Mohm) about 20 ns late, and a 10 kohm res_high_po in its source caps its current near 0.4 mA, so the trigger always outpulls it. In a zap the held gate turns on Mr, which pulls keep low whenever the gate is above about 0.7 V, so the keeper releases and does not drain a held gate. Mr has no pull-up on the gate, so the held gate still decays through the bleed.
+On a slow supply ramp rc follows the rail, so the trigger stays off. The clamp's own gate-drain capacitance still couples about 8 uA onto its gate on a 1 us ramp (an estimate of the Design review, D1), and the bleed alone would let the gate rise past the clamp's threshold. The gate keeper Mpd (nfet_g5v0d10v5, W/L = 10) holds the gate near vss. Its gate, keep, follows vdd5 through R_keep (about 1 Mohm) about 20 ns late, and a 10 kohm res_high_po in its source caps its current near 0.4 mA, so the trigger always outpulls it. In a zap the held gate turns on Mr, which pulls keep low whenever the gate is above about 0.7 V, so the keeper releases and does not drain a held gate. Mr has no pull-up on the gate, so the held gate still decays through the bleed.
 
 In test mode the tester logic raises sense_en first. sense_en turns on Mk, which pulls keep low so that the bleed alone sets the hold, and it enables the comparator and the rail-sag detector. The logic then raises fire for two clocks. The fire injector pulls rc low through Mi and Mf (nfet_g5v0d10v5, 10 um each) exactly as a zap would. Mi is driven from fire through a 1.8 V to 5 V cross-coupled level shifter (fire_hv), and Mf is gated by fire itself through 50 kohm, so the injector conducts only while the 1.8 V domain drives fire high, whatever state the shifter powered up in. A res_high_po pull-down of about 100 kohm holds an undriven fire low. The clamp then fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed.
 
@@ -185,7 +185,7 @@ The real-number model against the extracted transistors during the 2 kV zap (the
 
 ![1 us ramp at tt](ramp_1us_tt.png)
 
-A 1 us ramp of vdd5 to 5.5 V with vdd18 on (ramp at tt, extracted). The keeper holds the clamp gate near vss. Most of the small clamp current on a 1 us ramp is displacement current through the capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
+A 1 us ramp of vdd5 to 5.5 V with vdd18 on (ramp at tt, extracted, drawn from `signoff sim signoff/petal_clamp.toml ramp --corner tt`, because the sign-off run's raw file did not yet hold rc). rc follows the rail, so the trigger stays off, and the keeper holds the clamp gate near vss. Most of the small clamp current on a 1 us ramp is displacement current through the capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
 
 ![self-test at tt](selftest_tt.png)
 
@@ -230,7 +230,7 @@ Apply the supplies and inputs in this order, as the selftest bench does:
 
 The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done and pass and raises sense_en. sense_en switches the keeper off and enables the comparator and the rail-sag detector.
 
-The logic then waits 40 clocks (2 us) for the comparator to settle. When sense_en rises, the comparator's tail kicks the divider tap, and sense_out can pulse high for up to about 1 us before it settles low. The settle covers that pulse. At the end of the settle the logic raises fire for two clocks, and the clamp fires.
+The logic then waits 40 clocks (2 us) for the comparator to settle. When sense_en rises, the comparator's tail kicks the divider tap, and sense_out can pulse high for up to about 1 us before it settles low (580 to 942 ns from sense_en to its last fall, gate_sense_enable at the four corners of the sign-off run). The settle covers that pulse. At the end of the settle the logic raises fire for two clocks, and the clamp fires.
 
 After fire the logic watches the synchronised sense_out and rail_low. It counts every clock on which the synchronised sense_out is high, and waits for it to fall. After the fall it waits 40 more clocks, then raises done, lowers sense_en and sets pass.
 
@@ -251,7 +251,7 @@ A failed settle check or a missing rise ends the test at once with pass low. A c
 
 ### Reading count
 
-count is the comparator's high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 6.74 us, a count of 135. Over the four corners of the sign-off run it is 6.69 to 7.76 us, and at the corner crossings of the specification's ranges 5.05 to 9.05 us (101 to 181 clocks). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
+count is the comparator's high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 6.74 us, a count of 135 (selftest at tt, sign-off run). Over the four corners of the sign-off run it is 6.69 to 7.76 us, and at the corner crossings of the specification's ranges 5.05 to 9.05 us (101 to 181 clocks). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
 
 ### On a fail
 
@@ -305,8 +305,8 @@ Its parameters come from block simulations that the model bench runs at each cor
 The model has known limits:
 
 - It has no snapback and no junction breakdown, only channel currents.
-- Its clamp fit is loosest in triode and subthreshold, because the fit weights currents under 0.1 mA by their absolute error. Between 50 and 150 ns of a 2 kV zap its rail falls more slowly than the transistors' (1.37 V against 0.97 V at 100 ns, tt), and a clamp whose gate has let go while the zap still has charge leaves the model's rail well above the transistors'.
-- In test mode it holds the gate longer and sags the rail less than the transistors. The logic bench's healthy part gives a count of 140 (7.03 us) with the rail at 1.24 V at tt, where the transistors give 135 clocks (6.74 us) with the rail at about 1.0 V. No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
+- Its clamp fit is loosest in triode and subthreshold, because the fit weights currents under 0.1 mA by their absolute error. Between 50 and 150 ns of a 2 kV zap its rail falls more slowly than the transistors' (1.37 V against 0.97 V at 100 ns, model bench at tt, sign-off run), and a clamp whose gate has let go while the zap still has charge leaves the model's rail well above the transistors'.
+- In test mode it holds the gate longer and sags the rail less than the transistors. The logic bench's healthy part gives a count of 140 (7.03 us) with the rail at 1.24 V (logic bench, sign-off run), where the transistors give 135 clocks (6.74 us) with the rail at about 1.0 V (selftest at tt, sign-off run). No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
 
 ## Open items
 
@@ -314,8 +314,8 @@ These rows stand in signoff/pending:
 
 | Row | Reason |
 |---|---|
-| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device. A 4 kV zap on the powered rail puts 2.0096 V across xmpb in gate_sense (extracted), because keep's fall couples through Mk onto sense_en, which the bench holds low through 10 kohm. Three recorded attempts (Design failures, 1.8 V stress at ff_hot, where vdd18 is 1.98 V) reached 1.986 V at best. Any node that a switch holds at a rail moves by millivolts on a 7 V edge, and 1.98 V leaves no margin for it. The row is met at tt, ss_cold and ss_hot. |
-| rail_sag_stress_1v8 | At ff_hot the rail_sag bench puts 2.0483 V across xmbn in gate_sense (extracted), because nbias is held at vdd18 only through 577 kohm while the comparator is disabled. Three recorded attempts reached 1.989 V at best, for the same reason. The row is met at the other three corners. |
+| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device. A 4 kV zap on the powered rail puts 2.0096 V across xmpb in gate_sense (hbm_powered at ff_hot and 4 kV, sign-off run, extracted), because keep's fall couples through Mk onto sense_en, which the bench holds low through 10 kohm. Three recorded attempts (Design failures, 1.8 V stress at ff_hot, where vdd18 is 1.98 V) reached 1.986 V at best. Any node that a switch holds at a rail moves by millivolts on a 7 V edge, and 1.98 V leaves no margin for it. The row is met at tt, ss_cold and ss_hot. |
+| rail_sag_stress_1v8 | At ff_hot the rail_sag bench puts 2.0483 V across xmbn in gate_sense (rail_sag at ff_hot, sign-off run, extracted), because nbias is held at vdd18 only through 577 kohm while the comparator is disabled. Three recorded attempts reached 1.989 V at best, for the same reason. The row is met at the other three corners. |
 
 Not run, or out of scope for now:
 
