@@ -9,15 +9,21 @@ rreset reset_source rst_n 50
 vstart start_source 0 pwl(0 0 512n 0 513n {vdd18} 612n {vdd18} 613n 0)
 rstart start_source start 50
 
-* Stand in for the comparator with a 4 us high time starting 320 ns after fire
-vsense sense_source 0 pulse(0 {vdd18} 2870n 2n 2n 4u 100u)
+* Stand in for the comparator with a 4 us high time starting 320 ns after the kick and after fire
+* The kick is the step's fall at 3.05 us, and fire follows it by 6.4 us.
+vsense sense_source 0 pulse(0 {vdd18} 3370n 2n 2n 4u 6.4u)
 rsense sense_source sense_out 1k
 csense sense_out 0 20f
 
-* Stand in for the rail-sag flag, high from 200 ns after fire for 3 us
-vrail rail_source 0 pulse(0 {vdd18} 2750n 2n 2n 3u 100u)
+* Stand in for the rail-sag flag, high from 200 ns after each stimulus for 3 us
+vrail rail_source 0 pulse(0 {vdd18} 3250n 2n 2n 3u 6.4u)
 rrail rail_source rail_low 1k
 crail rail_low 0 20f
+
+* Stand in for a healthy source check, low throughout
+vsource source_source 0 0
+rsource source_source source_high 1k
+csource source_high 0 20f
 
 * Bridge inputs into the logic
 * Both thresholds sit at mid-rail because a 0-x-1 clock edge would clock Verilog twice.
@@ -26,24 +32,26 @@ arst   [rst_n]     [rst_n_d]     input_bridge
 astart [start]     [start_d]     input_bridge
 asense [sense_out] [sense_out_d] input_bridge
 arail  [rail_low]  [rail_low_d]  input_bridge
+asrc   [source_high] [source_high_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd18/2} in_high={vdd18/2} rise_delay=10p fall_delay=10p
 
 * Run the logic in Icarus
 * Outputs follow d_cosim order, with count's most significant bit first.
-alogic [clk_d rst_n_d start_d sense_out_d rail_low_d]
-+ [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
+alogic [clk_d rst_n_d start_d sense_out_d rail_low_d source_high_d]
++ [sense_en_d step_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +  count_3_d count_2_d count_1_d count_0_d] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/logic/selftest_ctrl.vvp"]
 
 * Bridge outputs to analog nodes
-aout [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
+aout [sense_en_d step_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +     count_3_d count_2_d count_1_d count_0_d]
-+    [sense_en_b fire_b done_b pass_b count_7_b count_6_b count_5_b count_4_b
++    [sense_en_b step_b fire_b done_b pass_b count_7_b count_6_b count_5_b count_4_b
 +     count_3_b count_2_b count_1_b count_0_b] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd18} out_undef={vdd18/2} t_rise=200p t_fall=200p
 
 rsense_en sense_en_b sense_en 1k
+rstep     step_b     step     1k
 rfire     fire_b     fire     1k
 rdone     done_b     done     1k
 rpass     pass_b     pass     1k
@@ -56,6 +64,7 @@ rcount_2  count_2_b  count_2  1k
 rcount_1  count_1_b  count_1  1k
 rcount_0  count_0_b  count_0  1k
 csense_en sense_en 0 20f
+cstep     step     0 20f
 cfire     fire     0 20f
 cdone     done     0 20f
 cpass     pass     0 20f
@@ -70,21 +79,26 @@ ccount_0  count_0  0 20f
 
 .control
 set num_threads=1
-save vdd18 clk sense_out sense_en fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
-tran 0.5n 11u
+save vdd18 clk sense_out sense_en step fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
+tran 0.5n 16.1u
 
 * Time the sequence on the analog nodes
 let half = v(vdd18)[0] / 2
 meas tran sense_en_rise when v(sense_en)=$&half rise=1
+meas tran step_rise when v(step)=$&half rise=1
+meas tran step_fall when v(step)=$&half fall=1
 meas tran fire_rise when v(fire)=$&half rise=1
 meas tran fire_fall when v(fire)=$&half fall=1
 meas tran sense_rise when v(sense_out)=$&half rise=1
 meas tran sense_fall when v(sense_out)=$&half fall=1
 meas tran done_rise when v(done)=$&half rise=1
 meas tran fire_reset_max_v max v(fire) from=0 to=200n
-let settle_clk = (fire_rise - sense_en_rise) / 50n
+meas tran step_reset_max_v max v(step) from=0 to=200n
+let settle_clk = (step_rise - sense_en_rise) / 50n
+let step_clk = (step_fall - step_rise) / 50n
+let fire_after_kick_us = (fire_rise - step_fall) / 1u
 let fire_clk = (fire_fall - fire_rise) / 50n
-let rise_after_fire_ns = (sense_rise - fire_rise) / 1n
+let rise_after_kick_ns = (sense_rise - step_fall) / 1n
 let high_clk = (sense_fall - sense_rise) / 50n
 let done_us = done_rise / 1u
 
@@ -103,9 +117,12 @@ end
 let count_error_clk = count - high_clk
 
 echo "fire_reset_max_v = $&fire_reset_max_v"
+echo "step_reset_max_v = $&step_reset_max_v"
 echo "settle_clk = $&settle_clk"
+echo "step_clk = $&step_clk"
+echo "fire_after_kick_us = $&fire_after_kick_us"
 echo "fire_clk = $&fire_clk"
-echo "rise_after_fire_ns = $&rise_after_fire_ns"
+echo "rise_after_kick_ns = $&rise_after_kick_ns"
 echo "high_clk = $&high_clk"
 echo "done_us = $&done_us"
 echo "sense_en_end = $&sense_en_end"

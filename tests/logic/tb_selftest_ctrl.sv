@@ -5,23 +5,33 @@
 module tb_selftest_ctrl;
 
     localparam real CLOCK_NS = 50.0;
-    localparam int  DONE_TIMEOUT_CLOCKS = 600;
-    localparam int  WATCHDOG_NS = 2_000_000;
+    localparam int  DONE_TIMEOUT_CLOCKS = 1000;
+    localparam int  WATCHDOG_NS = 4_000_000;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       start = 1'b0;
     logic       sense_out = 1'b0;
     logic       rail_low = 1'b0;
+    logic       source_high = 1'b0;
     logic       sense_en;
+    logic       step;
     logic       fire;
     logic       done;
     logic       pass;
     logic [7:0] count;
 
-    // rail sag after fire; a case may change these before it runs
+    // rail sag after each stimulus; a case may change these before it runs
     real sag_delay_ns = 200.0;
     real sag_high_ns = 3000.0;
+
+    // which phases the comparator answers, and the phase that gets a case's second rise
+    bit kick_answered = 1'b1;
+    bit fire_answered = 1'b1;
+    int extra_phase = 0;
+
+    // source check: 0 stays low, 1 rises while the rail is down, 2 stuck high, 3 pulses with the rail up
+    int source_mode = 0;
 
     int passed = 0;
     int failed = 0;
@@ -30,6 +40,9 @@ module tb_selftest_ctrl;
 
     realtime fire_rise;
     realtime fire_fall;
+    realtime step_rise;
+    realtime step_fall;
+    int      step_pulses;
     realtime sense_en_rise;
     realtime sense_en_fall;
     realtime done_rise;
@@ -41,7 +54,9 @@ module tb_selftest_ctrl;
         .start     (start),
         .sense_out (sense_out),
         .rail_low  (rail_low),
+        .source_high (source_high),
         .sense_en  (sense_en),
+        .step      (step),
         .fire      (fire),
         .done      (done),
         .pass      (pass),
@@ -56,6 +71,23 @@ module tb_selftest_ctrl;
         fire_pulses++;
     end
     always @(negedge fire)     fire_fall = $realtime;
+    always @(posedge step) begin
+        step_rise = $realtime;
+        step_pulses++;
+    end
+    always @(negedge step)     step_fall = $realtime;
+
+    // Name each stimulus: the kick is the step's fall, then fire's rise
+    event stimulus;
+    int   phase = -1;
+    always @(negedge step) if (rst_n) begin
+        phase = 0;
+        -> stimulus;
+    end
+    always @(posedge fire) begin
+        phase = 1;
+        -> stimulus;
+    end
     always @(posedge sense_en) sense_en_rise = $realtime;
     always @(negedge sense_en) sense_en_fall = $realtime;
     always @(posedge done)     done_rise = $realtime;
@@ -63,18 +95,18 @@ module tb_selftest_ctrl;
     // Flag unknown outputs once reset has been applied
     // Use a reduction XOR, because $isunknown on a concatenation misreported in Icarus 13.
     function automatic bit outputs_unknown();
-        return (^{sense_en, fire, done, pass, count}) === 1'bx;
+        return (^{sense_en, step, fire, done, pass, count}) === 1'bx;
     endfunction
 
     // Arm the check one step after reset so the asynchronous clear has landed
     always @(negedge rst_n) #1 reset_seen = 1'b1;
 
-    always @(clk or sense_en or fire or done or pass or count) begin
+    always @(clk or sense_en or step or fire or done or pass or count) begin
         #0;
         if (reset_seen && outputs_unknown()) begin
             reset_unknowns++;
-            if (reset_unknowns <= 8) $display("  unknown output at %0.1f ns: sense_en=%b fire=%b done=%b pass=%b count=%b",
-                     $realtime, sense_en, fire, done, pass, count);
+            if (reset_unknowns <= 8) $display("  unknown output at %0.1f ns: sense_en=%b step=%b fire=%b done=%b pass=%b count=%b",
+                     $realtime, sense_en, step, fire, done, pass, count);
         end
     end
 
@@ -99,30 +131,47 @@ module tb_selftest_ctrl;
         end
     endtask
 
-    // Model the comparator after fire
+    // Model the comparator after each stimulus that it answers
     task automatic comparator(input real delay_ns, input real high_ns,
                               input real gap_ns, input real again_ns);
-        @(posedge fire);
-        if (delay_ns < 0) return;
-        #(delay_ns) sense_out = 1'b1;
-        if (high_ns < 0) return;
-        #(high_ns) sense_out = 1'b0;
-        if (gap_ns < 0) return;
-        #(gap_ns) sense_out = 1'b1;
-        #(again_ns) sense_out = 1'b0;
+        forever begin
+            @(stimulus);
+            if (delay_ns < 0 || (phase == 0 && !kick_answered) || (phase == 1 && !fire_answered))
+                continue;
+            #(delay_ns) sense_out = 1'b1;
+            if (high_ns < 0) begin
+                @(posedge done);
+                continue;
+            end
+            #(high_ns) sense_out = 1'b0;
+            if (gap_ns >= 0 && phase == extra_phase) begin
+                #(gap_ns) sense_out = 1'b1;
+                #(again_ns) sense_out = 1'b0;
+            end
+        end
     endtask
 
-    // Model the rail-sag flag after fire
+    // Model the rail-sag flag and the source check after each stimulus
     task automatic rail(input real delay_ns, input real high_ns);
-        @(posedge fire);
-        if (delay_ns < 0) return;
-        #(delay_ns) rail_low = 1'b1;
-        #(high_ns) rail_low = 1'b0;
+        if (source_mode == 2) source_high = 1'b1;
+        forever begin
+            @(stimulus);
+            if (delay_ns < 0) continue;
+            #(delay_ns) rail_low = 1'b1;
+            if (source_mode == 1) source_high = 1'b1;
+            #(high_ns) rail_low = 1'b0;
+            if (source_mode == 1) source_high = 1'b0;
+            if (source_mode == 3) begin
+                #100 source_high = 1'b1;
+                #500 source_high = 1'b0;
+            end
+        end
     endtask
 
     // Start one test and wait for done
     task automatic run_test(output bit finished);
         fire_pulses = 0;
+        step_pulses = 0;
         @(negedge clk);
         #7 start = 1'b1;
         @(negedge clk);
@@ -151,12 +200,13 @@ module tb_selftest_ctrl;
         fork
             comparator(delay_ns, high_ns, gap_ns, again_ns);
             rail(sag_delay_ns, sag_high_ns);
-            run_test(finished);
-        join_any
-        wait fork;
-        #(gap_ns > 0 ? gap_ns + again_ns : 0);
+        join_none
+        run_test(finished);
+        #(gap_ns > 0 ? gap_ns + again_ns + 4500.0 : 0);
+        disable fork;
         sense_out = 1'b0;
         rail_low = 1'b0;
+        source_high = 1'b0;
 
         ok = finished && (pass === want_pass);
         if (want_count >= 0)
@@ -175,23 +225,27 @@ module tb_selftest_ctrl;
 
         $display("selftest_ctrl testbench");
 
-        // Check fire at power-up and during reset
+        // Check fire and step at power-up and during reset
         rst_n = 1'b0;
         #1;
         report("fire_low_at_power_up", fire === 1'b0, $sformatf("fire=%b", fire));
+        report("step_low_at_power_up", step === 1'b0, $sformatf("step=%b", step));
 
-        // Force the fire flop high as a flop can power up, and expect the reset gate to hold fire low
+        // Force the flops high as a flop can power up, and expect the reset gate to hold both low
         force dut.fire_q = 1'b1;
+        force dut.step_q = 1'b1;
         #1;
         report("fire_gated_by_reset", fire === 1'b0, $sformatf("fire=%b", fire));
+        report("step_gated_by_reset", step === 1'b0, $sformatf("step=%b", step));
         release dut.fire_q;
+        release dut.step_q;
 
         repeat (3) @(posedge clk);
         #1;
-        report("reset_outputs_known", !outputs_unknown() && !fire && !done && !sense_en
+        report("reset_outputs_known", !outputs_unknown() && !fire && !step && !done && !sense_en
                                       && !pass && count == 0,
-               $sformatf("sense_en=%b fire=%b done=%b pass=%b count=%b",
-                         sense_en, fire, done, pass, count));
+               $sformatf("sense_en=%b step=%b fire=%b done=%b pass=%b count=%b",
+                         sense_en, step, fire, done, pass, count));
         @(negedge clk);
         rst_n = 1'b1;
         repeat (5) @(posedge clk);
@@ -200,34 +254,50 @@ module tb_selftest_ctrl;
         fork
             comparator(300.0, 4000.0, -1, 0);
             rail(200.0, 3000.0);
-            run_test(finished);
-        join
-        ok = finished && pass && count >= 60 && count <= 100;
+        join_none
+        run_test(finished);
+        disable fork;
+        ok = finished && pass && count >= 79 && count <= 81;
         report("healthy", ok, $sformatf("done=%b pass=%b count=%0d", finished, pass, count));
-        report("fire_40_clocks_after_sense_en",
-               fire_rise - sense_en_rise == 40 * CLOCK_NS,
-               $sformatf("%0.1f ns", fire_rise - sense_en_rise));
+        report("step_40_clocks_after_sense_en",
+               step_rise - sense_en_rise == 40 * CLOCK_NS,
+               $sformatf("%0.1f ns", step_rise - sense_en_rise));
+        report("step_high_10_clocks", step_fall - step_rise == 10 * CLOCK_NS && step_pulses == 1,
+               $sformatf("%0.1f ns, %0d pulse(s)", step_fall - step_rise, step_pulses));
+        report("fire_after_kick_guard", fire_rise - step_fall > 4000.0 + 40 * CLOCK_NS,
+               $sformatf("%0.1f ns after the kick", fire_rise - step_fall));
         report("fire_high_2_clocks", fire_fall - fire_rise == 2 * CLOCK_NS && fire_pulses == 1,
                $sformatf("%0.1f ns, %0d pulse(s)", fire_fall - fire_rise, fire_pulses));
         report("sense_en_low_at_done", sense_en_fall == done_rise && !sense_en,
                $sformatf("sense_en fell at %0.1f ns, done at %0.1f ns",
                          sense_en_fall, done_rise));
+        sense_out = 1'b0;
+        rail_low = 1'b0;
         repeat (60) @(posedge clk);
 
         // Check failing comparators
         check_case("never_rises",        -1,     0,      -1, 0,    1'b0, 0);
         check_case("never_falls",        300.0, -1,      -1, 0,    1'b0, 255);
-        sense_out = 1'b0;
-        repeat (60) @(posedge clk);
         check_case("saturates",          300.0, 13500.0, -1, 0,    1'b0, 255);
         check_case("too_short",          300.0, 750.0,   -1, 0,    1'b0, 15);
         check_case("too_long",           300.0, 10500.0, -1, 0,    1'b0, 210);
         check_case("late_rise",          1000.0, 4000.0, -1, 0,    1'b0, -1);
         check_case("second_rise",        300.0, 4000.0, 1000.0, 500.0, 1'b0, 80);
+        extra_phase = 1;
         check_case("rise_after_guard",   300.0, 4000.0, 3000.0, 500.0, 1'b1, 80);
+        check_case("second_rise_on_fire", 300.0, 4000.0, 1000.0, 500.0, 1'b0, 80);
+        extra_phase = 0;
         check_case("rise_at_window_end", 790.0, 4000.0, -1, 0,    1'b1, 80);
         check_case("count_21",           300.0, 1050.0,  -1, 0,    1'b1, 21);
         check_case("count_199",          300.0, 9950.0,  -1, 0,    1'b1, 199);
+
+        // Check each stimulus on its own
+        kick_answered = 1'b0;
+        check_case("kick_never_rises",   300.0, 4000.0, -1, 0,    1'b0, 0);
+        kick_answered = 1'b1;
+        fire_answered = 1'b0;
+        check_case("fire_never_rises",   300.0, 4000.0, -1, 0,    1'b0, 80);
+        fire_answered = 1'b1;
 
         // Check the rail-sag flag
         sag_delay_ns = -1;
@@ -243,12 +313,30 @@ module tb_selftest_ctrl;
         check_case("short_sag",            300.0, 4000.0, -1, 0, 1'b1, 80);
         sag_high_ns = 3000.0;
 
+        // Check the source check
+        source_mode = 1;
+        check_case("source_trips",         300.0, 4000.0, -1, 0, 1'b0, 80);
+        source_mode = 3;
+        check_case("source_high_rail_up",  300.0, 4000.0, -1, 0, 1'b1, 80);
+        source_mode = 0;
+
+        // Check settle with the source check stuck high
+        source_high = 1'b1;
+        run_test(finished);
+        ok = finished && !pass && fire_pulses == 0 && step_pulses == 0;
+        report("source_high_at_settle_end", ok,
+               $sformatf("done=%b pass=%b step pulses=%0d fire pulses=%0d", finished, pass,
+                         step_pulses, fire_pulses));
+        source_high = 1'b0;
+        repeat (60) @(posedge clk);
+
         // Check settle with the rail-sag flag still high
         rail_low = 1'b1;
         run_test(finished);
-        ok = finished && !pass && fire_pulses == 0;
+        ok = finished && !pass && fire_pulses == 0 && step_pulses == 0;
         report("rail_low_at_settle_end", ok,
-               $sformatf("done=%b pass=%b fire pulses=%0d", finished, pass, fire_pulses));
+               $sformatf("done=%b pass=%b step pulses=%0d fire pulses=%0d", finished, pass,
+                         step_pulses, fire_pulses));
         rail_low = 1'b0;
         repeat (60) @(posedge clk);
 
@@ -261,30 +349,50 @@ module tb_selftest_ctrl;
             end
             comparator(300.0, 4000.0, -1, 0);
             rail(200.0, 3000.0);
-            run_test(finished);
-        join
+        join_none
+        run_test(finished);
+        disable fork;
         ok = finished && pass && count >= 79 && count <= 81;
         report("startup_pulse", ok, $sformatf("done=%b pass=%b count=%0d", finished, pass, count));
+        sense_out = 1'b0;
+        rail_low = 1'b0;
         repeat (60) @(posedge clk);
 
         // Check settle with comparator still high
         sense_out = 1'b1;
         run_test(finished);
-        ok = finished && !pass && fire_pulses == 0;
+        ok = finished && !pass && fire_pulses == 0 && step_pulses == 0;
         report("high_at_settle_end", ok,
-               $sformatf("done=%b pass=%b fire pulses=%0d", finished, pass, fire_pulses));
+               $sformatf("done=%b pass=%b step pulses=%0d fire pulses=%0d", finished, pass,
+                         step_pulses, fire_pulses));
         sense_out = 1'b0;
         repeat (60) @(posedge clk);
 
         // Check count against stimulus high time
-        for (int step = 0; step < 24; step++) begin
-            high_ns = 1013.0 + step * 413.0;
+        for (int index = 0; index < 24; index++) begin
+            high_ns = 1013.0 + index * 413.0;
             expected = int'(high_ns / CLOCK_NS);
-            check_case($sformatf("count_%0.0fns", high_ns), 300.0 + 3.0 * step, high_ns,
+            check_case($sformatf("count_%0.0fns", high_ns), 300.0 + 3.0 * index, high_ns,
                        -1, 0, expected >= 20 && expected <= 200, expected);
         end
 
-        // Check reset during fire
+        // Check reset during the step and during fire
+        fork
+            comparator(300.0, 4000.0, -1, 0);
+            rail(200.0, 3000.0);
+        join_none
+        fork
+            run_test(finished);
+            begin
+                @(posedge step);
+                #20 rst_n = 1'b0;
+                #1;
+                report("reset_drops_step", step === 1'b0 && !outputs_unknown(),
+                       $sformatf("step=%b sense_en=%b", step, sense_en));
+                #200 rst_n = 1'b1;
+            end
+        join
+        repeat (60) @(posedge clk);
         fork
             run_test(finished);
             begin
@@ -296,6 +404,7 @@ module tb_selftest_ctrl;
                 #200 rst_n = 1'b1;
             end
         join
+        disable fork;
         report("reset_unknowns", reset_unknowns == 0, $sformatf("%0d", reset_unknowns));
 
         $display("failures = %0d", failed);
