@@ -1,6 +1,7 @@
 selftest: tester sequence on the whole clamp with the logic in Icarus
 
 .include spice/petal_clamp.spice
+.param rsource=0
 
 * tester supply, 3.3 V through 10 ohm onto the domain's 1 nF
 vtester tester 0 pwl(0 0 2u 3.3)
@@ -22,11 +23,13 @@ rreset reset_src rst_n 50
 vstart start_src 0 pwl(0 0 4.012u 0 4.013u {vdd18} 4.112u {vdd18} 4.113u 0)
 rstart start_src start 50
 
-* block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
-vclamp vssc 0 0
+* block; vssc reaches vss through the source path's resistance and an ammeter at the pad
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+rsource vssc vssc_pad {max(rsource, 1e-6)}
+vclamp vssc_pad 0 0
 csense_out sense_out 0 20f
 crail_low rail_low 0 20f
+csource_high source_high 0 20f
 
 * logic inputs through bridges at mid-rail, so a slow edge clocks the logic once
 aclk   [clk]       [clk_d]       input_bridge
@@ -34,22 +37,24 @@ arst   [rst_n]     [rst_n_d]     input_bridge
 astart [start]     [start_d]     input_bridge
 asense [sense_out] [sense_out_d] input_bridge
 arail  [rail_low]  [rail_low_d]  input_bridge
+asrc   [source_high] [source_high_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd18/2} in_high={vdd18/2} rise_delay=10p fall_delay=10p
 
 * logic in Icarus; outputs in d_cosim order, count's most significant bit first
-alogic [clk_d rst_n_d start_d sense_out_d rail_low_d]
-+ [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
+alogic [clk_d rst_n_d start_d sense_out_d rail_low_d source_high_d]
++ [sense_en_d step_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +  count_3_d count_2_d count_1_d count_0_d] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/logic/selftest_ctrl.vvp"]
 
 * logic outputs through 1 kohm, the drive of a small standard cell
-aout [sense_en_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
+aout [sense_en_d step_d fire_d done_d pass_d count_7_d count_6_d count_5_d count_4_d
 +     count_3_d count_2_d count_1_d count_0_d]
-+    [sense_en_b fire_b done_b pass_b count_7_b count_6_b count_5_b count_4_b
++    [sense_en_b step_b fire_b done_b pass_b count_7_b count_6_b count_5_b count_4_b
 +     count_3_b count_2_b count_1_b count_0_b] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd18} out_undef={vdd18/2} t_rise=200p t_fall=200p
 rsense_en sense_en_b sense_en 1k
+rstep     step_b     step     1k
 rfire     fire_b     fire     1k
 rdone     done_b     done     1k
 rpass     pass_b     pass     1k
@@ -62,6 +67,7 @@ rcount_2  count_2_b  count_2  1k
 rcount_1  count_1_b  count_1  1k
 rcount_0  count_0_b  count_0  1k
 csense_en sense_en 0 20f
+cstep     step     0 20f
 cfire     fire     0 20f
 cdone     done     0 20f
 cpass     pass     0 20f
@@ -76,33 +82,41 @@ ccount_0  count_0  0 20f
 
 .control
 set num_threads=1
-save vdd5 vdd18 xdut.gate xdut.rc sense_out rail_low sense_en fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 i(vclamp)
-tran 2n 24u
+save vdd5 vdd18 vssc xdut.gate xdut.rc sense_out rail_low source_high sense_en step fire done pass count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 i(vclamp)
+tran 2n 27u
 set filetype=binary
 write selftest.raw
 
-* time the comparator's high time after fire on the transistors
+* time the comparator's high time after the kick, the step's fall, on the transistors
 let half = v(vdd18)[length(time)-1]/2
-meas tran fire_rise when v(fire)=$&half rise=1
-meas tran sense_rise when v(sense_out)=$&half rise=1 from=$&fire_rise
+meas tran kick_at when v(step)=$&half fall=1
+meas tran sense_rise when v(sense_out)=$&half rise=1 from=$&kick_at
 meas tran sense_fall when v(sense_out)=$&half fall=1 from=$&sense_rise
 let hold_us = (sense_fall - sense_rise)*1e6
-let rise_after_fire_ns = (sense_rise - fire_rise)*1e9
+let rise_after_kick_ns = (sense_rise - kick_at)*1e9
 
-* time the rail-sag flag after fire; a part that never sags prints a negative time
-let sag_rise = fire_rise - 1
-meas tran sag_rise when v(rail_low)=$&half rise=1 from=$&fire_rise
-let sag_after_fire_ns = (sag_rise - fire_rise)*1e9
+* time the rail-sag flag after the kick; a part that never sags prints a negative time
+let sag_rise = kick_at - 1
+meas tran sag_rise when v(rail_low)=$&half rise=1 from=$&kick_at
+let sag_after_kick_ns = (sag_rise - kick_at)*1e9
 
-* show the rail sag, the gate peak and the clamp current while held
-meas tran rail_min_v min v(vdd5) from=$&fire_rise to=$&sense_fall
-meas tran gate_peak_v max v(xdut.gate) from=$&fire_rise to=$&sense_fall
-meas tran clamp_peak_a max i(vclamp) from=$&fire_rise to=$&sense_fall
+* show the rail sag, the gate peak, the clamp current and vssc at the pin while held
+meas tran rail_min_v min v(vdd5) from=$&kick_at to=$&sense_fall
+meas tran gate_peak_v max v(xdut.gate) from=$&kick_at to=$&sense_fall
+meas tran clamp_peak_a max i(vclamp) from=$&kick_at to=$&sense_fall
+meas tran vssc_peak_v max v(vssc) from=$&kick_at to=$&sense_fall
+meas tran source_high_max_v max v(source_high) from=$&kick_at to=$&sense_fall
 
-* no second rise in the 3 us after the fall, from 100 ns past the falling edge
+* the fire phase, after the kick's guard
+meas tran fire_rise when v(fire)=$&half rise=1 from=$&sense_fall
+meas tran fire_sense_rise when v(sense_out)=$&half rise=1 from=$&fire_rise
+meas tran fire_sense_fall when v(sense_out)=$&half fall=1 from=$&fire_sense_rise
+let fire_hold_us = (fire_sense_fall - fire_sense_rise)*1e6
+
+* no second rise in the kick's guard, from 100 ns past the falling edge to fire
 let after_fall = sense_fall + 100n
-meas tran sense_after_v max v(sense_out) from=$&after_fall to=24u
-meas tran rail_after_fall_min min v(vdd5) from=$&sense_fall to=24u
+meas tran sense_after_v max v(sense_out) from=$&after_fall to=$&fire_rise
+meas tran rail_after_fall_min min v(vdd5) from=$&sense_fall to=$&fire_rise
 
 * read the logic's result at the end of the run
 let last = length(time) - 1
@@ -117,8 +131,9 @@ end
 let count_error_clk = abs(count - hold_us/0.05)
 
 echo "hold_us = $&hold_us"
-echo "rise_after_fire_ns = $&rise_after_fire_ns"
-echo "sag_after_fire_ns = $&sag_after_fire_ns"
+echo "rise_after_kick_ns = $&rise_after_kick_ns"
+echo "sag_after_kick_ns = $&sag_after_kick_ns"
+echo "fire_hold_us = $&fire_hold_us"
 echo "done = $&done"
 echo "pass = $&pass"
 echo "count = $&count"

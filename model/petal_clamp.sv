@@ -4,9 +4,11 @@
 
 module petal_clamp_model (
     input  logic fire,
+    input  logic step,
     input  logic sense_en,
     output logic sense_out,
-    output logic rail_low
+    output logic rail_low,
+    output logic source_high
 );
 
     // Fourth-order HBM tester of Verhaege et al., "Analysis of HBM ESD testers and
@@ -44,6 +46,8 @@ module petal_clamp_model (
     real injector_i_max, injector_v_knee;
     real comparator_trip_v, comparator_delay;
     real sag_fall_v, sag_rise_v;
+    real c_det, r_return, plate_up_ratio, plate_tau, plate_delay;
+    real source_trip_v, source_delay;
     real slice_cgg_off, slice_cgg_on, slice_cdg_off, slice_cdg_on, slice_cap_v, slice_cap_w, slice_cgd;
     real slice_cdd;
     real c_rail, c_gate, c_kick, c_rc;
@@ -52,8 +56,9 @@ module petal_clamp_model (
     // Run settings
     bit  test_mode;
     real kv;
-    real step;
+    real h;
     real ut;
+    real r_source;
 
     // State, and the solver's work arrays
     real v[N];
@@ -67,8 +72,16 @@ module petal_clamp_model (
     real keep;
     real now;
     real i_clamp;
+    real v_source;
+    real plate;
+    real plate_moved;
+    real step_at;
+    bit  step_seen;
+    bit  drive;
+    real source_rise_at;
     real sense_rise_at;
     real rail_min;
+    real source_max;
 
     // Take one parameter from the plusargs; a missing one stops the run
     function automatic real required(input string name);
@@ -108,6 +121,13 @@ module petal_clamp_model (
         comparator_delay  = required("comparator_delay");
         sag_fall_v        = required("sag_fall_v");
         sag_rise_v        = required("sag_rise_v");
+        c_det             = required("c_det");
+        r_return          = required("r_return");
+        plate_up_ratio    = required("plate_up_ratio");
+        plate_tau         = required("plate_tau");
+        plate_delay       = required("plate_delay");
+        source_trip_v     = required("source_trip_v");
+        source_delay      = required("source_delay");
         slice_cgg_off     = required("slice_cgg_off");
         slice_cgg_on      = required("slice_cgg_on");
         slice_cdg_off     = required("slice_cdg_off");
@@ -151,9 +171,24 @@ module petal_clamp_model (
         return is * (forward - reverse) * (1.0 + lambda * vd) / (1.0 + theta * 0.05 * softplus(vp / 0.05));
     endfunction
 
-    // Clamp, all slices in parallel; gate and drain against vss
+    // Clamp, all slices in parallel, its source lifted by the source path
+    //   I = slices Ich(gate - vs, rail - vs),  vs = r_source I,  solved for vs by Newton
     function automatic real clamp_current(input real gate, input real rail);
-        return slices * channel(clamp_is, clamp_vt, clamp_n, clamp_theta, clamp_lambda, gate, rail);
+        real vs;
+        real error;
+        real slope;
+        vs = 0.0;
+        if (r_source <= 0.0)
+            return slices * channel(clamp_is, clamp_vt, clamp_n, clamp_theta, clamp_lambda, gate, rail);
+        for (int iteration = 0; iteration < 8; iteration++) begin
+            error = vs - r_source * slices * channel(clamp_is, clamp_vt, clamp_n, clamp_theta, clamp_lambda,
+                                                      gate - vs, rail - vs);
+            slope = 1.0 - r_source * slices
+                    * (channel(clamp_is, clamp_vt, clamp_n, clamp_theta, clamp_lambda, gate - vs - 1e-6, rail - vs - 1e-6)
+                       - channel(clamp_is, clamp_vt, clamp_n, clamp_theta, clamp_lambda, gate - vs, rail - vs)) / 1e-6;
+            vs = vs - error / slope;
+        end
+        return vs / r_source;
     endfunction
 
     // Trigger PMOS, source and well on the rail, gate on rc, drain on kick
@@ -202,10 +237,10 @@ module petal_clamp_model (
         i_det    = (rail - rc) / r_det;
         i_inj    = (test_mode && fire) ? injector_i_max * $tanh(rc / injector_v_knee) : 0.0;
         i_keeper = keeper_g * keep * gate;
-        f_rail = source_current(rail, t) - clamp_current(gate, rail) - i_trig - i_det;
+        f_rail = source_current(rail, t) - clamp_current(gate, rail) - i_trig - i_det - plate / r_return;
         f_gate = hold_gate_share * i_hold - gate / r_bleed - gate / r_divider - i_keeper;
         f_kick = i_trig - i_hold;
-        f_rc   = i_det - i_inj;
+        f_rc   = i_det - i_inj + c_det * plate_moved / h;
     endtask
 
     // Capacitance matrix at the present gate voltage
@@ -261,9 +296,9 @@ module petal_clamp_model (
         if (test_mode) return;
         v_source   = (t < 1e-9) ? 0.0 : ((t < 1.1e-9) ? kv * 1e3 * (t - 1e-9) / 0.1e-9 : kv * 1e3);
         i_resistor = (v_source - v_charged - v_stray) / R_HBM;
-        v_charged += step * i_resistor / C_HBM;
-        v_stray   += step * (i_resistor - i_coil) / C_STRAY;
-        i_coil    += step * (v_stray - v[RAIL]) / L_HBM;
+        v_charged += h * i_resistor / C_HBM;
+        v_stray   += h * (i_resistor - i_coil) / C_STRAY;
+        i_coil    += h * (v_stray - v[RAIL]) / L_HBM;
     endtask
 
     // Relax the keeper toward its state; the gate above the release voltage or sense_en turns it off
@@ -272,7 +307,23 @@ module petal_clamp_model (
         target = (!sense_en && v[GATE] < keeper_release_v) ? 1.0 : 0.0;
         // Scale the keeper down below 1 V of rail, because keep comes from the rail through R_keep.
         if (v[RAIL] < 1.0) target = target * v[RAIL];
-        keep += step * (target - keep) / keeper_tau;
+        keep += h * (target - keep) / keeper_tau;
+    endtask
+
+    // Move C_det's far plate: the driver lifts it to a share of the rail while step is high,
+    // and the return pulls it to vss; either way it follows with one time constant after a delay
+    task automatic step_plate(input real t);
+        real target;
+        real earlier;
+        if (step !== step_seen) begin
+            step_seen = step;
+            step_at   = t;
+        end
+        if (t >= step_at + plate_delay) drive = step_seen;
+        earlier     = plate;
+        target      = (test_mode && drive) ? plate_up_ratio * v[RAIL] : 0.0;
+        plate       = plate + (target - plate) * (1.0 - $exp(-h / plate_tau));
+        plate_moved = plate - earlier;
     endtask
 
     // Advance the nodes by linearised backward Euler: (C/h - J) dv = f(v)
@@ -291,7 +342,7 @@ module petal_clamp_model (
             node_currents(x[RAIL], x[GATE], x[KICK], x[RC], t,
                           f_moved[RAIL], f_moved[GATE], f_moved[KICK], f_moved[RC]);
             for (int row = 0; row < N; row++)
-                jac[row][col] = cap[row][col] / step - (f_moved[row] - f[row]) / delta;
+                jac[row][col] = cap[row][col] / h - (f_moved[row] - f[row]) / delta;
         end
         for (int k = 0; k < N; k++) rhs[k] = f[k];
         eliminate;
@@ -319,6 +370,27 @@ module petal_clamp_model (
         else if (rail_low && v[RAIL] > sag_rise_v) rail_low = 1'b0;
     endtask
 
+    // Compare vssc at the pin with vss against the trip set by vref
+    task automatic step_source_check(input real t);
+        real current;
+        if (!sense_en) begin
+            source_high    = 1'b0;
+            source_rise_at = -1.0;
+            return;
+        end
+        current  = clamp_current(v[GATE], v[RAIL]);
+        v_source = r_source * current;
+        if (!source_high && v_source > source_trip_v) begin
+            if (source_rise_at < 0.0) source_rise_at = t + source_delay;
+            if (t >= source_rise_at) source_high = 1'b1;
+        end else if (!source_high) begin
+            source_rise_at = -1.0;
+        end else if (v_source < source_trip_v) begin
+            source_high    = 1'b0;
+            source_rise_at = -1.0;
+        end
+    endtask
+
     // Run from the plusargs until the simulation ends
     string  wave_file;
     integer wave;
@@ -331,7 +403,8 @@ module petal_clamp_model (
         test_mode = $test$plusargs("test");
         if (!test_mode && !$value$plusargs("kv=%f", kv)) $fatal(1, "model: +kv=N or +test is required");
         if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = test_mode ? 100.0 : 20.0;
-        step = step_ps * 1e-12;
+        h = step_ps * 1e-12;
+        if (!$value$plusargs("r_source=%f", r_source)) r_source = 0.0;
         every = 1;
         void'($value$plusargs("every=%d", every));
         ut = K_OVER_Q * (temperature_c + 273.15);
@@ -340,7 +413,7 @@ module petal_clamp_model (
         if ($value$plusargs("wave=%s", wave_file)) begin
             wave = $fopen(wave_file, "w");
             if (wave == 0) $fatal(1, "model: cannot write %s", wave_file);
-            $fdisplay(wave, "time,rail,gate,kick,rc,clamp");
+            $fdisplay(wave, "time,rail,gate,kick,rc,clamp,plate");
         end
 
         for (int k = 0; k < N; k++) v[k] = 0.0;
@@ -351,7 +424,16 @@ module petal_clamp_model (
         sense_out     = 1'b0;
         rail_low      = 1'b0;
         sense_rise_at = -1.0;
+        source_high   = 1'b0;
+        source_rise_at = -1.0;
+        v_source      = 0.0;
+        plate         = 0.0;
+        plate_moved   = 0.0;
+        step_seen     = 1'b0;
+        drive         = 1'b0;
+        step_at       = -1.0;
         rail_min      = 1e9;
+        source_max    = 0.0;
         steps         = 0;
 
         forever begin
@@ -359,13 +441,16 @@ module petal_clamp_model (
             now = $realtime * 1e-9;
             step_network(now);
             step_keeper();
+            step_plate(now);
             step_nodes(now);
             step_comparators(now);
+            step_source_check(now);
             if (sense_en && v[RAIL] < rail_min) rail_min = v[RAIL];
+            if (v_source > source_max) source_max = v_source;
             steps++;
             if (wave != 0 && steps % every == 0) begin
                 i_clamp = clamp_current(v[GATE], v[RAIL]);
-                $fdisplay(wave, "%.6e,%.6e,%.6e,%.6e,%.6e,%.6e", now, v[RAIL], v[GATE], v[KICK], v[RC], i_clamp);
+                $fdisplay(wave, "%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e", now, v[RAIL], v[GATE], v[KICK], v[RC], i_clamp, plate);
             end
         end
     end

@@ -92,3 +92,39 @@ def test_read_table_refuses_a_short_row_and_a_missing_file():
 def test_parameters_refuse_an_empty_folder(tmp_path):
     with pytest.raises(mp.ParameterError):
         mp.parameters(str(tmp_path), os.path.join(CASES, "top.spice"), 27.0)
+
+
+def plate_run(level=2.0, tau=2e-9, delay=5e-9, c_det=1.8e-12, r_return=100.0):
+    """A plate that rises at 100 ns and falls after the step's fall, with the currents it draws."""
+    time = np.arange(0, 1.6e-6, 0.05e-9)
+    fall = 1000.4e-9 + delay
+    plate = np.where(time < 100e-9, 0.0, level)
+    plate = np.where(time > fall, level * np.exp(-(time - fall) / tau), plate)
+    rc_current = np.gradient(c_det * plate, time)
+    rail_current = np.where((time > 100e-9) & (time < fall), -1e-6 - plate / r_return, -1e-6)
+    return np.column_stack([time, plate, rc_current, rail_current])
+
+
+def test_plate_parameters_known_answer():
+    found = mp.plate_parameters(plate_run())
+    assert found["plate_up_ratio"] == pytest.approx(2.0 / 3.3, rel=1e-3)
+    assert found["r_return"] == pytest.approx(100.0, rel=0.01)
+    assert found["plate_tau"] == pytest.approx(2e-9, rel=0.05)
+    assert found["plate_delay"] == pytest.approx(5e-9, abs=0.3e-9)
+    assert found["c_det"] == pytest.approx(1.8e-12, rel=0.03)
+
+
+def test_plate_parameters_follow_a_doubled_capacitor_and_a_halved_return():
+    found = mp.plate_parameters(plate_run(c_det=3.6e-12, r_return=50.0, tau=4e-9))
+    assert found["c_det"] == pytest.approx(3.6e-12, rel=0.03)
+    assert found["r_return"] == pytest.approx(50.0, rel=0.01)
+    assert found["plate_tau"] == pytest.approx(4e-9, rel=0.05)
+
+
+def test_plate_parameters_refuse_a_plate_that_never_rises_and_a_short_run():
+    run = plate_run()
+    run[:, 1] = 0.0
+    with pytest.raises(mp.ParameterError):
+        mp.plate_parameters(run)
+    with pytest.raises(mp.ParameterError):
+        mp.plate_parameters(plate_run()[:15000])

@@ -16,6 +16,9 @@ STAND_IN_SOURCES = ["rtl/selftest_ctrl.sv", "tests/logic/tb_selftest_ctrl.sv"]
 # The model's fixed step in test mode; 20 ps moved the healthy hold time by 34 ns.
 STEP_PS = 100
 
+# The source resistance that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv with rsource swept)
+SOURCE_FAULT_OHM = 1.65
+
 
 def cases(params):
     """Parts around which the logic runs: (name, pass expected, plusargs that change the part)."""
@@ -25,6 +28,9 @@ def cases(params):
         ("slow_hold", 0, [f"+r_bleed={params['r_bleed'] * 2:.6g}", f"+r_divider={params['r_divider'] * 2:.6g}"]),
         ("fast_hold", 0, [f"+r_bleed={params['r_bleed'] / 10:.6g}", f"+r_divider={params['r_divider'] / 10:.6g}"]),
         ("never_falls", 0, ["+stuck_high"]),
+        ("never_kicks", 0, ["+never_kicks"]),
+        ("source_path_resistive", 0, [f"+r_source={SOURCE_FAULT_OHM}"]),
+        ("source_check_stuck", 0, ["+source_stuck"]),
     ]
 
 
@@ -53,7 +59,7 @@ def main():
             text = run(["vvp", "-n", "model.vvp", f"+case={name}", f"+want_pass={want_pass}", "+test",
                         f"+step_ps={STEP_PS}"] + changes + arguments, log, folder)
             for line in text.splitlines():
-                if line.startswith("case ") or line.startswith("hold_ns") or line.startswith("rail_min"):
+                if line.startswith(("case ", "hold_ns", "rail_min", "source_max")):
                     print(f"logic bench: {line}")
             for key, value in figures(text, log).items():
                 totals[key] += value

@@ -122,6 +122,40 @@ def crossing_time(time, signal, level):
     return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
 
 
+def plate_parameters(table, rail=3.3, step_rise=100e-9, step_fall=1000.4e-9):
+    """C_det's far plate from the detector's step run: time, plate, rc current, rail current.
+
+    The step rises at step_rise and falls at step_fall with rc held on a 3.3 V rail, so rc's
+    current while the plate falls is C_det's charge, and the rail's extra current while the
+    plate is up is what the driver and the return draw.
+    """
+    time, plate, rc_current, rail_current = table.T
+    up = (time > step_fall - 100e-9) & (time < step_fall)
+    idle = time < step_rise
+    if not up.any() or not idle.any() or time[-1] < step_fall + 200e-9:
+        raise ParameterError("detector_plate.txt: the run does not cover the step")
+    level = float(np.mean(plate[up]))
+    if level < 0.1 * rail:
+        raise ParameterError(f"detector_plate.txt: the plate rises only to {level:.3f} V")
+    drawn = float(np.mean(rail_current[idle]) - np.mean(rail_current[up]))
+    if drawn <= 0:
+        raise ParameterError("detector_plate.txt: the rail supplies no current while the plate is up")
+    after = time >= step_fall
+    t90 = crossing_time(time[after], level - plate[after], 0.1 * level)
+    t50 = crossing_time(time[after], level - plate[after], 0.5 * level)
+    t10 = crossing_time(time[after], level - plate[after], 0.9 * level)
+    tau = (t10 - t90) / np.log(9)
+    window = after & (time < t10 + 5 * tau)
+    charge = abs(float(np.trapezoid(rc_current[window], time[window])))
+    return {
+        "plate_up_ratio": level / rail,
+        "r_return": level / drawn,
+        "plate_tau": tau,
+        "plate_delay": max(t50 - step_fall - tau * np.log(2), 0.0),
+        "c_det": charge / (level - float(plate[window][-1])),
+    }
+
+
 def top_netlist(path):
     """Clamp slices and capacitors to ground of the top netlist: (slices, on the rail, on the gate)."""
     lines = read_lines(path)
@@ -183,6 +217,7 @@ def parameters(folder, top_netlist_path, temperature_c):
     trigger, trigger_error = fit_channel(vsg[used], vsd[used], current[used], ut, 1e-4)
     result.update(zip(("trigger_is", "trigger_vt", "trigger_n", "trigger_theta", "trigger_lambda"), trigger))
     result["r_det"] = need(read_named(path("detector_rc.txt")), "rdet", 1, "detector_rc.txt")[0]
+    result.update(plate_parameters(read_table(path("detector_plate.txt"), 4)))
 
     # hold diode and the share of its current that reaches the gate
     table = read_table(path("hold_iv.txt"), 4)
@@ -226,6 +261,10 @@ def parameters(folder, top_netlist_path, temperature_c):
     if not fit.success:
         raise ParameterError(f"injector fit failed: {fit.message}")
     result["injector_i_max"], result["injector_v_knee"] = (float(value) for value in fit.x)
+
+    # source check
+    result["source_trip_v"], result["source_delay"] = need(read_named(path("source_sense.txt")), "source", 2,
+                                                           "source_sense.txt")
 
     # comparator and rail-sag detector
     named = read_named(path("gate_sense.txt"))

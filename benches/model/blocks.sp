@@ -4,7 +4,7 @@ model: capacitances of the detector, hold, injector and comparator at the zap's 
 .include cells.spice
 
 * the small blocks wired as in the top, with rail, gate, kick and rc forced
-xdet rail rc kick 0 detector
+xdet rail rc kick 0 0 detector
 xhold rail kick gate well 0 0 hold
 xinj 0 rc rail 0 0 injector
 xsense gate 0 0 sense_out rail_low rail 0 0 gate_sense

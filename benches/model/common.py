@@ -7,7 +7,7 @@ import subprocess
 from benches.measure import model_params
 
 ROOT = os.getcwd()
-BLOCK_DECKS = ["slice", "detector", "hold", "blocks", "gate_sense", "injector"]
+BLOCK_DECKS = ["slice", "detector", "hold", "blocks", "gate_sense", "injector", "source_sense"]
 
 
 class BenchError(Exception):

@@ -6,13 +6,16 @@ module zap_model;
 
     logic sense_out;
     logic rail_low;
+    logic source_high;
     real  stop_ns;
 
     petal_clamp_model clamp (
-        .fire      (1'b0),
-        .sense_en  (1'b0),
-        .sense_out (sense_out),
-        .rail_low  (rail_low)
+        .fire        (1'b0),
+        .step        (1'b0),
+        .sense_en    (1'b0),
+        .sense_out   (sense_out),
+        .rail_low    (rail_low),
+        .source_high (source_high)
     );
 
     // Stop at +stop_ns, the zap's tail included

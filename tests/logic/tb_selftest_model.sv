@@ -5,7 +5,7 @@
 module tb_selftest_model;
 
     localparam real CLOCK_NS    = 50.0;
-    localparam int  DONE_CLOCKS = 700;
+    localparam int  DONE_CLOCKS = 1000;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -13,7 +13,10 @@ module tb_selftest_model;
     logic       sense_out;
     logic       sense_seen;
     logic       rail_low;
+    logic       source_high;
+    logic       source_seen;
     logic       sense_en;
+    logic       step;
     logic       fire;
     logic       done;
     logic       pass;
@@ -22,25 +25,33 @@ module tb_selftest_model;
     string   case_name;
     bit      want_pass;
     bit      stuck_high;
+    bit      never_kicks;
+    bit      source_stuck;
     bit      armed = 1'b0;
     bit      risen = 1'b0;
     int      failed = 0;
     int      reset_unknowns = 0;
-    realtime fire_at = -1;
+    realtime kick_at = -1;
     realtime rise_at = -1;
     realtime fall_at = -1;
     real     hold_ns;
     int      hold_clocks;
 
+    // A part whose C_det is open never sees the step
     petal_clamp_model clamp (
-        .fire      (fire),
-        .sense_en  (sense_en),
-        .sense_out (sense_out),
-        .rail_low  (rail_low)
+        .fire        (fire),
+        .step        (step && !never_kicks),
+        .sense_en    (sense_en),
+        .sense_out   (sense_out),
+        .rail_low    (rail_low),
+        .source_high (source_high)
     );
 
     // A comparator that never falls holds its output once it has risen
     assign sense_seen = stuck_high ? (sense_out || risen) : sense_out;
+
+    // A source check stuck high reads high whenever it is enabled
+    assign source_seen = source_stuck ? sense_en : source_high;
 
     selftest_ctrl dut (
         .clk       (clk),
@@ -48,7 +59,9 @@ module tb_selftest_model;
         .start     (start),
         .sense_out (sense_seen),
         .rail_low  (rail_low),
+        .source_high (source_seen),
         .sense_en  (sense_en),
+        .step      (step),
         .fire      (fire),
         .done      (done),
         .pass      (pass),
@@ -57,20 +70,20 @@ module tb_selftest_model;
 
     always #(CLOCK_NS / 2) clk = !clk;
 
-    // Time the model's comparator after fire
-    always @(posedge fire) if (fire_at < 0) fire_at = $realtime;
-    always @(posedge sense_out) if (fire_at >= 0 && rise_at < 0) begin
+    // Time the model's comparator after the kick, the step's fall
+    always @(negedge step) if (rst_n && kick_at < 0) kick_at = $realtime;
+    always @(posedge sense_out) if (kick_at >= 0 && rise_at < 0) begin
         rise_at = $realtime;
         risen   = 1'b1;
     end
     always @(negedge sense_out) if (rise_at >= 0 && fall_at < 0) fall_at = $realtime;
 
     // Count unknown outputs from the first clock after reset is applied
-    always @(posedge clk) if (armed && (^{sense_en, fire, done, pass, count}) === 1'bx) begin
+    always @(posedge clk) if (armed && (^{sense_en, step, fire, done, pass, count}) === 1'bx) begin
         reset_unknowns++;
         if (reset_unknowns <= 4)
-            $display("  unknown output at %0.1f ns: sense_en=%b fire=%b done=%b pass=%b count=%b",
-                     $realtime, sense_en, fire, done, pass, count);
+            $display("  unknown output at %0.1f ns: sense_en=%b step=%b fire=%b done=%b pass=%b count=%b",
+                     $realtime, sense_en, step, fire, done, pass, count);
     end
 
     task automatic check(input string name, input bit ok, input string detail);
@@ -83,7 +96,9 @@ module tb_selftest_model;
 
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb: +case=NAME is required");
         if (!$value$plusargs("want_pass=%d", want_pass)) $fatal(1, "tb: +want_pass=0|1 is required");
-        stuck_high = $test$plusargs("stuck_high");
+        stuck_high   = $test$plusargs("stuck_high");
+        never_kicks  = $test$plusargs("never_kicks");
+        source_stuck = $test$plusargs("source_stuck");
         $display("selftest_ctrl around the clamp model, case %s", case_name);
 
         // Hold reset while the tester supply comes up
@@ -123,6 +138,7 @@ module tb_selftest_model;
 
         $display("hold_ns = %0.1f", (rise_at >= 0 && fall_at >= 0) ? fall_at - rise_at : -1.0);
         $display("rail_min_v = %0.4f", clamp.rail_min);
+        $display("source_max_v = %0.4f", clamp.source_max);
         $display("failures = %0d", failed);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish(0);
