@@ -6,9 +6,9 @@
 * block sits beside the clamp array. vref and sense_en are shared with the gate sense block.
 
 * reference current
-* 1.1 to 2.3 uA over the corners from (vdd18 - Vgs) over 450 kohm. Both switches cut the
+* 1.2 to 2.6 uA over the corners from (vdd18 - Vgs) over 400 kohm. Both switches cut the
 * reference while sense_en is low, and xmpb then holds pbias at vdd18.
-xrb vdd18 nbias vss sky130_fd_pr__res_high_po w=0.35 l=450
+xrb vdd18 nbias vss sky130_fd_pr__res_high_po w=0.35 l=400
 xmbn nbias nbias ref_low vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb ref_low sense_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbm pbias nbias copy_low vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,13 +37,13 @@ xcin vssc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * input pair
 * PMOS, because both inputs sit near vss. Their well is the common source, which removes the body
 * effect and leaves the tail 0.35 V of headroom at ss_cold, where each device needs 1.12 V of Vsg.
-* 40 um2 each gives 3.8 mV of offset at one sigma against the 150 mV trip.
+* 40 um2 each gives 3.5 mV of offset at one sigma against the 150 mV trip.
 xm1 side_a vssc_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 xm2 side_b vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 
 * diode loads with weak cross coupling
 * Long loads keep their transconductance under the pair's. The cross-coupled devices are 0.42 of
-* the diodes, which raises the gain and gives about 8 mV of hysteresis.
+* the diodes, which raises the gain and leaves a few mV of hysteresis.
 xmda side_a side_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb side_b side_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxa side_a side_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
