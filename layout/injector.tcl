@@ -57,6 +57,12 @@ set xr 14.4
 set xf 18.3
 set xm 21.8
 set xd 21.0
+set xg -1.2
+set yg 27.0
+set xcf 5.3
+set ycf 11.5
+set xcm 13.5
+set ycm 6.0
 
 # place the devices
 # Magic extracts a snake about 3.3 um (eight segments) or 3.8 um (four) shorter than its segments' sum,
@@ -73,6 +79,9 @@ place nfet_g5v0d10v5 xnpd $xd $yn w 0.42 l 5
 place pfet_g5v0d10v5 xpi $xi $yp w 2
 place pfet_g5v0d10v5 xp1 $xl $yp w 0.42
 place pfet_g5v0d10v5 xp2 $xr $yp w 0.42
+place res_high_po_0p35 xrfg $xg [expr {$yg - 11.0}] l 20
+place cap_mim_m3_1 xcfg [expr {$xcf + 0.73}] $ycf w 6 l 6
+place cap_mim_m3_1 xcmf [expr {$xcm + 0.73}] $ycm w 3 l 3
 place cap_mim_m3_1 xch 5.6 $yc w 6 l 6
 place cap_mim_m3_1 xcl 18.0 $yc w 6 l 6
 select cell xch
@@ -80,7 +89,7 @@ sideways
 select clear
 
 # draw the vss rails, with the strap to xcl's bottom plate
-rect metal1 0.9 0.3 26.6 0.7
+rect metal1 [expr {$xg - 0.15}] 0.3 26.6 0.7
 rect metal2 2.2 [expr {$yn - 4.75}] 26.6 [expr {$yn - 4.25}]
 rect metal2 26.3 0.3 26.6 [expr {$yc + 0.3}]
 via1 26.45 0.5
@@ -101,9 +110,33 @@ foreach {x y} [list 4.3 [expr {$yr - 0.565}] 11.0 [expr {$yr - 0.565}] [expr {$x
 }
 rect metal1 7.08 0.3 7.33 [expr {$yr + 0.1}]
 
-# run fire to the resistors
-rect metal1 0.3 [expr {$yr + 1.35}] 0.6 [expr {$yn + 5.2}]
+# run fire to the resistors, and fire_gate from xrfg up the same column
+rect metal1 0.3 [expr {$yr + 1.35}] 0.6 [expr {$yg - 21.85}]
+rect metal1 0.3 [expr {$yg - 21.25}] 0.6 [expr {$yn + 5.2}]
 rect metal1 0.3 [expr {$yr + 1.35}] 1.52 [expr {$yr + 1.65}]
+rect metal1 $xg [expr {$yg - 22.15}] 0.6 [expr {$yg - 21.85}]
+rect metal1 $xg [expr {$yg - 0.15}] 0.6 [expr {$yg + 0.15}]
+
+# tie xrfg's ring to vss
+mcon $xg [expr {$yg - 23.645}]
+rect metal1 [expr {$xg - 0.15}] 0.3 [expr {$xg + 0.15}] [expr {$yg - 23.645}]
+
+# join the filter capacitors' top plates to fire_gate and fire_mf, and their bottom plates to vss
+# Each top plate leaves on metal4 and drops to metal2 well clear of its MIM, and each bottom
+# plate rises on metal3 to the vss rail on metal2.
+rect metal4 0.25 [expr {$ycf - 0.3}] [expr {$xcf - 2.0}] [expr {$ycf + 0.3}]
+via3 0.45 $ycf
+via2 0.45 $ycf
+via1 0.45 $ycf
+rect metal3 0.25 [expr {$ycf - 0.35}] 0.65 [expr {$ycf + 0.35}]
+rect metal3 [expr {$xcf - 2.9}] [expr {$ycf + 2.7}] [expr {$xcf - 2.5}] [expr {$yn - 4.3}]
+via2 [expr {$xcf - 2.7}] [expr {$yn - 4.5}]
+rect metal4 [expr {$xcm - 0.3}] 1.1 [expr {$xcm + 0.3}] [expr {$ycm - 0.5}]
+via3 $xcm 1.3
+via2 $xcm 1.3
+rect metal3 [expr {$xcm - 0.35}] 1.1 [expr {$xcm + 0.35}] 1.5
+rect metal3 [expr {$xcm - 1.4}] [expr {$ycm + 1.2}] [expr {$xcm - 1.0}] [expr {$yn - 4.3}]
+via2 [expr {$xcm - 1.2}] [expr {$yn - 4.5}]
 rect metal1 9.63 [expr {$yr + 2.0}] 9.88 [expr {$yr + 3.05}]
 via1 0.45 [expr {$yr + 2.9}]
 via1 9.755 [expr {$yr + 2.9}]
@@ -209,7 +242,7 @@ via1 7.45 [expr {$yp + 4.0}]
 
 # label the ports
 set order 0
-foreach {name x y} [list fire 0.45 10.0 rc 23.5 $yb vdd5 18.0 [expr {$yp + 4.0}] \
+foreach {name x y} [list fire 0.45 [expr {$yr + 2.0}] rc 23.5 $yb vdd5 18.0 [expr {$yp + 4.0}] \
         vdd18 [expr {$xi - 1.65}] [expr {$yp + 3.3}] vss 13.0 0.5] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c metal1

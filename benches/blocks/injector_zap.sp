@@ -2,6 +2,7 @@
 
 .include spice/injector.spice
 .include spice/detector.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * zap-like edge with vdd18 floating from 0 V
 vzap vdd5 0 pwl(0 0 10n 0 11n 6)
@@ -18,9 +19,19 @@ rfire fire 0 10k
 
 xdut fire rc vdd5 vdd18 0 injector
 
+* powered: the domain at 5.5 V steps to 8 V in 1 ns, vdd18 up and fire held low by the logic's cell
+vpowered_zap powered_vdd5 0 pwl(0 5.5 10n 5.5 11n 8)
+vpowered_vdd18 powered_vdd18 0 {vdd18}
+xpowered_det powered_vdd5 powered_rc_det powered_kick 0 detector
+cpowered_kick powered_kick 0 10p
+vpowered_rc powered_rc_det powered_rc 0
+xpowered_fire 0 0 0 powered_vdd18 powered_vdd18 powered_fire sky130_fd_sc_hd__clkdlybuf4s15_1
+xpowered powered_fire powered_rc powered_vdd5 powered_vdd18 0 injector
+
 .control
 set num_threads=1
 save v(vdd5) v(vdd18) v(fire) v(rc) v(xdut.fire_b) v(xdut.fire_hv) v(xdut.fire_hv_b) v(xdut.mid) v(xdut.fire_mf) i(vrc)
++ v(xdut.fire_gate) v(powered_fire) v(powered_vdd18)
 echo running injector_zap
 tran 0.02n 500n
 
@@ -54,11 +65,21 @@ let pair = abs(v(xdut.fire_hv)-v(xdut.mid))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.mid))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.mid)-v(xdut.fire_gate))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_hv_b)-v(xdut.fire_gate))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_gate))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.mid)-v(xdut.fire_mf))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.fire_mf))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.fire_b)-v(fire))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_b)-v(xdut.fire_gate))
+let worst5 = (worst5+pair+abs(worst5-pair))/2
+let pair = abs(v(xdut.fire_gate)-v(vdd18))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
 let pair = abs(v(xdut.fire_b)-v(vdd18))
 let worst5 = (worst5+pair+abs(worst5-pair))/2
@@ -83,6 +104,11 @@ let zap_mid_peak_v = vecmax(v(xdut.mid))
 let peak_rail_v = vecmax(v(vdd5))
 let stress_5v_ratio = vecmax(worst5)/peak_rail_v
 let stress_1v8_v = vecmax(worst18)
+
+* find how far the held fire pin moves in the powered step
+let fire_pin_mv = vecmax(abs(v(powered_fire)))*1e3
+let fire_cell_stress_v = vecmax(abs(v(powered_fire)-v(powered_vdd18)))
+print fire_pin_mv fire_cell_stress_v
 print zap_injector_ua zap_fire_hv_peak_v zap_mid_peak_v zap_vdd18_peak_v peak_rail_v stress_5v_ratio stress_1v8_v
 .endc
 .end
