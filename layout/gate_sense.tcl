@@ -48,7 +48,11 @@ proc place {kind name x y args} {
 # gate and body
 # A gap of zero shares the ring bar with the previous device, which must be as wide. A gap of
 # 0.5 um keeps two rings apart but merges their wells, so it only joins wells of one net.
+# Thick-oxide NMOS never share a bar, because the implant that Magic grows around each one's
+# diffusion must either merge or keep 0.7 um, and 1 um between their rings does that. Thick PMOS
+# share a bar when equally wide and otherwise keep the 4 um that their wells need.
 set same 0.5
+set mv 1.0
 set lv 2.2
 set hv 4.0
 set tail_pair {tail tail tail}
@@ -63,53 +67,66 @@ set core_devices [list \
     [list $same nfet_01v8 xmxa 1.3 8 1 {vss side_a} side_b vss] \
     [list $same nfet_01v8 xmxb 1.3 8 1 {vss side_b} side_a vss] \
     [list $same nfet_01v8 xmdb 3 8 1 {vss side_b} side_b vss] \
-    [list 0 nfet_01v8 xm5 3 8 1 {vss copy_a} side_a vss] \
-    [list 0 nfet_01v8 xm6 3 8 1 {vss swing} side_b vss] \
-    [list $same nfet_01v8 xmon 2 0.15 1 {vss sense_out} swing vss] \
-    [list $lv pfet_01v8 xmop 0.42 0.5 1 {vdd18 sense_out} swing vdd18] \
-    [list $same pfet_01v8 xmps 1 0.5 1 {vdd18 swing} sense_en vdd18] \
-    [list $same pfet_01v8 xm8 12 6 1 {vdd18 swing} copy_a vdd18] \
-    [list 0 pfet_01v8 xm7 12 6 1 {vdd18 copy_a} copy_a vdd18]]
+    [list 0 nfet_01v8 xm5 3 8 1 {vss fold_a} side_a vss] \
+    [list 0 nfet_01v8 xm6 3 8 1 {vss fold_b} side_b vss] \
+    [list $hv nfet_g5v0d10v5 xmc5 4 1 1 {fold_a copy_a} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmc6 4 1 1 {fold_b swing} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmon 1 0.5 1 {vss sense_out} swing vss] \
+    [list $mv nfet_g5v0d10v5 xmen 1 0.5 1 {vss en_b} en_filtered vss] \
+    [list $mv nfet_g5v0d10v5 xmfn 1 0.5 1 {vss en} en_b vss] \
+    [list $mv nfet_g5v0d10v5 xmdr 1 0.5 1 {vss dly} en_b vss] \
+    [list $mv nfet_g5v0d10v5 xmln 1 0.5 1 {vss late_b} dly vss] \
+    [list $mv nfet_g5v0d10v5 xmkn 1 0.5 1 {vss late} late_b vss] \
+    [list $hv pfet_g5v0d10v5 xmkp 2 0.5 1 {vdd18 late} late_b vdd18] \
+    [list 0 pfet_g5v0d10v5 xmep 2 0.5 1 {vdd18 en_b} en_filtered vdd18] \
+    [list 0 pfet_g5v0d10v5 xmfp 2 0.5 1 {vdd18 en} en_b vdd18] \
+    [list 0 pfet_g5v0d10v5 xmop 2 0.5 1 {vdd18 sense_out} swing vdd18] \
+    [list 0 pfet_g5v0d10v5 xmps 2 0.5 1 {vdd18 swing} late vdd18] \
+    [list $hv pfet_g5v0d10v5 xmlp 1 0.5 1 {vdd18 late_b} dly vdd18] \
+    [list $hv pfet_g5v0d10v5 xm8 12 2 2 {vdd18 swing vdd18} copy_a vdd18] \
+    [list 0 pfet_g5v0d10v5 xm7 12 2 2 {vdd18 copy_a vdd18} copy_a vdd18]]
 set sag_devices [list \
-    [list 0 nfet_01v8 xmbn 2 2 1 {ref_low nbias} nbias vss] \
-    [list 0 nfet_01v8 xmbm 2 2 1 {copy_low pbias} nbias vss] \
-    [list $same nfet_01v8 xmsb 1 2 1 {vss ref_low} sense_en vss] \
-    [list 0 nfet_01v8 xmsm 1 2 1 {vss copy_low} sense_en vss] \
-    [list $same nfet_01v8 xmen 1 0.5 1 {vss en_b} sense_en vss] \
-    [list 0 nfet_01v8 xmtd 1 0.5 1 {vss tail} en_b vss] \
-    [list $lv pfet_01v8 xmep 2 0.5 1 {vdd18 en_b} sense_en vdd18] \
-    [list $same pfet_01v8 xmpb 1 0.5 1 {vdd18 pbias} sense_en vdd18] \
-    [list $same pfet_01v8 xmb 4 2 1 {vdd18 pbias} pbias vdd18] \
-    [list $same pfet_01v8 xmt 4 2 6 {vdd18 tail vdd18 tail vdd18 tail vdd18} pbias vdd18] \
-    [list 0 pfet_01v8 xmrt 4 2 2 {vdd18 sag_tail vdd18} pbias vdd18] \
+    [list 0 nfet_g5v0d10v5 xmbn 2 8 1 {vss nbias} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmbm 2 8 1 {vss pbias} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmtd 1 0.5 1 {vss tail} en_b vss] \
+    [list $mv nfet_g5v0d10v5 xmrtd 1 0.5 1 {vss sag_tail} en_b vss] \
+    [list $mv nfet_g5v0d10v5 xmrsa 1 0.5 1 {vss sag_side_a} en_b vss] \
+    [list $mv nfet_g5v0d10v5 xmrsb 1 0.5 1 {vss sag_side_b} en_b vss] \
+    [list $hv pfet_g5v0d10v5 xmsb 2 0.5 1 {vdd18 ref_top} en_b vdd18] \
+    [list 0 pfet_g5v0d10v5 xmpb 2 0.5 1 {vdd18 pbias} en_filtered vdd18] \
+    [list $hv pfet_g5v0d10v5 xmb 4 2 1 {vdd18 pbias} pbias vdd18] \
+    [list 0 pfet_g5v0d10v5 xmt 4 2 6 {vdd18 tail vdd18 tail vdd18 tail vdd18} pbias vdd18] \
+    [list 0 pfet_g5v0d10v5 xmrt 4 2 2 {vdd18 sag_tail vdd18} pbias vdd18] \
     [list $hv pfet_g5v0d10v5 xmra 10 2 2 {sag_tail sag_side_a sag_tail} vref sag_tail] \
     [list 0 pfet_g5v0d10v5 xmrb 10 2 2 {sag_tail sag_side_b sag_tail} rail_tap sag_tail] \
-    [list $hv nfet_g5v0d10v5 xmfoot 4 1 1 {vss rail_foot} sense_en vss] \
-    [list $hv nfet_01v8 xmrtd 1 0.5 1 {vss sag_tail} en_b vss] \
-    [list 0 nfet_01v8 xmrsa 1 0.5 1 {vss sag_side_a} en_b vss] \
-    [list 0 nfet_01v8 xmrsb 1 0.5 1 {vss sag_side_b} en_b vss] \
-    [list $same nfet_01v8 xmrda 2 4 1 {vss sag_side_a} sag_side_a vss] \
+    [list $hv nfet_g5v0d10v5 xmfoot 4 1 1 {vss rail_foot} en_filtered vss] \
+    [list $mv nfet_g5v0d10v5 xmrc7 4 1 1 {sag_fold_a sag_copy} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmrc8 4 1 1 {sag_fold_b sag_swing} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmrn 1 0.5 1 {vss rail_low} sag_swing vss] \
+    [list $hv nfet_01v8 xmrda 2 4 1 {vss sag_side_a} sag_side_a vss] \
     [list $same nfet_01v8 xmrxa 0.84 4 1 {vss sag_side_a} sag_side_b vss] \
     [list 0 nfet_01v8 xmrxb 0.84 4 1 {vss sag_side_b} sag_side_a vss] \
     [list $same nfet_01v8 xmrdb 2 4 1 {vss sag_side_b} sag_side_b vss] \
-    [list 0 nfet_01v8 xmr7 2 4 1 {vss sag_copy} sag_side_a vss] \
-    [list 0 nfet_01v8 xmr8 2 4 1 {vss sag_swing} sag_side_b vss] \
-    [list 0 nfet_01v8 xmrn 2 0.15 1 {vss rail_low} sag_swing vss] \
-    [list $lv pfet_01v8 xmrp 0.42 0.5 1 {vdd18 rail_low} sag_swing vdd18] \
-    [list $same pfet_01v8 xmrps 1 0.5 1 {vdd18 sag_swing} sense_en vdd18] \
-    [list $same pfet_01v8 xmr10 4 2 1 {vdd18 sag_swing} sag_copy vdd18] \
-    [list 0 pfet_01v8 xmr9 4 2 1 {vdd18 sag_copy} sag_copy vdd18]]
+    [list 0 nfet_01v8 xmr7 2 4 1 {vss sag_fold_a} sag_side_a vss] \
+    [list 0 nfet_01v8 xmr8 2 4 1 {vss sag_fold_b} sag_side_b vss] \
+    [list $hv pfet_g5v0d10v5 xmrp 2 0.5 1 {vdd18 rail_low} sag_swing vdd18] \
+    [list 0 pfet_g5v0d10v5 xmrps 2 0.5 1 {vdd18 sag_swing} late vdd18] \
+    [list $hv pfet_g5v0d10v5 xmr10 4 2 1 {vdd18 sag_swing} sag_copy vdd18] \
+    [list 0 pfet_g5v0d10v5 xmr9 4 2 1 {vdd18 sag_copy} sag_copy vdd18]]
 
 # channels: each net's metal3 track, 0.8 um apart, listed from the block they serve outward
 set pitch 0.8
 set channel_nets {
-    core_top {vss vdd18 tail side_a side_b copy_a swing sense_out}
-    core_gates {tail tap vref side_a side_b copy_a swing sense_en}
-    upper {vss gate tap d2 d7 d4 tail vdd18 nbias vdd5 rail_tap rail_foot}
+    core_top {vss vdd18 tail side_a side_b fold_a fold_b copy_a swing sense_out en_b en dly late_b
+        late}
+    core_gates {tail tap vref side_a side_b nbias swing en_filtered en_b dly late_b late copy_a}
+    upper {vss gate tap d2 d7 d4 tail dly en sense_en en_filtered nbias ref_top vdd5 rail_tap
+        rail_foot}
     lower {vss gate tap}
-    sag_top {vss vdd18 ref_low copy_low pbias en_b sag_tail nbias tail sag_side_a sag_side_b
-        sag_copy sag_swing rail_low rail_foot}
-    sag_gates {nbias sense_en en_b pbias vref rail_tap sag_side_a sag_side_b sag_copy sag_swing}
+    sag_top {vss vdd18 nbias pbias tail sag_tail sag_side_a sag_side_b ref_top rail_foot sag_fold_a
+        sag_fold_b sag_copy sag_swing rail_low}
+    sag_gates {nbias en_b en_filtered pbias vref rail_tap sag_side_a sag_side_b sag_swing late
+        sag_copy}
 }
 
 # half height of a row's tallest ring
@@ -229,7 +246,7 @@ proc row {x y half top gates entries} {
 }
 
 # the two device rows
-set trunk_count 3
+set trunk_count 4
 set row_start [expr {$pitch * $trunk_count + 1.6}]
 set core_end [row $row_start $core_y $core_half core_top core_gates $core_devices]
 set sag_end [row $row_start $sag_y $sag_half sag_top sag_gates $sag_devices]
@@ -328,6 +345,8 @@ proc capacitor {name left size top bottom channel} {
 set caps_left [expr {$divider_right + 2.0}]
 set x [capacitor xctail $caps_left 16 tail vss upper]
 set x [capacitor xcb1 [expr {$x + 3.0}] 5 tap vss upper]
+set x [capacitor xcfe [expr {$x + 3.0}] 8 en_filtered vss upper]
+set x [capacitor xcdl [expr {$x + 3.0}] 28 dly vss upper]
 set caps_right $x
 set x [capacitor xct $caps_left 9.4 gate tap lower]
 set x [capacitor xcb2 [expr {$x + 3.0}] 5 tap vss lower]
@@ -346,13 +365,24 @@ set rail_left [expr {$caps_right + 3.0}]
 lassign [resistors rail_divider $rail_left 30 $strip {0 rail_foot 2 rail_tap 29 vdd5} \
     $rail_bridges] rail_x rail_y rail_right
 
-# reference resistor: 577 um as twelve 48.085 um strips in series, both ends on top
-set ref_bridges {}
-for {set k 0} {$k < 11} {incr k} {
-    lappend ref_bridges $k [expr {$k % 2 ? "top" : "bottom"}]
+# serpentine of strips in series with both ends on top, bridged alternately below and above
+proc serpentine {name left strips length first last} {
+    set bridges {}
+    for {set k 0} {$k < $strips - 1} {incr k} {
+        lappend bridges $k [expr {$k % 2 ? "top" : "bottom"}]
+    }
+    resistors $name $left $strips $length [list 0 $first [expr {$strips - 1}] $last] $bridges
 }
-set ref_left [expr {$rail_right + 1.0}]
-lassign [resistors reference $ref_left 12 48.085 {0 vdd18 11 nbias} $ref_bridges] ref_x ref_y ref_right
+
+# reference resistor: 330 um as eight 41.25 um strips
+lassign [serpentine reference [expr {$rail_right + 1.0}] 8 41.25 ref_top nbias] ref_x ref_y ref_right
+
+# release delay: 1000 um as twenty 50 um strips
+lassign [serpentine delay [expr {$ref_right + 1.0}] 20 $strip en dly] delay_x delay_y delay_right
+
+# enable filter: 100 um as two 50 um strips
+lassign [serpentine filter [expr {$delay_right + 1.0}] 2 $strip sense_en en_filtered] \
+    filter_x filter_y filter_right
 
 # trunks: net, x and the channels that its metal4 column joins
 # The supplies and sense_en run at the left edge. The others sit over the resistors, or among
@@ -364,8 +394,9 @@ lassign [resistors reference $ref_left 12 48.085 {0 vdd18 11 nbias} $ref_bridges
 proc strip_x {x strips k} { expr {$x + ($k - ($strips - 1) / 2.0) * 0.83} }
 set trunks [list \
     vss 0.4 {core_top upper lower sag_top} \
-    vdd18 1.2 {core_top upper sag_top} \
-    sense_en 2.0 {core_gates sag_gates} \
+    vdd18 1.2 {core_top sag_top} \
+    en_b 2.0 {core_top core_gates sag_gates} \
+    late 2.8 {core_top core_gates sag_gates} \
     vref [expr {$centre(xm2_left) + 2.0}] {core_gates sag_gates} \
     tap [expr {$centre(xm1_right) + 1.0}] {core_gates upper lower} \
     tail [expr {$centre(xm_dummy_right) + 1.0}] {core_top core_gates upper sag_top} \
@@ -375,40 +406,51 @@ set trunks [list \
     side_b [expr {$centre(xmxb) - 0.8}] {core_top core_gates} \
     copy_a [expr {$centre(xm7) - 1.5}] {core_top core_gates} \
     swing [expr {$centre(xm8) - 1.5}] {core_top core_gates} \
-    nbias [expr {($centre(xmbn) + $centre(xmbm)) / 2.0}] {upper sag_top sag_gates} \
-    rail_tap [strip_x $rail_x 30 1.5] {upper sag_gates} \
+    late_b [expr {$centre(xmln) + 0.8}] {core_top core_gates} \
+    dly [strip_x $delay_x 20 19] {core_top core_gates upper} \
+    en [strip_x $delay_x 20 0] {core_top upper} \
+    en_filtered [strip_x $filter_x 2 1] {core_gates upper sag_gates} \
+    nbias [strip_x $ref_x 8 4] {core_gates upper sag_top sag_gates} \
+    ref_top [strip_x $ref_x 8 0] {upper sag_top} \
+    rail_tap [strip_x $rail_x 30 4.5] {upper sag_gates} \
     rail_foot [strip_x $rail_x 30 -0.5] {upper sag_top} \
-    en_b [expr {$centre(xmtd)}] {sag_top sag_gates} \
     pbias [expr {$centre(xmb)}] {sag_top sag_gates} \
     sag_side_a [expr {$centre(xmrxa) + 0.8}] {sag_top sag_gates} \
     sag_side_b [expr {$centre(xmrxb) - 0.8}] {sag_top sag_gates} \
     sag_copy [expr {$centre(xmr9) - 0.8}] {sag_top sag_gates} \
     sag_swing [expr {$centre(xmr10) - 0.8}] {sag_top sag_gates}]
 
-# draw each trunk with a via on each of its tracks, refusing one that meets another or a capacitor
+# draw each trunk with a via on each of its tracks, moved sideways by a track pitch at a time
+# until it meets no other trunk and no capacitor
+proc trunk_clear {net x y1 y2} {
+    foreach column $::columns {
+        lassign $column other ox oy1 oy2
+        if {abs($x - $ox) < 0.79 && $y1 < $oy2 + 0.5 && $y2 > $oy1 - 0.5} { return 0 }
+    }
+    foreach area $::keepout {
+        lassign $area kx1 kx2 ky1 ky2
+        if {$x > $kx1 - 2.0 && $x < $kx2 + 2.0 && $y1 < $ky2 && $y2 > $ky1} { return 0 }
+    }
+    return 1
+}
 set columns {}
 foreach {net x channels} $trunks {
     set ys {}
     foreach channel $channels {
-        set y [track_y $channel $net]
         if {![dict exists $reach $channel/$net]} { error "trunk $net has no track in $channel" }
-        dict lappend reach $channel/$net $x
-        via3 $x $y
-        lappend ys $y
+        lappend ys [track_y $channel $net]
     }
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    foreach column $columns {
-        lassign $column other ox oy1 oy2
-        if {abs($x - $ox) < 0.79 && $y1 < $oy2 + 0.5 && $y2 > $oy1 - 0.5} {
-            error "trunks $net and $other meet at $x"
-        }
+    set start $x
+    foreach shift {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+        set x [expr {$start + $shift * $pitch}]
+        if {[trunk_clear $net $x $y1 $y2]} { break }
     }
-    foreach area $keepout {
-        lassign $area kx1 kx2 ky1 ky2
-        if {$x > $kx1 - 2.0 && $x < $kx2 + 2.0 && $y1 < $ky2 && $y2 > $ky1} {
-            error "trunk $net crosses a capacitor"
-        }
+    if {![trunk_clear $net $x $y1 $y2]} { error "trunk $net finds no clear column near $start" }
+    foreach channel $channels {
+        dict lappend reach $channel/$net $x
+        via3 $x [track_y $channel $net]
     }
     lappend columns [list $net $x $y1 $y2]
     rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
@@ -425,7 +467,7 @@ dict for {key xs} $reach {
 
 # label the ports on their tracks, in the schematic's order
 set order 0
-foreach {name channel} {gate upper vref core_gates sense_en core_gates sense_out core_top
+foreach {name channel} {gate upper vref core_gates sense_en upper sense_out core_top
         rail_low sag_top vdd5 upper vdd18 core_top vss core_top} {
     set xs [dict get $reach $channel/$name]
     set x [tcl::mathfunc::min {*}$xs]

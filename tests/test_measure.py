@@ -205,3 +205,44 @@ def test_stress_command_fails_on_a_missing_raw(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "low_v =" not in result.stdout
+
+
+PDK = os.path.join(CASES, "pdk")
+
+
+def test_standard_cells_are_read_from_the_kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", PDK)
+    found = netlist.devices(os.path.join(CASES, "cell_deck.sp"), skip_prefix=os.path.realpath(PDK))
+    names = {d[0]: d[2] for d in found}
+    assert names["xdrive.x2"] == ["vdd", "xdrive.a_27_47#", "lowv", "vdd"]
+    assert names["xdrive.x1"] == ["xdrive.a_27_47#", "in", "0", "0"]
+    assert "xdut.xmb" in names
+    assert len(names) == 6
+
+
+def test_only_the_instantiated_cell_is_kept(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", PDK)
+    _, subckts = netlist.read_deck(os.path.join(CASES, "cell_deck.sp"), skip_prefix=os.path.realpath(PDK))
+    assert "sky130_fd_sc_hd__buf_1" in subckts
+    assert "sky130_fd_sc_hd__inv_1" not in subckts
+
+
+def test_an_absent_standard_cell_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", PDK)
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(os.path.join(CASES, "absent_cell_deck.sp"), skip_prefix=os.path.realpath(PDK))
+
+
+def test_stress_counts_the_cells_devices(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", PDK)
+    zero = np.zeros_like(TIME)
+    raw = tmp_path / "cells.raw"
+    write_raw(raw, {"time": TIME, "v(rail)": zero + 3.0, "v(mid)": zero, "v(lowv)": zero - 0.01,
+                    "v(in)": zero + 1.98, "v(vdd)": zero + 1.98, "v(xdrive.a_27_47#)": zero})
+    deck = os.path.join(CASES, "cell_deck.sp")
+    for order in (["xdut", "xdrive"], ["xdrive", "xdut"]):
+        volts, device = stress.worst_1v8(str(raw), deck, order, skip_prefix=os.path.realpath(PDK))
+        assert volts == pytest.approx(1.99, abs=1e-9)
+        assert device == "xdrive.x2"
+    volts, device = stress.worst_1v8(str(raw), deck, ["xdut"], skip_prefix=os.path.realpath(PDK))
+    assert volts == pytest.approx(0.01, abs=1e-9)

@@ -18,24 +18,22 @@ crail_low rail_low 0 50f
 
 .control
 set num_threads=1
-save v(gate) v(vdd18) v(vref) v(sense_en) v(sense_out) v(xsense.tap) v(xsense.tail)
-+ v(xsense.side_a) v(xsense.side_b) v(xsense.copy_a) v(xsense.swing) v(xsense.nbias)
-+ v(xsense.pbias) v(xsense.ref_low) v(xsense.copy_low) v(xsense.en_b)
-+ v(rail_low) v(xsense.sag_tail) v(xsense.sag_side_a) v(xsense.sag_side_b) v(xsense.sag_copy)
-+ v(xsense.sag_swing)
+save v(gate) v(vdd18) v(vref) v(sense_en) v(sense_out) v(rail_low) v(xsense.tap) v(xsense.tail)
++ v(xsense.side_a) v(xsense.side_b) v(xsense.fold_a) v(xsense.fold_b) v(xsense.sag_side_a)
++ v(xsense.sag_side_b) v(xsense.sag_fold_a) v(xsense.sag_fold_b)
 tran 0.05n 3u uic
 
-* bound every 1.8 V device by the spread of all its nets
-* Each 1.8 V device has its terminals among these nets, so the spread from the highest to the
-* lowest of them, taken at each time step, bounds the voltage across any two terminals.
-let nets = 0
-let high = v(vdd18)
-let low = v(vdd18)
-foreach net vref sense_en sense_out xsense.tap xsense.tail xsense.side_a xsense.side_b xsense.copy_a xsense.swing xsense.nbias xsense.pbias xsense.ref_low xsense.copy_low xsense.en_b rail_low xsense.sag_tail xsense.sag_side_a xsense.sag_side_b xsense.sag_copy xsense.sag_swing
+* bound every 1.8 V device by the spread of its nets and vss
+* The 1.8 V devices have all their terminals among these nets, so the spread from the highest
+* to the lowest of them, taken at each time step, bounds the voltage across any two terminals.
+let high = v(vref)
+let low = v(vref)
+foreach net xsense.tap xsense.tail xsense.side_a xsense.side_b xsense.fold_a xsense.fold_b xsense.sag_side_a xsense.sag_side_b xsense.sag_fold_a xsense.sag_fold_b
   let node = v($net)
   let high = (high + node + abs(high - node)) / 2
   let low = (low + node - abs(low - node)) / 2
 end
+let high = (high + abs(high)) / 2
 let low = (low - abs(low)) / 2
 let spread = high - low
 let worst = vecmax(spread)

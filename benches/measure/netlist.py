@@ -4,6 +4,8 @@ import re
 
 FIVE_VOLT = ("g5v0d10v5",)
 LOW_VOLTAGE = ("_01v8",)
+STANDARD_CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 class NetlistError(Exception):
@@ -33,12 +35,19 @@ def logical_lines(path):
 
 
 def read_deck(deck, search=(), skip_prefix=None):
-    """Top-level lines and subcircuits of a deck, following its own includes."""
+    """Top-level lines and subcircuits of a deck, following its own includes.
+
+    Files under skip_prefix (the kit) are skipped, except the kit's standard-cell netlist, from
+    which only the cells that the deck instantiates are taken.
+    """
     subckts = {}
     top = []
     seen = set()
+    libraries = []
+    cell_file = os.path.join(skip_prefix, STANDARD_CELLS) if skip_prefix else None
 
     def load(path, base):
+        path = os.path.expandvars(path)
         for folder in (base, *search):
             candidate = path if os.path.isabs(path) else os.path.join(folder, path)
             if os.path.exists(candidate):
@@ -46,9 +55,14 @@ def read_deck(deck, search=(), skip_prefix=None):
         else:
             raise NetlistError(f"include {path} not found")
         candidate = os.path.realpath(candidate)
-        if candidate in seen or (skip_prefix and candidate.startswith(skip_prefix)):
+        if candidate in seen:
             return
         seen.add(candidate)
+        if candidate == cell_file:
+            libraries.append(candidate)
+            return
+        if skip_prefix and candidate.startswith(skip_prefix):
+            return
         current = None
         in_control = False
         for line in logical_lines(candidate):
@@ -76,7 +90,40 @@ def read_deck(deck, search=(), skip_prefix=None):
                 top.append(lower)
 
     load(deck, os.path.dirname(os.path.abspath(deck)))
+    for library in libraries:
+        read_cells(library, top, subckts)
     return top, subckts
+
+
+def instantiated(lines):
+    """Subcircuit names that the X lines among lines instantiate."""
+    names = set()
+    for line in lines:
+        if line.startswith("x"):
+            words = [w for w in re.sub(r"\s*=\s*", "=", line).split() if "=" not in w]
+            names.add(words[-1])
+    return names
+
+
+def read_cells(path, top, subckts):
+    """Add to subckts the standard cells that top or subckts instantiate, and only those."""
+    wanted = {name for name in instantiated(top).union(*(instantiated(body) for _, body in subckts.values()))
+              if name.startswith(CELL_PREFIX) and name not in subckts}
+    current = None
+    for line in logical_lines(path):
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            words = lower.split()
+            current = (words[1], [w for w in words[2:] if "=" not in w], []) if words[1] in wanted else None
+        elif lower.startswith(".ends"):
+            if current is not None:
+                subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(lower)
+    missing = wanted - set(subckts)
+    if missing:
+        raise NetlistError(f"{path} lacks {', '.join(sorted(missing))}")
 
 
 def devices(deck, search=(), skip_prefix=None):
@@ -100,6 +147,8 @@ def devices(deck, search=(), skip_prefix=None):
                 if len(ports) != len(flat):
                     raise NetlistError(f"{path}: {len(flat)} nodes for {model} with {len(ports)} ports")
                 expand(body, path + ".", dict(zip(ports, flat)), depth + 1)
+            elif model.startswith(CELL_PREFIX):
+                raise NetlistError(f"{path}: {model} is in no file that the deck includes")
             elif model.startswith("sky130_fd_pr__") and ("fet" in model):
                 if len(flat) != 4:
                     raise NetlistError(f"{path}: a MOS needs four nodes")

@@ -16,7 +16,8 @@ def worst_1v8(raw, deck, instances, search=(), skip_prefix=None):
     """(volts, device) of the most stressed 1.8 V device under any of the instance names."""
     vectors = rawfile.read_raw(raw)
     prefixes = tuple(name.lower() + "." for name in instances)
-    chosen = [device for device in netlist.devices(deck, search, skip_prefix) if device[0].startswith(prefixes)]
+    chosen = [device for device in netlist.devices(deck, search, skip_prefix)
+              if device[0].startswith(prefixes) and netlist.rating(device[1]) == "1v8"]
     stress = zap.worst_stress(vectors, chosen)
     if "1v8" not in stress:
         raise netlist.NetlistError(f"no 1.8 V device under {', '.join(instances)} in {deck}")
