@@ -69,8 +69,8 @@ set core_devices [list \
     [list $same nfet_01v8 xmdb 3 8 1 {vss side_b} side_b vss] \
     [list 0 nfet_01v8 xm5 3 8 1 {vss fold_a} side_a vss] \
     [list 0 nfet_01v8 xm6 3 8 1 {vss fold_b} side_b vss] \
-    [list $hv nfet_g5v0d10v5 xmc5 4 1 1 {fold_a copy_a} nbias vss] \
-    [list $mv nfet_g5v0d10v5 xmc6 4 1 1 {fold_b swing} nbias vss] \
+    [list $hv nfet_g5v0d10v5 xmc5 4 1 1 {fold_a copy_a} ncasc vss] \
+    [list $mv nfet_g5v0d10v5 xmc6 4 1 1 {fold_b swing} ncasc vss] \
     [list $mv nfet_g5v0d10v5 xmon 1 0.5 1 {vss sense_out} swing vss] \
     [list $mv nfet_g5v0d10v5 xmen 1 0.5 1 {vss en_b} en_filtered vss] \
     [list $mv nfet_g5v0d10v5 xmfn 1 0.5 1 {vss en} en_b vss] \
@@ -100,8 +100,8 @@ set sag_devices [list \
     [list $hv pfet_g5v0d10v5 xmra 10 2 2 {sag_tail sag_side_a sag_tail} vref sag_tail] \
     [list 0 pfet_g5v0d10v5 xmrb 10 2 2 {sag_tail sag_side_b sag_tail} rail_tap sag_tail] \
     [list $hv nfet_g5v0d10v5 xmfoot 4 1 1 {vss rail_foot} en_filtered vss] \
-    [list $mv nfet_g5v0d10v5 xmrc7 4 1 1 {sag_fold_a sag_copy} nbias vss] \
-    [list $mv nfet_g5v0d10v5 xmrc8 4 1 1 {sag_fold_b sag_swing} nbias vss] \
+    [list $mv nfet_g5v0d10v5 xmrc7 4 1 1 {sag_fold_a sag_copy} ncasc vss] \
+    [list $mv nfet_g5v0d10v5 xmrc8 4 1 1 {sag_fold_b sag_swing} ncasc vss] \
     [list $mv nfet_g5v0d10v5 xmrn 1 0.5 1 {vss rail_low} sag_swing vss] \
     [list $hv nfet_01v8 xmrda 2 4 1 {vss sag_side_a} sag_side_a vss] \
     [list $same nfet_01v8 xmrxa 0.84 4 1 {vss sag_side_a} sag_side_b vss] \
@@ -119,13 +119,13 @@ set pitch 0.8
 set channel_nets {
     core_top {vss vdd18 tail side_a side_b fold_a fold_b copy_a swing sense_out en_b en dly late_b
         late}
-    core_gates {tail tap vref side_a side_b nbias swing en_filtered en_b dly late_b late copy_a}
-    upper {vss gate tap d2 d7 d4 tail dly en sense_en en_filtered nbias ref_top vdd5 rail_tap
+    core_gates {tail tap vref side_a side_b ncasc swing en_filtered en_b dly late_b late copy_a}
+    upper {vss gate tap d2 d7 d4 tail dly en sense_en en_filtered ncasc nbias ref_top vdd5 rail_tap
         rail_foot}
     lower {vss gate tap}
     sag_top {vss vdd18 nbias pbias tail sag_tail sag_side_a sag_side_b ref_top rail_foot sag_fold_a
         sag_fold_b sag_copy sag_swing rail_low}
-    sag_gates {nbias en_b en_filtered pbias vref rail_tap sag_side_a sag_side_b sag_swing late
+    sag_gates {nbias ncasc en_b en_filtered pbias vref rail_tap sag_side_a sag_side_b sag_swing late
         sag_copy}
 }
 
@@ -374,8 +374,16 @@ proc serpentine {name left strips length first last} {
     resistors $name $left $strips $length [list 0 $first [expr {$strips - 1}] $last] $bridges
 }
 
-# reference resistor: 330 um as eight 41.25 um strips
-lassign [serpentine reference [expr {$rail_right + 1.0}] 8 41.25 ref_top nbias] ref_x ref_y ref_right
+# reference resistor: 330 um as eight 41.25 um strips, tapped for the cascodes after four
+proc tapped {name left strips length heads} {
+    set bridges {}
+    for {set k 0} {$k < $strips - 1} {incr k} {
+        lappend bridges $k [expr {$k % 2 ? "top" : "bottom"}]
+    }
+    resistors $name $left $strips $length $heads $bridges
+}
+lassign [tapped reference [expr {$rail_right + 1.0}] 8 41.25 {0 ref_top 3 ncasc 7 nbias}] \
+    ref_x ref_y ref_right
 
 # release delay: 1000 um as twenty 50 um strips
 lassign [serpentine delay [expr {$ref_right + 1.0}] 20 $strip en dly] delay_x delay_y delay_right
@@ -410,7 +418,8 @@ set trunks [list \
     dly [strip_x $delay_x 20 19] {core_top core_gates upper} \
     en [strip_x $delay_x 20 0] {core_top upper} \
     en_filtered [strip_x $filter_x 2 1] {core_gates upper sag_gates} \
-    nbias [strip_x $ref_x 8 4] {core_gates upper sag_top sag_gates} \
+    nbias [strip_x $ref_x 8 6] {upper sag_top sag_gates} \
+    ncasc [strip_x $ref_x 8 3] {core_gates upper sag_gates} \
     ref_top [strip_x $ref_x 8 0] {upper sag_top} \
     rail_tap [strip_x $rail_x 30 4.5] {upper sag_gates} \
     rail_foot [strip_x $rail_x 30 -0.5] {upper sag_top} \

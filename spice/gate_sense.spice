@@ -39,10 +39,13 @@ xmfn en en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmfp en en_b vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference current
-* About 1.5 uA at typical from (vdd18 - Vgs) over 577 kohm. The switch sits above the resistor,
-* so that nbias falls to vss while disabled and takes the cascodes off with it.
+* About 1.6 uA at typical from (vdd18 - Vgs) over 330 kohm. The switch sits above the resistor,
+* so that nbias falls to vss while disabled and takes the cascodes off with it. The cascodes'
+* gate is the resistor's middle, about 0.2 V above nbias, which keeps the folds out of triode at
+* ss_cold and under 1.4 V at ff_hot.
 xmsb ref_top en_b vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb ref_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrb1 ref_top ncasc vss sky130_fd_pr__res_high_po w=0.35 l=165
+xrb2 ncasc nbias vss sky130_fd_pr__res_high_po w=0.35 l=165
 xmbn nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbm pbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb pbias pbias vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -84,11 +87,11 @@ xmxb side_b side_a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 ad=0.38 as=0.38 pd=
 
 * fold both sides onto one node
 * The copies match the diodes, so they stay 1.8 V, and each sits under a thick cascode whose gate
-* is nbias. Their drains then stay below nbias, under 1 V, and fall to vss while disabled.
+* is ncasc. Their drains then stay one Vgs below ncasc, under 1.4 V, and fall to vss while disabled.
 xm5 fold_a side_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
 xm6 fold_b side_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=3.58 ps=3.58
-xmc5 copy_a nbias fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc6 swing nbias fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc5 copy_a ncasc fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc6 swing ncasc fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7 copy_a copy_a vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xm8 swing copy_a vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
@@ -158,8 +161,8 @@ xmrxb sag_side_b sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 a
 * One-to-one copies of the loads under thick cascodes, as in the comparator.
 xmr7 sag_fold_a sag_side_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmr8 sag_fold_b sag_side_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xmrc7 sag_copy nbias sag_fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrc8 sag_swing nbias sag_fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc7 sag_copy ncasc sag_fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc8 sag_swing ncasc sag_fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr9 sag_copy sag_copy vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr10 sag_swing sag_copy vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
