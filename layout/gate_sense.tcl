@@ -71,7 +71,7 @@ set core_devices [list \
     [list 0 nfet_01v8 xm6 3 8 1 {vss fold_b} side_b vss] \
     [list $hv nfet_g5v0d10v5 xmc5 4 1 1 {fold_a copy_a} ncasc vss] \
     [list $mv nfet_g5v0d10v5 xmc6 4 1 1 {fold_b swing} ncasc vss] \
-    [list $mv nfet_g5v0d10v5 xmon 1 0.5 1 {vss sense_out} swing vss] \
+    [list $mv nfet_g5v0d10v5 xmon 3 0.5 1 {vss sense_out} swing vss] \
     [list $mv nfet_g5v0d10v5 xmen 1 0.5 1 {vss en_b} en_filtered vss] \
     [list $mv nfet_g5v0d10v5 xmfn 1 0.5 1 {vss en} en_b vss] \
     [list $mv nfet_g5v0d10v5 xmdr 1 0.5 1 {vss dly} en_b vss] \
@@ -385,8 +385,8 @@ proc tapped {name left strips length heads} {
 lassign [tapped reference [expr {$rail_right + 1.0}] 8 41.25 {0 ref_top 3 ncasc 7 nbias}] \
     ref_x ref_y ref_right
 
-# release delay: 1000 um as twenty 50 um strips
-lassign [serpentine delay [expr {$ref_right + 1.0}] 20 $strip en dly] delay_x delay_y delay_right
+# release delay: 850 um as eighteen 47.222 um strips
+lassign [serpentine delay [expr {$ref_right + 1.0}] 18 47.2222 en dly] delay_x delay_y delay_right
 
 # enable filter: 100 um as two 50 um strips
 lassign [serpentine filter [expr {$delay_right + 1.0}] 2 $strip sense_en en_filtered] \
@@ -415,8 +415,8 @@ set trunks [list \
     copy_a [expr {$centre(xm7) - 1.5}] {core_top core_gates} \
     swing [expr {$centre(xm8) - 1.5}] {core_top core_gates} \
     late_b [expr {$centre(xmln) + 0.8}] {core_top core_gates} \
-    dly [strip_x $delay_x 20 19] {core_top core_gates upper} \
-    en [strip_x $delay_x 20 0] {core_top upper} \
+    dly [strip_x $delay_x 18 17] {core_top core_gates upper} \
+    en [strip_x $delay_x 18 0] {core_top upper} \
     en_filtered [strip_x $filter_x 2 1] {core_gates upper sag_gates} \
     nbias [strip_x $ref_x 8 6] {upper sag_top sag_gates} \
     ncasc [strip_x $ref_x 8 3] {core_gates upper sag_gates} \

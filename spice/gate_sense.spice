@@ -99,14 +99,14 @@ xm8 swing copy_a vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 
 xmps swing late vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverter
-xmon sense_out swing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon sense_out swing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmop sense_out swing vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay the release of the outputs
 * Starting the tail kicks the tap up through the pair's gate, and sense_out would follow it for
 * several of the divider's time constants. The delay is a res_high_po and a MIM as the divider
 * is, so the two track over the corners. The reset empties the capacitor as soon as sense_en falls.
-xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=850
 xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xmdr dly en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmln late_b dly vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
