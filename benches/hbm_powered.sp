@@ -16,7 +16,7 @@ lsupply supply_r vdd5 100n
 cdomain vdd5 0 1n
 
 * block; vssc and vss reach ground through their own ammeters at the pad
-xdut vdd5 vss vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 vsubstrate vss 0 0
 
@@ -25,6 +25,7 @@ vlow low_src 0 {powered*vdd18}
 rlow low_src vdd18 {10/(powered+1e-9)}
 cvdd18 vdd18 0 1n
 rfire fire 0 10k
+rstep step 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
@@ -47,6 +48,17 @@ let delivered_net = (delivered+abs(delivered))/2
 let clamp_charge_pct = 100*(q_clamp+q_substrate-delivered_net)/q_zap
 let clamp_source_pct = 100*(q_clamp-delivered_net)/q_zap
 print clamp_charge_pct clamp_source_pct gate_peak_v
+
+* plate's lift through its return in the first 5 ns, and how far the 1.8 V pins move
+meas tran plate_lift_v max v(xdut.xdet.plate) from=0 to=6n
+meas tran step_high max v(step)
+meas tran step_low min v(step)
+meas tran sense_en_high max v(sense_en)
+meas tran sense_en_low min v(sense_en)
+* the larger excursion either way
+let step_pin_mv = 500*(abs(step_high)+abs(step_low)+abs(abs(step_high)-abs(step_low)))
+let sense_en_pin_mv = 500*(abs(sense_en_high)+abs(sense_en_low)+abs(abs(sense_en_high)-abs(sense_en_low)))
+print step_pin_mv sense_en_pin_mv
 set filetype=binary
 write zap.raw
 .endc

@@ -5,9 +5,10 @@ leak: standby current from the 5.5 V rail
 * supplies up, inputs low
 vsupply vdd5 0 pwl(0 0 1u {vdd})
 vlow vdd18 0 pwl(0 0 1u {vdd18})
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 rfire fire 0 10k
+rstep step 0 10k
 rsense_en sense_en 0 10k
 vref_src vref_in 0 0.15
 rvref vref_in vref 1k

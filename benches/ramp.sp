@@ -15,7 +15,7 @@ rlow low_src vdd18 1k
 cvdd18 vdd18 0 1n
 
 * block; the logic holds its outputs low
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 rfire fire 0 10k
 rsense_en sense_en 0 10k

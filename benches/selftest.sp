@@ -23,7 +23,8 @@ vstart start_src 0 pwl(0 0 4.012u 0 4.013u {vdd18} 4.112u {vdd18} 4.113u 0)
 rstart start_src start 50
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+rstep step 0 10k
 vclamp vssc 0 0
 csense_out sense_out 0 20f
 crail_low rail_low 0 20f

@@ -1,4 +1,4 @@
-# RC detector and trigger
+# RC detector, trigger and test kick
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -13,6 +13,31 @@ proc column_via {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# a contact centred on x y, with its metals
+proc contact {cut half lower upper x y} {
+    rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set size [dict get {via1 0.13 via2 0.14 via3 0.16} $cut]
+    rect $cut [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+}
+proc via1 {x y} { contact via1 0.16 m1 m2 $x $y }
+proc via2 {x y} { contact via2 0.2 m2 m3 $x $y }
+proc via3 {x y} { contact via3 0.2 m3 m4 $x $y }
+
+# generate a kit device with its lower-left corner at x y
+proc place {kind name x y args} {
+    set device [sky130::sky130_fd_pr__${kind}_defaults]
+    foreach {key value} $args { dict set device $key $value }
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$device
+}
+
+# metal1 and contacts on a resistor's end, which a snake leaves on local interconnect
+proc resistor_end {x y} {
+    rect m1 [expr {$x - 0.125}] [expr {$y + 0.595}] [expr {$x + 0.125}] [expr {$y + 2.7}]
+    rect mcon [expr {$x - 0.085}] [expr {$y + 0.68}] [expr {$x + 0.085}] [expr {$y + 2.615}]
+}
+
 load detector
 
 # device origins in um, at the cap's lower-left corner and at each ring's lower-left corner
@@ -20,40 +45,41 @@ set cap_y 5.0
 set res_x 33.5
 set trig_x 41.0
 set trig_y 1.5
+set lift_x 53.0
+set return_y -28.0
+set small_x 66.0
 
 # place C_det with its top plate on metal4
-set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set cap w 30
-dict set cap l 30
-box 0um ${cap_y}um 0um ${cap_y}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 detector_cap {*}$cap
+place cap_mim_m3_1 detector_cap 0 $cap_y w 30 l 30
 
 # place R_det inside its p+ ring, contacted on the left bar
-set res [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set res l 50
-dict set res viagl 100
-box ${res_x}um 0um ${res_x}um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 detector_res {*}$res
+place res_high_po_1p41 detector_res $res_x 0 l 50 viagl 100
 
-# place Mt inside its n+ ring, contacted on the side bars
-set trig [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults]
-dict set trig w 50
-dict set trig l 0.5
-dict set trig nf 8
-dict set trig viagl 100
-dict set trig viagr 100
-box ${trig_x}um ${trig_y}um ${trig_x}um ${trig_y}um
-magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 detector_trigger {*}$trig
+# place Mt and Mu inside their n+ rings, contacted on the side bars
+place pfet_g5v0d10v5 detector_trigger $trig_x $trig_y w 50 l 0.5 nf 8 viagl 100 viagr 100
+place pfet_g5v0d10v5 detector_lift $lift_x $trig_y w 50 l 0.5 nf 8 viagl 100 viagr 100
 
-# Mt's source and drain columns, 0.79 um apart
-proc column {k} {
-    global trig_x
-    return [expr {$trig_x + 0.67 + 0.79 * $k}]
+# place the return's ten strips below, inside one p+ ring
+place res_high_po_5p73 detector_return 0 $return_y l 14 nx 10 viagl 100 viagr 100
+
+# place the pull-up's gate network and the step pin's devices on the right
+place res_high_po_0p35 detector_off [expr {$small_x + 0.0}] 37.0 l 10 viagl 100 viagr 100
+place cap_mim_m3_1 detector_hold_off [expr {$small_x + 3.0}] 40.0 w 10 l 10
+place nfet_g5v0d10v5 detector_step [expr {$small_x + 17.0}] 38.0 w 10 l 0.5 viagl 100 viagr 100
+place cap_mim_m3_1 detector_filter [expr {$small_x + 3.0}] 18.0 w 15 l 15
+place res_high_po_0p35 detector_feed [expr {$small_x + 23.0}] 18.0 l 14.69 nx 4 snake 1 viagl 100 viagr 100
+place res_high_po_0p35 detector_pull [expr {$small_x + 29.0}] 18.0 l 14.16 nx 8 snake 1 viagl 100 viagr 100
+
+# source and drain columns, 0.79 um apart
+proc column {origin k} {
+    return [expr {$origin + 0.67 + 0.79 * $k}]
 }
 
-# join Mt's gate pads at both finger ends
-rect m1 [expr {$trig_x + 0.835}] [expr {$trig_y + 0.49}] [expr {$trig_x + 6.825}] [expr {$trig_y + 0.805}]
-rect m1 [expr {$trig_x + 0.835}] [expr {$trig_y + 51.215}] [expr {$trig_x + 6.825}] [expr {$trig_y + 51.53}]
+# join each PMOS's gate pads at both finger ends
+foreach x [list $trig_x $lift_x] {
+    rect m1 [expr {$x + 0.835}] [expr {$trig_y + 0.49}] [expr {$x + 6.825}] [expr {$trig_y + 0.805}]
+    rect m1 [expr {$x + 0.835}] [expr {$trig_y + 51.215}] [expr {$x + 6.825}] [expr {$trig_y + 51.53}]
+}
 
 # run the rc bar on metal2 from the cap to R_det's lower end and Mt's lower gate bar
 set rc_bottom [expr {$trig_y - 0.5}]
@@ -76,43 +102,135 @@ rect via2 [expr {$link_x - 0.3}] [expr {$trig_y + 51.4}] [expr {$link_x + 0.3}] 
 rect m3 [expr {$link_x - 0.3}] $rc_bottom [expr {$link_x + 0.3}] [expr {$trig_y + 52.0}]
 rect via2 [expr {$link_x - 0.3}] [expr {$rc_bottom + 0.1}] [expr {$link_x + 0.3}] [expr {$rc_top - 0.1}]
 
-# collect Mt's drains on the kick bar
-set kick_bottom [expr {$trig_y + 1.6}]
-set kick_top [expr {$trig_y + 3.6}]
-rect m2 [expr {$trig_x + 0.5}] $kick_bottom [expr {$trig_x + 9.5}] $kick_top
-foreach k {1 3 5 7} {
-    set x [column $k]
-    column_via $x [expr {$kick_bottom + 0.1}] [expr {$kick_top - 0.1}]
+# collect Mt's drains on the kick bar and Mu's on the plate bar
+set drain_bottom [expr {$trig_y + 1.6}]
+set drain_top [expr {$trig_y + 3.6}]
+rect m2 [expr {$trig_x + 0.5}] $drain_bottom [expr {$trig_x + 9.5}] $drain_top
+rect m2 [expr {$lift_x + 0.5}] $drain_bottom [expr {$lift_x + 7.5}] $drain_top
+foreach origin [list $trig_x $lift_x] {
+    foreach k {1 3 5 7} {
+        column_via [column $origin $k] [expr {$drain_bottom + 0.1}] [expr {$drain_top - 0.1}]
+    }
 }
 
-# collect Mt's sources and ring bars on the vdd5 bar, and take it on to R_det's upper end
+# collect both PMOS's sources and ring bars on the vdd5 bar, and take it on to R_det's upper end
 set vdd5_bottom [expr {$trig_y + 48.5}]
 set vdd5_top [expr {$trig_y + 50.5}]
-rect m2 [expr {$trig_x - 0.3}] $vdd5_bottom [expr {$trig_x + 7.96}] $vdd5_top
-foreach k {0 2 4 6 8} {
-    set x [column $k]
-    column_via $x [expr {$vdd5_bottom + 0.1}] [expr {$vdd5_top - 0.1}]
-}
-foreach x [list $trig_x [expr {$trig_x + 7.66}]] {
-    column_via $x [expr {$vdd5_bottom + 0.1}] [expr {$vdd5_top - 0.1}]
+rect m2 [expr {$trig_x - 0.3}] $vdd5_bottom [expr {$small_x + 14.86}] $vdd5_top
+foreach origin [list $trig_x $lift_x] {
+    foreach k {0 2 4 6 8} {
+        column_via [column $origin $k] [expr {$vdd5_bottom + 0.1}] [expr {$vdd5_top - 0.1}]
+    }
+    foreach x [list $origin [expr {$origin + 7.66}]] {
+        column_via $x [expr {$vdd5_bottom + 0.1}] [expr {$vdd5_top - 0.1}]
+    }
 }
 rect m2 [expr {$res_x + 0.615}] $vdd5_bottom $trig_x $vdd5_top
 rect m2 [expr {$res_x + 0.615}] $vdd5_bottom [expr {$res_x + 1.925}] 54.695
 rect via1 [expr {$res_x + 0.7}] 52.7 [expr {$res_x + 1.84}] 54.6
 
-# tie the bottom plate to R_det's ring through a metal3 tab
-set tab_bottom [expr {$cap_y + 10.0}]
-set tab_top [expr {$cap_y + 12.0}]
-rect m3 31.0 $tab_bottom [expr {$res_x + 0.2}] $tab_top
-rect via2 [expr {$res_x - 0.2}] [expr {$tab_bottom + 0.1}] [expr {$res_x + 0.2}] [expr {$tab_top - 0.1}]
-column_via $res_x [expr {$tab_bottom + 0.1}] [expr {$tab_top - 0.1}]
+# run lift on metal3 above the devices, from Mu's upper gate bar to the right
+set lift_bottom 52.9
+set lift_top 53.5
+set lift_gate [expr {$lift_x + 3.55}]
+via1 $lift_gate [expr {$trig_y + 51.37}]
+rect m2 [expr {$lift_gate - 0.2}] [expr {$trig_y + 51.21}] [expr {$lift_gate + 0.2}] $lift_top
+via2 $lift_gate 53.2
+rect m3 [expr {$lift_gate - 0.2}] $lift_bottom [expr {$small_x + 18.66}] $lift_top
 
-# label the ports on metal drawn in this cell
+# plate bus on metal2 over the return's upper ends
+set plate_bottom [expr {$return_y + 16.62}]
+set plate_top [expr {$return_y + 18.665}]
+set vss_bottom [expr {$return_y + 0.625}]
+set vss_top [expr {$return_y + 2.67}]
+rect m2 0.585 $plate_bottom 62.165 $plate_top
+rect m2 -0.13 $vss_bottom 62.88 $vss_top
+for {set k 0} {$k < 10} {incr k} {
+    set left [expr {0.7 + 6.21 * $k}]
+    set right [expr {6.16 + 6.21 * $k}]
+    rect via1 $left [expr {$plate_bottom + 0.1}] $right [expr {$plate_top - 0.1}]
+    rect via1 $left [expr {$vss_bottom + 0.1}] $right [expr {$vss_top - 0.1}]
+}
+foreach x {0 62.75} {
+    column_via $x [expr {$vss_bottom + 0.1}] [expr {$vss_top - 0.1}]
+}
+
+# drop C_det's bottom plate and Mu's drains to the plate bus
+rect m3 20.0 $plate_bottom 26.0 [expr {$cap_y + 1.0}]
+rect via2 20.1 [expr {$plate_bottom + 0.1}] 25.9 [expr {$plate_top - 0.1}]
+rect m2 [expr {$lift_x + 0.5}] $plate_bottom [expr {$lift_x + 2.0}] $drain_top
+
+# join the rings to vss below the devices
+set tie_bottom -1.0
+set tie_top -0.5
+rect m1 [expr {$res_x - 0.115}] $tie_bottom [expr {$small_x + 0.115}] $tie_top
+rect m1 [expr {$res_x - 0.115}] $tie_bottom [expr {$res_x + 0.115}] 0.3
+rect m1 62.635 [expr {$return_y + 19.0}] 62.865 $tie_top
+rect m1 [expr {$small_x - 0.115}] $tie_bottom [expr {$small_x + 0.115}] 37.3
+
+# R_off: upper end on the vdd5 bar, lower end to lift on metal3
+set off_end [expr {$small_x + 0.74}]
+via1 $off_end 50.8
+via1 $off_end 38.65
+via2 $off_end 38.65
+rect m3 [expr {$off_end - 0.3}] 38.45 [expr {$off_end + 0.3}] $lift_top
+
+# C_off: top plate up to lift, bottom plate onto the vdd5 bar
+set hold_x [expr {$small_x + 3.0}]
+rect m4 [expr {$hold_x + 2.5}] 49.9 [expr {$hold_x + 4.0}] $lift_top
+via3 [expr {$hold_x + 3.25}] 53.2
+rect m3 [expr {$hold_x + 8.5}] 50.0 [expr {$hold_x + 11.86}] $vdd5_top
+via2 [expr {$hold_x + 10.0}] 51.4
+
+# Ms: drain up to lift, source to its ring, gate down to the filter
+set step_x [expr {$small_x + 17.0}]
+set drain_x [expr {$step_x + 1.46}]
+set gate_x [expr {$step_x + 1.065}]
+via1 $drain_x 47.5
+rect m2 [expr {$drain_x - 0.16}] 47.34 [expr {$drain_x + 0.16}] $lift_top
+via2 $drain_x 53.2
+rect m1 [expr {$step_x - 0.115}] 44.0 [expr {$step_x + 0.785}] 44.5
+rect m1 [expr {$step_x + 0.835}] 35.3 [expr {$step_x + 1.295}] 38.805
+via1 $gate_x 35.6
+via2 $gate_x 35.6
+via3 $gate_x 35.6
+rect m3 [expr {$gate_x - 0.3}] 35.3 [expr {$gate_x + 0.3}] 35.9
+rect m4 [expr {$hold_x + 13.5}] 32.5 [expr {$gate_x + 0.2}] 35.8
+
+# R_s: one end to the gate, the other to step with R_pd
+set feed_x [expr {$small_x + 23.0}]
+set pull_x [expr {$small_x + 29.0}]
+foreach x [list [expr {$feed_x + 0.74}] [expr {$feed_x + 3.23}] [expr {$pull_x + 0.74}] [expr {$pull_x + 6.55}]] {
+    resistor_end $x 18.0
+}
+via1 [expr {$feed_x + 0.74}] 20.3
+rect m2 [expr {$gate_x + 2.0}] 20.14 [expr {$feed_x + 0.9}] 20.46
+rect m2 [expr {$gate_x + 2.0}] 20.14 [expr {$gate_x + 2.32}] 35.76
+rect m2 [expr {$gate_x - 0.2}] 35.44 [expr {$gate_x + 2.32}] 35.76
+via1 [expr {$feed_x + 3.23}] 20.3
+via1 [expr {$pull_x + 0.74}] 20.3
+rect m2 [expr {$feed_x + 3.07}] 20.14 [expr {$pull_x + 0.9}] 20.46
+
+# vss rail under the small devices: rings, the filter's bottom plate and R_pd's far end
+set rail_bottom 16.3
+set rail_top 16.8
+rect m1 [expr {$small_x - 0.115}] $rail_bottom [expr {$pull_x + 7.405}] $rail_top
+foreach x [list $feed_x [expr {$feed_x + 3.97}] $pull_x [expr {$pull_x + 7.29}]] {
+    rect m1 [expr {$x - 0.115}] $rail_bottom [expr {$x + 0.115}] 18.3
+}
+rect m1 [expr {$step_x - 0.115}] $rail_bottom [expr {$step_x + 0.115}] 38.3
+rect m1 [expr {$pull_x + 6.425}] $rail_bottom [expr {$pull_x + 6.675}] 18.7
+rect m3 [expr {$hold_x + 1.6}] 16.15 [expr {$hold_x + 2.4}] 18.2
+via2 [expr {$hold_x + 2.0}] 16.55
+via1 [expr {$hold_x + 2.0}] 16.55
+
+# label the ports on metal drawn in this cell, and the plate for the benches' probes
 rect m1 [expr {$res_x - 0.115}] 30.0 [expr {$res_x + 0.115}] 31.0
 set labels [list \
     vdd5 [expr {$res_x + 4.0}] [expr {$vdd5_bottom + 1.0}] m2 \
     rc 20.0 [expr {$trig_y + 0.15}] m2 \
-    kick [expr {$trig_x + 9.0}] [expr {$kick_bottom + 1.0}] m2 \
+    kick [expr {$trig_x + 9.0}] [expr {$drain_bottom + 1.0}] m2 \
+    step [expr {$feed_x + 5.0}] 20.3 m2 \
     vss $res_x 30.5 m1]
 set index 1
 foreach {port x y layer} $labels {
@@ -121,6 +239,8 @@ foreach {port x y layer} $labels {
     port make $index
     incr index
 }
+box 23.0um -4.0um 23.0um -4.0um
+label plate c m3
 
 gds write detector
 quit -noprompt

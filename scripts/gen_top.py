@@ -27,10 +27,10 @@ HEADER = """* petal-clamp top
 * the kit's metal resistors, one segment per {pitch:g} um slice pitch, with each segment's
 * estimated capacitance, so the straps and their loads are in the netlist.
 
-.subckt petal_clamp vdd5 vss vssc vdd18 fire sense_en vref sense_out rail_low
+.subckt petal_clamp vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low
 
 * detector, hold, injector and comparator
-xdet vdd5 rc kick vss detector
+xdet vdd5 rc kick step vss detector
 xhold vdd5 kick gate well sense_en vss hold
 xinj fire rc vdd5 vdd18 vss injector
 xsense gate vref sense_en sense_out rail_low vdd5 vdd18 vss gate_sense

@@ -9,7 +9,8 @@ rrail rail_src vdd5 1
 * clamp gate held at 1 V through an ammeter
 vkick kick 0 1
 
-xdut vdd5 rc kick 0 detector
+xdut vdd5 rc kick step 0 detector
+rstep step 0 10k
 
 .control
 set num_threads=1

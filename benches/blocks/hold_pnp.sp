@@ -11,7 +11,8 @@ rrail rail_src vdd5 1
 * The kit's PNP reads mult only to scale its mismatch (the is, bf and xti offsets, which are zero
 * without mismatch), so mult=12 is one emitter of 11.56 um2. m sets the emitter count: five for
 * the 58 um2 of Mh's drawn source, its four inner strips on kick.
-xdet vdd5 rc kick 0 detector
+xdet vdd5 rc kick step 0 detector
+rstep step 0 10k
 xhold vdd5 kick gate well sense_en 0 hold
 xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 vsubstrate collector 0 0

@@ -11,9 +11,10 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * clamp unpowered, inputs held low through 10 kohm
-xdut vdd5 0 0 vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 0 vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 cvdd18 vdd18 0 1n
 rfire fire 0 10k
+rstep step 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
