@@ -3,6 +3,7 @@ ramp: power-up of vdd5 must not fire the clamp
 .include spice/petal_clamp.spice
 .param trise=1u
 .param tramp=1u v18_from=0 v18_to=0 v18_at=1.2 v18_edge=1u
+.param step_case=0
 
 * fast ramp's rise, read by the control section
 .csparam trise={trise}
@@ -19,13 +20,20 @@ xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 rfire fire 0 10k
 rsense_en sense_en 0 10k
+
+* step held low by the logic (case 0), high from the logic on vdd18 as in the test's up phase (1),
+* or left open by an unpowered logic (2)
+rstep_low step 0 {step_case == 0 ? 10k : 1T}
+rstep_high low_src step {step_case == 1 ? 1k : 1T}
 rvref vref 0 10k
 csense_out sense_out 0 50f
 crail_low rail_low 0 50f
 
 .control
 set num_threads=1
+save v(vdd5) v(vdd18) v(xdut.gate) v(xdut.rc) v(xdut.xdet.plate) i(vclamp)
 let worst_ua = 0
+let worst_plate = 0
 let worst_gate = 0
 let worst_case = 0
 let case = 0
@@ -52,12 +60,13 @@ foreach slow 1 10
     tran $&step $&stop
     meas tran clamp_peak max i(vclamp)
     meas tran gate_peak max v(xdut.gate)
+    meas tran plate_end find v(xdut.xdet.plate) at=$&stop
     if case = 2
       set filetype=binary
       write ramp_fast_on.raw v(vdd5) v(vdd18) v(xdut.gate) v(xdut.rc) i(vclamp)
     end
     let clamp_now = clamp_peak*1e6
-    echo "ramp case $&case: rise $&rise_us us vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V"
+    echo "ramp case $&case: rise $&rise_us us vdd18 mode $mode clamp $&clamp_now uA gate $&gate_peak V plate $&plate_end V"
     if clamp_now > worst_ua
       let worst_ua = clamp_now
       let worst_case = case
@@ -65,11 +74,18 @@ foreach slow 1 10
     if gate_peak > worst_gate
       let worst_gate = gate_peak
     end
+    * the plate must end at vss whenever vdd18 ends off
+    if to = 0
+      if plate_end > worst_plate
+        let worst_plate = plate_end
+      end
+    end
     destroy all
   end
 end
 echo "clamp_ua = $&worst_ua"
 echo "gate_peak_v = $&worst_gate"
+echo "plate_off_v = $&worst_plate"
 echo "ramp: worst clamp current in case $&worst_case"
 .endc
 .end

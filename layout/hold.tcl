@@ -33,6 +33,28 @@ proc resistor {name x length fingers} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$res
 }
 
+proc resistor_at {name x y length fingers} {
+    set res [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set res l $length
+    dict set res nx $fingers
+    dict set res snake 1
+    dict set res viagl 100
+    dict set res viagr 100
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$res
+}
+
+# a contact centred on x y, with its metals
+proc contact {cut half lower upper x y} {
+    rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set size [dict get {via1 0.13 via2 0.14 via3 0.16} $cut]
+    rect $cut [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+}
+proc via1_at {x y} { contact via1 0.16 m1 m2 $x $y }
+proc via2_at {x y} { contact via2 0.2 m2 m3 $x $y }
+proc via3_at {x y} { contact via3 0.2 m3 m4 $x $y }
+
 proc nfet {name x y width} {
     set device [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults]
     dict set device w $width
@@ -202,12 +224,12 @@ proc gate_pad {y} {
     rect via1 [expr {$keeper_x + 1.055}] [expr {$y + 0.52}] [expr {$keeper_x + 1.575}] [expr {$y + 0.78}]
 }
 
-# Mk: source to the ring, drain to keep, gate out to sense_en
+# Mk: source to the ring, drain to keep, gate down to R_sense
 rect m1 [expr {$keeper_x - 0.115}] [expr {$mk_y + 1.5}] [expr {$inner + 0.115}] [expr {$mk_y + 2.0}]
 column_via $outer [expr {$mk_y + 1.5}] [expr {$mk_y + 2.4}]
 lane_stub [expr {$outer - 0.13}] [expr {$mk_y + 1.95}] $keep_lane
 gate_pad $mk_y
-rect m2 [expr {$pad - 0.215}] $pin_bottom [expr {$pad + 0.215}] [expr {$mk_y + 0.81}]
+rect m2 [expr {$pad - 0.215}] -6.3 [expr {$pad + 0.215}] [expr {$mk_y + 0.81}]
 
 # Mr: source to the ring, drain to keep, gate to the gate lane
 rect m1 [expr {$keeper_x - 0.115}] [expr {$mr_y + 5.0}] [expr {$inner + 0.115}] [expr {$mr_y + 6.0}]
@@ -241,13 +263,52 @@ foreach x [list $keeper_x [expr {$keeper_x + 2.63}]] {
 set x [expr {$keeper_x + 2.63}]
 rect m1 [expr {$x - 0.115}] [expr {$mpd_y + 11.7}] [expr {$x + 0.115}] [expr {$deg_y + 0.3}]
 
+# feed Mk's gate from sense_en through R_sense, with C_sense at the gate
+set sense_x 22.0
+set sense_y -23.0
+set filter_x 33.0
+resistor_at hold_sense_res $sense_x $sense_y 14.69 4
+set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set cap w 15
+dict set cap l 15
+box ${filter_x}um ${sense_y}um ${filter_x}um ${sense_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 hold_sense_cap {*}$cap
+set gate_end [expr {$sense_x + 0.74}]
+set pin_end [expr {$sense_x + 3.23}]
+resistor_end $gate_end $sense_y
+resistor_end $pin_end $sense_y
+
+# run sense_gate on metal2 around R_sense's left side
+rect m2 21.0 -6.3 [expr {$pad + 0.215}] -5.9
+rect m2 21.0 -22.1 21.4 -5.9
+rect m2 21.0 -22.1 [expr {$gate_end + 0.16}] -21.7
+via1_at $gate_end -21.9
+
+# take sense_gate onto C_sense's top plate, clear of its capm
+rect m2 [expr {$pad + 0.215}] -6.3 31.0 -5.9
+via2_at 30.6 -6.1
+rect m3 30.3 -6.4 30.9 -5.8
+via3_at 30.6 -6.1
+rect m4 30.4 -8.5 34.5 -5.9
+
+# C_sense's bottom plate and R_sense's ring to the vss strip
+rect m3 48.5 -7.7 49.5 -1.0
+via2_at 49.0 -1.25
+via1_at 49.0 -1.25
+rect m1 [expr {$sense_x + 3.855}] -7.3 [expr {$sense_x + 4.085}] -0.9
+
+# bring sense_en out at the bottom
+set pin_low [expr {$sense_y - 1.5}]
+via1_at $pin_end -21.9
+rect m2 [expr {$pin_end - 0.2}] $pin_low [expr {$pin_end + 0.2}] -21.7
+
 # label the ports on metal drawn in this cell
 set labels [list \
     vdd5 $vdd5_end [expr {$pin_bottom + 0.3}] m2 \
     kick 0.6 [expr {$kick_bottom + 1.0}] m2 \
     gate [expr {$gate_x + 2.0}] [expr {$bus_bottom + 0.45}] m3 \
     well [expr {$diode_x + 8.6}] 2.3 m2 \
-    sense_en $pad [expr {$pin_bottom + 0.3}] m2 \
+    sense_en $pin_end [expr {$pin_low + 0.3}] m2 \
     vss 0.6 [expr {$vss_bottom + 0.35}] m1]
 set index 1
 foreach {port x y layer} $labels {
