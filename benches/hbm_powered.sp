@@ -33,6 +33,14 @@ crail_low rail_low 0 50f
 
 .control
 set num_threads=1
+
+* the figures' nodes and currents, then every terminal of a 1.8 V device for the stress figure
+save v(vdd5) v(xdut.gate) v(xdut.xdet.plate) v(step) v(fire) i(vzap_in) i(vclamp) i(vsupply) i(vsubstrate)
+save v(rail_low) v(sense_en) v(sense_out) v(vdd18) v(vref) v(vss)
+save v(xdut.xsense.copy_a) v(xdut.xsense.copy_low) v(xdut.xsense.en_b) v(xdut.xsense.nbias) v(xdut.xsense.pbias)
+save v(xdut.xsense.ref_low) v(xdut.xsense.sag_copy) v(xdut.xsense.sag_side_a) v(xdut.xsense.sag_side_b)
+save v(xdut.xsense.sag_swing) v(xdut.xsense.sag_tail) v(xdut.xsense.side_a) v(xdut.xsense.side_b)
+save v(xdut.xsense.swing) v(xdut.xsense.tail) v(xdut.xsense.tap)
 tran 0.05n 10u 0 0.5n
 meas tran peak_rail_v max v(vdd5)
 meas tran q_zap integ i(vzap_in) from=0 to=10u

@@ -1,5 +1,6 @@
 """Tests of the zap measurement on signals with known answers."""
 import os
+import shutil
 import struct
 import subprocess
 import sys
@@ -205,3 +206,59 @@ def test_stress_command_fails_on_a_missing_raw(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "low_v =" not in result.stdout
+
+
+def test_one_rating_needs_only_its_own_nodes(tmp_path):
+    # no v(rail) node for the 5 V device's drain; the 1.8 V device alone is judged
+    raw = tmp_path / "zap.raw"
+    low = np.full_like(TIME, 1.3)
+    low[200] = 1.6
+    write_raw(raw, {"time": TIME, "v(mid)": 2.0 * np.sin(np.pi * TIME / TIME[-1]), "v(lowv)": low})
+    result = zap.figures(str(raw), os.path.join(CASES, "stress_deck.sp"), "mid", "mid", ratings=("1v8",))
+    # lowv against the gate at mid, which peaks at 2 V
+    assert result["stress_1v8_v"] == pytest.approx(2.0, abs=1e-3)
+    assert "stress_5v_ratio" not in result
+    with pytest.raises(rawfile.RawError):
+        zap.figures(str(raw), os.path.join(CASES, "stress_deck.sp"), "mid", "mid")
+
+
+def test_one_rating_fails_without_its_devices(tmp_path):
+    raw = tmp_path / "zap.raw"
+    write_raw(raw, {"time": TIME, "v(rail)": TIME + 1.0, "v(mid)": TIME + 1.0, "v(lowv)": TIME})
+    deck = tmp_path / "deck.sp"
+    deck.write_text("only thick\nxma rail mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        zap.figures(str(raw), str(deck), "rail", "mid", ratings=("1v8",))
+    assert zap.figures(str(raw), str(deck), "rail", "mid", ratings=("5v",))["stress_5v_ratio"] > 0
+
+
+def test_command_prints_only_the_chosen_rating(tmp_path):
+    write_raw(tmp_path / "zap.raw", {"time": TIME, "v(rail)": 3.0 + 0 * TIME, "v(mid)": 1.0 + 0 * TIME,
+                                     "v(lowv)": 0.5 + 0 * TIME})
+    shutil.copy(os.path.join(CASES, "stress_deck.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(CASES, "stress_cells.spice"), tmp_path / "stress_cells.spice")
+    result = subprocess.run([sys.executable, "-m", "benches.measure.zap", "--dir", str(tmp_path), "--rating", "1v8",
+                             "--gate", "mid", "--rail", "rail"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "stress_1v8_v = 1.0000" in result.stdout
+    assert "stress_5v_ratio" not in result.stdout
+
+
+def test_powered_zap_saves_every_1v8_terminal(tmp_path):
+    # hbm_powered saves a fixed list; a 1.8 V device added anywhere in the clamp or the bench must join it
+    with open(os.path.join(ROOT, "benches", "hbm_powered.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    saved = set()
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0] == "save":
+            saved.update(word[2:-1].lower() for word in words[1:] if word.startswith("v("))
+    leaves = ["detector", "hold", "injector", "gate_sense", "clamp_slice"]
+    includes = "".join(f".include {os.path.join(ROOT, 'spice', leaf + '.spice')}\n" for leaf in leaves)
+    flat = tmp_path / "hbm_powered.sp"
+    flat.write_text(title + "\n" + includes + body)
+    pdk = os.environ.get("PDK_ROOT")
+    found = netlist.devices(str(flat), search=(ROOT,), skip_prefix=os.path.realpath(pdk) if pdk else None)
+    terminals = {node for _, model, nodes in found if netlist.rating(model) == "1v8" for node in nodes}
+    assert terminals, "no 1.8 V device found"
+    assert not terminals - saved, f"hbm_powered does not save {sorted(terminals - saved)}"

@@ -19,12 +19,15 @@ def rising_crossings(signal, level):
     return int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
-def worst_stress(vectors, device_list):
+RATINGS = ("5v", "1v8")
+
+
+def worst_stress(vectors, device_list, ratings=RATINGS):
     """Highest voltage across any two terminals, per rating: {'5v': (volts, device), ...}."""
     worst = {}
     for name, model, nodes in device_list:
         rating = netlist.rating(model)
-        if rating is None:
+        if rating not in ratings:
             continue
         waves = [rawfile.node(vectors, n) for n in nodes]
         for first in range(len(waves)):
@@ -35,7 +38,7 @@ def worst_stress(vectors, device_list):
     return worst
 
 
-def figures(raw, deck, rail, gate, search=(), skip_prefix=None):
+def figures(raw, deck, rail, gate, search=(), skip_prefix=None, ratings=RATINGS):
     vectors = rawfile.read_raw(raw)
     rail_wave = rawfile.node(vectors, rail)
     gate_wave = rawfile.node(vectors, gate)
@@ -45,17 +48,18 @@ def figures(raw, deck, rail, gate, search=(), skip_prefix=None):
         raise rawfile.RawError("rail or gate never rises")
 
     device_list = netlist.devices(deck, search, skip_prefix)
-    stress = worst_stress(vectors, device_list)
-    for rating in ("5v", "1v8"):
+    stress = worst_stress(vectors, device_list, ratings)
+    for rating in ratings:
         if rating not in stress:
             raise netlist.NetlistError(f"no {rating} device found in {deck}")
-    return {
-        "gate_rise_crossings": rising_crossings(gate_wave, 0.5 * peak_gate),
-        "stress_5v_ratio": stress["5v"][0] / peak_rail,
-        "stress_5v_device": stress["5v"][1],
-        "stress_1v8_v": stress["1v8"][0],
-        "stress_1v8_device": stress["1v8"][1],
-    }
+    result = {"gate_rise_crossings": rising_crossings(gate_wave, 0.5 * peak_gate)}
+    if "5v" in ratings:
+        result["stress_5v_ratio"] = stress["5v"][0] / peak_rail
+        result["stress_5v_device"] = stress["5v"][1]
+    if "1v8" in ratings:
+        result["stress_1v8_v"] = stress["1v8"][0]
+        result["stress_1v8_device"] = stress["1v8"][1]
+    return result
 
 
 def main(argv=None):
@@ -66,9 +70,12 @@ def main(argv=None):
     parser.add_argument("--rail", default="vdd5")
     parser.add_argument("--gate", default="xdut.gate")
     parser.add_argument("--root", default=os.getcwd(), help="project root, for the deck's includes")
+    parser.add_argument("--rating", action="append", choices=RATINGS,
+                        help="judge only these devices' stress; repeat for both (the default)")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    ratings = tuple(args.rating) if args.rating else RATINGS
     pdk = os.environ.get("PDK_ROOT")
     try:
         result = figures(
@@ -78,14 +85,18 @@ def main(argv=None):
             args.gate,
             search=(args.root,),
             skip_prefix=os.path.realpath(pdk) if pdk else None,
+            ratings=ratings,
         )
     except (rawfile.RawError, netlist.NetlistError) as error:
         print(f"zap: {error}", file=sys.stderr)
         return 1
     print(f"gate_rise_crossings = {result['gate_rise_crossings']}")
-    print(f"stress_5v_ratio = {result['stress_5v_ratio']:.4f}")
-    print(f"stress_1v8_v = {result['stress_1v8_v']:.4f}")
-    print(f"zap: worst 5 V device {result['stress_5v_device']}, worst 1.8 V device {result['stress_1v8_device']}")
+    if "5v" in ratings:
+        print(f"stress_5v_ratio = {result['stress_5v_ratio']:.4f}")
+        print(f"zap: worst 5 V device {result['stress_5v_device']}")
+    if "1v8" in ratings:
+        print(f"stress_1v8_v = {result['stress_1v8_v']:.4f}")
+        print(f"zap: worst 1.8 V device {result['stress_1v8_device']}")
     return 0
 
 
