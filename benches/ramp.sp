@@ -60,7 +60,8 @@ foreach slow 1 10
     tran $&step $&stop
     meas tran clamp_peak max i(vclamp)
     meas tran gate_peak max v(xdut.gate)
-    meas tran plate_end find v(xdut.xdet.plate) at=$&stop
+    let late = 0.99*stop
+    meas tran plate_end find v(xdut.xdet.plate) at=$&late
     if case = 2
       set filetype=binary
       write ramp_fast_on.raw v(vdd5) v(vdd18) v(xdut.gate) v(xdut.rc) i(vclamp)

@@ -49,24 +49,31 @@ set lift_x 53.0
 set return_y -28.0
 set small_x 66.0
 
-# place C_det with its top plate on metal4
+# place C_det's two MIMs with their top plates on metal4, and the return's two on the left
+set upper_y [expr {$cap_y + 31.2}]
+set return_cap_x -33.0
 place cap_mim_m3_1 detector_cap 0 $cap_y w 30 l 30
+place cap_mim_m3_1 detector_cap_upper 0 $upper_y w 30 l 30
+place cap_mim_m3_1 detector_return_cap $return_cap_x $cap_y w 30 l 30
+place cap_mim_m3_1 detector_return_cap_upper $return_cap_x $upper_y w 30 l 30
 
 # place R_det inside its p+ ring, contacted on the left bar
-place res_high_po_1p41 detector_res $res_x 0 l 50 viagl 100
+place res_high_po_1p41 detector_res $res_x 0 l 25 viagl 100
 
 # place Mt and Mu inside their n+ rings, contacted on the side bars
 place pfet_g5v0d10v5 detector_trigger $trig_x $trig_y w 50 l 0.5 nf 8 viagl 100 viagr 100
 place pfet_g5v0d10v5 detector_lift $lift_x $trig_y w 50 l 0.5 nf 8 viagl 100 viagr 100
 
-# place the return's ten strips below, inside one p+ ring
-place res_high_po_5p73 detector_return 0 $return_y l 14 nx 10 viagl 100 viagr 100
+# place the return's twelve strips below, inside one p+ ring
+set strips 12
+set return_right [expr {0.115 + 6.21 * $strips}]
+place res_high_po_5p73 detector_return 0 $return_y l 14 nx $strips viagl 100 viagr 100
 
 # place the pull-up's gate network and the step pin's devices on the right
 place res_high_po_0p35 detector_off [expr {$small_x + 0.0}] 37.0 l 10 viagl 100 viagr 100
 place cap_mim_m3_1 detector_hold_off [expr {$small_x + 3.0}] 40.0 w 10 l 10
 place nfet_g5v0d10v5 detector_step [expr {$small_x + 17.0}] 38.0 w 10 l 0.5 viagl 100 viagr 100
-place cap_mim_m3_1 detector_filter [expr {$small_x + 3.0}] 18.0 w 15 l 15
+place cap_mim_m3_1 detector_filter [expr {$small_x + 3.0}] 18.0 w 12 l 12
 place res_high_po_0p35 detector_feed [expr {$small_x + 23.0}] 18.0 l 14.69 nx 4 snake 1 viagl 100 viagr 100
 place res_high_po_0p35 detector_pull [expr {$small_x + 29.0}] 18.0 l 14.16 nx 8 snake 1 viagl 100 viagr 100
 
@@ -126,8 +133,22 @@ foreach origin [list $trig_x $lift_x] {
     }
 }
 rect m2 [expr {$res_x + 0.615}] $vdd5_bottom $trig_x $vdd5_top
-rect m2 [expr {$res_x + 0.615}] $vdd5_bottom [expr {$res_x + 1.925}] 54.695
-rect via1 [expr {$res_x + 0.7}] 52.7 [expr {$res_x + 1.84}] 54.6
+rect m2 [expr {$res_x + 0.615}] 27.605 [expr {$res_x + 1.925}] $vdd5_top
+rect via1 [expr {$res_x + 0.7}] 27.7 [expr {$res_x + 1.84}] 29.6
+
+# join C_det's two MIMs, and the return's two to the plate
+rect m3 0.0 35.3 31.86 [expr {$upper_y + 0.1}]
+rect m4 10.0 34.9 20.0 [expr {$upper_y + 0.5}]
+rect m3 $return_cap_x 35.3 [expr {$return_cap_x + 31.86}] [expr {$upper_y + 0.1}]
+rect m3 -1.3 $cap_y 0.1 [expr {$upper_y + 30.4}]
+
+# take the return MIMs' top plates to vss on the left
+set return_tie [expr {$return_cap_x - 3.5}]
+rect m4 [expr {$return_tie - 0.5}] 10.0 [expr {$return_cap_x + 1.0}] [expr {$upper_y + 25.0}]
+via3 $return_tie 11.0
+rect m3 [expr {$return_tie - 0.4}] 10.6 [expr {$return_tie + 0.4}] 11.4
+via2 $return_tie 11.0
+rect m2 [expr {$return_tie - 0.2}] [expr {$return_y + 0.625}] [expr {$return_tie + 0.2}] 11.2
 
 # run lift on metal3 above the devices, from Mu's upper gate bar to the right
 set lift_bottom 52.9
@@ -143,15 +164,15 @@ set plate_bottom [expr {$return_y + 16.62}]
 set plate_top [expr {$return_y + 18.665}]
 set vss_bottom [expr {$return_y + 0.625}]
 set vss_top [expr {$return_y + 2.67}]
-rect m2 0.585 $plate_bottom 62.165 $plate_top
-rect m2 -0.13 $vss_bottom 62.88 $vss_top
-for {set k 0} {$k < 10} {incr k} {
+rect m2 0.585 $plate_bottom [expr {$return_right - 0.585}] $plate_top
+rect m2 [expr {$return_tie - 0.2}] $vss_bottom [expr {$return_right + 0.13}] $vss_top
+for {set k 0} {$k < $strips} {incr k} {
     set left [expr {0.7 + 6.21 * $k}]
     set right [expr {6.16 + 6.21 * $k}]
     rect via1 $left [expr {$plate_bottom + 0.1}] $right [expr {$plate_top - 0.1}]
     rect via1 $left [expr {$vss_bottom + 0.1}] $right [expr {$vss_top - 0.1}]
 }
-foreach x {0 62.75} {
+foreach x [list 0 $return_right] {
     column_via $x [expr {$vss_bottom + 0.1}] [expr {$vss_top - 0.1}]
 }
 
@@ -163,9 +184,9 @@ rect m2 [expr {$lift_x + 0.5}] $plate_bottom [expr {$lift_x + 2.0}] $drain_top
 # join the rings to vss below the devices
 set tie_bottom -1.0
 set tie_top -0.5
-rect m1 [expr {$res_x - 0.115}] $tie_bottom [expr {$small_x + 0.115}] $tie_top
+rect m1 [expr {$res_x - 0.115}] $tie_bottom [expr {$return_right + 0.115}] $tie_top
 rect m1 [expr {$res_x - 0.115}] $tie_bottom [expr {$res_x + 0.115}] 0.3
-rect m1 62.635 [expr {$return_y + 19.0}] 62.865 $tie_top
+rect m1 [expr {$return_right - 0.115}] [expr {$return_y + 19.0}] [expr {$return_right + 0.115}] $tie_top
 rect m1 [expr {$small_x - 0.115}] $tie_bottom [expr {$small_x + 0.115}] 37.3
 
 # R_off: upper end on the vdd5 bar, lower end to lift on metal3
@@ -195,7 +216,8 @@ via1 $gate_x 35.6
 via2 $gate_x 35.6
 via3 $gate_x 35.6
 rect m3 [expr {$gate_x - 0.3}] 35.3 [expr {$gate_x + 0.3}] 35.9
-rect m4 [expr {$hold_x + 13.5}] 32.5 [expr {$gate_x + 0.2}] 35.8
+rect m4 [expr {$hold_x + 10.5}] 29.5 [expr {$hold_x + 12.0}] 35.8
+rect m4 [expr {$hold_x + 10.5}] 35.4 [expr {$gate_x + 0.2}] 35.8
 
 # R_s: one end to the gate, the other to step with R_pd
 set feed_x [expr {$small_x + 23.0}]
@@ -225,13 +247,13 @@ via2 [expr {$hold_x + 2.0}] 16.55
 via1 [expr {$hold_x + 2.0}] 16.55
 
 # label the ports on metal drawn in this cell, and the plate for the benches' probes
-rect m1 [expr {$res_x - 0.115}] 30.0 [expr {$res_x + 0.115}] 31.0
+rect m1 [expr {$res_x - 0.115}] 15.0 [expr {$res_x + 0.115}] 16.0
 set labels [list \
     vdd5 [expr {$res_x + 4.0}] [expr {$vdd5_bottom + 1.0}] m2 \
     rc 20.0 [expr {$trig_y + 0.15}] m2 \
     kick [expr {$trig_x + 9.0}] [expr {$drain_bottom + 1.0}] m2 \
     step [expr {$feed_x + 5.0}] 20.3 m2 \
-    vss $res_x 30.5 m1]
+    vss $res_x 15.5 m1]
 set index 1
 foreach {port x y layer} $labels {
     box ${x}um ${y}um ${x}um ${y}um
