@@ -16,7 +16,7 @@ lsupply supply_r vdd5 100n
 cdomain vdd5 0 1n
 
 * block; vssc and vss reach ground through their own ammeters at the pad
-xdut vdd5 vss vssc vdd18 fire sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
 vclamp vssc 0 0
 vsubstrate vss 0 0
 
@@ -25,6 +25,7 @@ vlow low_src 0 {powered*vdd18}
 rlow low_src vdd18 {10/(powered+1e-9)}
 cvdd18 vdd18 0 1n
 rfire fire 0 10k
+rstep step 0 10k
 rsense_en sense_en 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
@@ -32,6 +33,14 @@ crail_low rail_low 0 50f
 
 .control
 set num_threads=1
+
+* the figures' nodes and currents, then every terminal of a 1.8 V device for the stress figure
+save v(vdd5) v(xdut.gate) v(xdut.xdet.plate) v(step) v(fire) i(vzap_in) i(vclamp) i(vsupply) i(vsubstrate)
+save v(rail_low) v(sense_en) v(sense_out) v(vdd18) v(vref) v(vss)
+save v(xdut.xsense.copy_a) v(xdut.xsense.copy_low) v(xdut.xsense.en_b) v(xdut.xsense.nbias) v(xdut.xsense.pbias)
+save v(xdut.xsense.ref_low) v(xdut.xsense.sag_copy) v(xdut.xsense.sag_side_a) v(xdut.xsense.sag_side_b)
+save v(xdut.xsense.sag_swing) v(xdut.xsense.sag_tail) v(xdut.xsense.side_a) v(xdut.xsense.side_b)
+save v(xdut.xsense.swing) v(xdut.xsense.tail) v(xdut.xsense.tap)
 tran 0.05n 10u 0 0.5n
 meas tran peak_rail_v max v(vdd5)
 meas tran q_zap integ i(vzap_in) from=0 to=10u
@@ -47,6 +56,17 @@ let delivered_net = (delivered+abs(delivered))/2
 let clamp_charge_pct = 100*(q_clamp+q_substrate-delivered_net)/q_zap
 let clamp_source_pct = 100*(q_clamp-delivered_net)/q_zap
 print clamp_charge_pct clamp_source_pct gate_peak_v
+
+* plate's lift through its return in the first 5 ns, and how far the 1.8 V pins move
+meas tran plate_lift_v max v(xdut.xdet.plate) from=0 to=6n
+meas tran step_high max v(step)
+meas tran step_low min v(step)
+meas tran sense_en_high max v(sense_en)
+meas tran sense_en_low min v(sense_en)
+* the larger excursion either way
+let step_pin_mv = 500*(abs(step_high)+abs(step_low)+abs(abs(step_high)-abs(step_low)))
+let sense_en_pin_mv = 500*(abs(sense_en_high)+abs(sense_en_low)+abs(abs(sense_en_high)-abs(sense_en_low)))
+print step_pin_mv sense_en_pin_mv
 set filetype=binary
 write zap.raw
 .endc
