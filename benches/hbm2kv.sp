@@ -10,7 +10,8 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+csource_high source_high 0 50f
 vclamp vssc 0 0
 
 * unpowered 1.8 V domain floats on its 1 nF, inputs held low through 10 kohm

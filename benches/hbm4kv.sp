@@ -9,7 +9,8 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * block as in the 2 kV bench
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+csource_high source_high 0 50f
 vclamp vssc 0 0
 cvdd18 vdd18 0 1n
 rfire fire 0 10k

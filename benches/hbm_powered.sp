@@ -1,6 +1,7 @@
 hbm_powered: 2 kV or 4 kV zap on vdd5 with the domain's 1 nF, powered at 5.5 V or unpowered
 
 .include spice/petal_clamp.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param kv=2 powered=1
 
 * HBM network and the 10 pF board at the pin
@@ -16,20 +17,30 @@ lsupply supply_r vdd5 100n
 cdomain vdd5 0 1n
 
 * block; vssc and vss reach ground through their own ammeters at the pad
-xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
 vclamp vssc 0 0
 vsubstrate vss 0 0
 
-* 1.8 V domain up with the 5 V one, inputs held low through 10 kohm
+* 1.8 V domain up with the 5 V one
 vlow low_src 0 {powered*vdd18}
 rlow low_src vdd18 {10/(powered+1e-9)}
 cvdd18 vdd18 0 1n
-rfire fire 0 10k
-rstep step 0 10k
-rsense_en sense_en 0 10k
 rvref vref 0 10k
-csense_out sense_out 0 50f
-crail_low rail_low 0 50f
+
+* the logic's port cells drive the inputs low and take the outputs
+vlogic_low logic_low 0 0
+rfire_in logic_low fire_in 1k
+rstep_in logic_low step_in 1k
+rsense_en_in logic_low sense_en_in 1k
+xfire_cell fire_in 0 0 vdd18 vdd18 fire sky130_fd_sc_hd__clkdlybuf4s15_1
+xstep_cell step_in 0 0 vdd18 vdd18 step sky130_fd_sc_hd__clkdlybuf4s15_1
+xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
+xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
+csense_out_next sense_out_next 0 5f
+crail_low_next rail_low_next 0 5f
+csource_high_next source_high_next 0 5f
 
 .control
 set num_threads=1
@@ -37,10 +48,16 @@ set num_threads=1
 * the figures' nodes and currents, then every terminal of a 1.8 V device for the stress figure
 save v(vdd5) v(xdut.gate) v(xdut.xdet.plate) v(step) v(fire) i(vzap_in) i(vclamp) i(vsupply) i(vsubstrate)
 save v(rail_low) v(sense_en) v(sense_out) v(vdd18) v(vref) v(vss)
-save v(xdut.xsense.copy_a) v(xdut.xsense.copy_low) v(xdut.xsense.en_b) v(xdut.xsense.nbias) v(xdut.xsense.pbias)
-save v(xdut.xsense.ref_low) v(xdut.xsense.sag_copy) v(xdut.xsense.sag_side_a) v(xdut.xsense.sag_side_b)
-save v(xdut.xsense.sag_swing) v(xdut.xsense.sag_tail) v(xdut.xsense.side_a) v(xdut.xsense.side_b)
-save v(xdut.xsense.swing) v(xdut.xsense.tail) v(xdut.xsense.tap)
+save v(xdut.xsense.fold_a) v(xdut.xsense.fold_b) v(xdut.xsense.sag_fold_a) v(xdut.xsense.sag_fold_b)
+save v(xdut.xsense.sag_side_a) v(xdut.xsense.sag_side_b) v(xdut.xsense.side_a) v(xdut.xsense.side_b)
+save v(xdut.xsense.tail) v(xdut.xsense.tap) v(source_high) v(fire_in) v(step_in) v(sense_en_in)
+save v(sense_out_next) v(rail_low_next) v(source_high_next)
+save v(xfire_cell.a_27_47#) v(xfire_cell.a_282_47#) v(xfire_cell.a_394_47#)
+save v(xstep_cell.a_27_47#) v(xstep_cell.a_282_47#) v(xstep_cell.a_394_47#)
+save v(xsense_en_cell.a_27_47#) v(xsense_en_cell.a_282_47#) v(xsense_en_cell.a_394_47#)
+save v(xsense_out_cell.a_27_47#) v(xsense_out_cell.a_282_47#) v(xsense_out_cell.a_394_47#)
+save v(xrail_low_cell.a_27_47#) v(xrail_low_cell.a_282_47#) v(xrail_low_cell.a_394_47#)
+save v(xsource_high_cell.a_27_47#) v(xsource_high_cell.a_282_47#) v(xsource_high_cell.a_394_47#)
 tran 0.05n 10u 0 0.5n
 meas tran peak_rail_v max v(vdd5)
 meas tran q_zap integ i(vzap_in) from=0 to=10u

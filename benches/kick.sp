@@ -19,7 +19,8 @@ vstep step_src 0 pwl(0 0 1u 0 1.0005u {vdd18} 1.5u {vdd18} 1.5005u 0)
 rstep step_src step 1k
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+csource_high source_high 0 50f
 vclamp vssc 0 0
 csense_out sense_out 0 50f
 crail_low rail_low 0 50f

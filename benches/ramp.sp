@@ -16,7 +16,8 @@ rlow low_src vdd18 1k
 cvdd18 vdd18 0 1n
 
 * block; the logic holds its outputs low
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+csource_high source_high 0 50f
 vclamp vssc 0 0
 rfire fire 0 10k
 rsense_en sense_en 0 10k

@@ -27,13 +27,16 @@ HEADER = """* petal-clamp top
 * the kit's metal resistors, one segment per {pitch:g} um slice pitch, with each segment's
 * estimated capacitance, so the straps and their loads are in the netlist.
 
-.subckt petal_clamp vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low
+.subckt petal_clamp vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high
 
-* detector, hold, injector and comparator
+* detector, hold, injector and comparators
 xdet vdd5 rc kick step vss detector
 xhold vdd5 kick gate well sense_en vss hold
 xinj fire rc vdd5 vdd18 vss injector
 xsense gate vref sense_en sense_out rail_low vdd5 vdd18 vss gate_sense
+
+* The source check senses vssc at the pin, so that it sees only the path from the pin to the pad.
+xsource vssc vss vref sense_en source_high vdd18 source_sense
 
 * Mh's source junction is the emitter of a vertical PNP whose collector is the substrate.
 * The MOS model returns that current to the well, so the kit's PNP sits here, beside the

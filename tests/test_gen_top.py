@@ -66,5 +66,7 @@ def test_step_reaches_the_detector():
     numbers = gen_top.read_slice(os.path.join(CASES, "slice_numbers.tcl"))
     text = gen_top.build(4, 25, numbers, "slice_numbers.tcl")
     ports = re.search(r"^\.subckt petal_clamp (.*)$", text, re.MULTILINE).group(1).split()
-    assert ports == ["vdd5", "vss", "vssc", "vdd18", "fire", "step", "sense_en", "vref", "sense_out", "rail_low"]
+    assert ports == ["vdd5", "vss", "vssc", "vdd18", "fire", "step", "sense_en", "vref", "sense_out", "rail_low",
+                     "source_high"]
     assert re.search(r"^xdet vdd5 rc kick step vss detector$", text, re.MULTILINE)
+    assert re.search(r"^xsource vssc vss vref sense_en source_high vdd18 source_sense$", text, re.MULTILINE)

@@ -294,12 +294,12 @@ def test_powered_zap_saves_every_1v8_terminal(tmp_path):
         words = line.split()
         if words and words[0] == "save":
             saved.update(word[2:-1].lower() for word in words[1:] if word.startswith("v("))
-    leaves = ["detector", "hold", "injector", "gate_sense", "clamp_slice"]
+    leaves = ["detector", "hold", "injector", "gate_sense", "clamp_slice", "source_sense"]
     includes = "".join(f".include {os.path.join(ROOT, 'spice', leaf + '.spice')}\n" for leaf in leaves)
     flat = tmp_path / "hbm_powered.sp"
     flat.write_text(title + "\n" + includes + body)
     pdk = os.environ.get("PDK_ROOT")
     found = netlist.devices(str(flat), search=(ROOT,), skip_prefix=os.path.realpath(pdk) if pdk else None)
-    terminals = {node for _, model, nodes in found if netlist.rating(model) == "1v8" for node in nodes}
+    terminals = {node for _, model, nodes in found if netlist.rating(model) == "1v8" for node in nodes} - {"0"}
     assert terminals, "no 1.8 V device found"
     assert not terminals - saved, f"hbm_powered does not save {sorted(terminals - saved)}"

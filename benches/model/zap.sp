@@ -11,7 +11,8 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * clamp unpowered, inputs held low through 10 kohm
-xdut vdd5 0 0 vdd18 fire step sense_en vref sense_out rail_low petal_clamp
+xdut vdd5 0 0 vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+csource_high source_high 0 50f
 cvdd18 vdd18 0 1n
 rfire fire 0 10k
 rstep step 0 10k
