@@ -52,12 +52,12 @@ save v(xdut.xsense.fold_a) v(xdut.xsense.fold_b) v(xdut.xsense.sag_fold_a) v(xdu
 save v(xdut.xsense.sag_side_a) v(xdut.xsense.sag_side_b) v(xdut.xsense.side_a) v(xdut.xsense.side_b)
 save v(xdut.xsense.tail) v(xdut.xsense.tap) v(source_high) v(fire_in) v(step_in) v(sense_en_in)
 save v(sense_out_next) v(rail_low_next) v(source_high_next)
-save v(xfire_cell.a_27_47#) v(xfire_cell.a_282_47#) v(xfire_cell.a_394_47#)
-save v(xstep_cell.a_27_47#) v(xstep_cell.a_282_47#) v(xstep_cell.a_394_47#)
-save v(xsense_en_cell.a_27_47#) v(xsense_en_cell.a_282_47#) v(xsense_en_cell.a_394_47#)
-save v(xsense_out_cell.a_27_47#) v(xsense_out_cell.a_282_47#) v(xsense_out_cell.a_394_47#)
-save v(xrail_low_cell.a_27_47#) v(xrail_low_cell.a_282_47#) v(xrail_low_cell.a_394_47#)
-save v(xsource_high_cell.a_27_47#) v(xsource_high_cell.a_282_47#) v(xsource_high_cell.a_394_47#)
+save v(xfire_cell.a_27_47) v(xfire_cell.a_282_47) v(xfire_cell.a_394_47)
+save v(xstep_cell.a_27_47) v(xstep_cell.a_282_47) v(xstep_cell.a_394_47)
+save v(xsense_en_cell.a_27_47) v(xsense_en_cell.a_282_47) v(xsense_en_cell.a_394_47)
+save v(xsense_out_cell.a_27_47) v(xsense_out_cell.a_282_47) v(xsense_out_cell.a_394_47)
+save v(xrail_low_cell.a_27_47) v(xrail_low_cell.a_282_47) v(xrail_low_cell.a_394_47)
+save v(xsource_high_cell.a_27_47) v(xsource_high_cell.a_282_47) v(xsource_high_cell.a_394_47)
 tran 0.05n 10u 0 0.5n
 meas tran peak_rail_v max v(vdd5)
 meas tran q_zap integ i(vzap_in) from=0 to=10u

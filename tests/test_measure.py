@@ -300,6 +300,8 @@ def test_powered_zap_saves_every_1v8_terminal(tmp_path):
     flat.write_text(title + "\n" + includes + body)
     pdk = os.environ.get("PDK_ROOT")
     found = netlist.devices(str(flat), search=(ROOT,), skip_prefix=os.path.realpath(pdk) if pdk else None)
-    terminals = {node for _, model, nodes in found if netlist.rating(model) == "1v8" for node in nodes} - {"0"}
+    # signoff simulates the kit's port cell as extracted from its layout, where a_27_47# is a_27_47
+    terminals = {node.rstrip("#") for _, model, nodes in found if netlist.rating(model) == "1v8"
+                 for node in nodes} - {"0"}
     assert terminals, "no 1.8 V device found"
     assert not terminals - saved, f"hbm_powered does not save {sorted(terminals - saved)}"

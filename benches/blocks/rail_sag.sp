@@ -93,17 +93,17 @@ save v(xfloat.tap) v(xfloat.tail) v(xfloat.side_a) v(xfloat.side_b) v(xfloat.fol
 + v(xfloat.fold_b) v(xfloat.sag_side_a) v(xfloat.sag_side_b) v(xfloat.sag_fold_a)
 + v(xfloat.sag_fold_b) v(float_vref) v(float_vdd18) v(float_enable_in) v(float_sense_en)
 + v(float_sense_out) v(float_out_next) v(float_rail_low) v(float_flag_next)
-+ v(xfloat_enable_cell.a_27_47#) v(xfloat_enable_cell.a_282_47#) v(xfloat_enable_cell.a_394_47#)
-+ v(xfloat_out_cell.a_27_47#) v(xfloat_out_cell.a_282_47#) v(xfloat_out_cell.a_394_47#)
-+ v(xfloat_flag_cell.a_27_47#) v(xfloat_flag_cell.a_282_47#) v(xfloat_flag_cell.a_394_47#)
++ v(xfloat_enable_cell.a_27_47) v(xfloat_enable_cell.a_282_47) v(xfloat_enable_cell.a_394_47)
++ v(xfloat_out_cell.a_27_47) v(xfloat_out_cell.a_282_47) v(xfloat_out_cell.a_394_47)
++ v(xfloat_flag_cell.a_27_47) v(xfloat_flag_cell.a_282_47) v(xfloat_flag_cell.a_394_47)
 save v(xpowered.tap) v(xpowered.tail) v(xpowered.side_a) v(xpowered.side_b) v(xpowered.fold_a)
 + v(xpowered.fold_b) v(xpowered.sag_side_a) v(xpowered.sag_side_b) v(xpowered.sag_fold_a)
 + v(xpowered.sag_fold_b) v(powered_vref) v(powered_vdd18) v(powered_enable_in) v(powered_sense_en)
 + v(powered_sense_out) v(powered_out_next) v(powered_rail_low) v(powered_flag_next)
-+ v(xpowered_enable_cell.a_27_47#) v(xpowered_enable_cell.a_282_47#)
-+ v(xpowered_enable_cell.a_394_47#) v(xpowered_out_cell.a_27_47#) v(xpowered_out_cell.a_282_47#)
-+ v(xpowered_out_cell.a_394_47#) v(xpowered_flag_cell.a_27_47#) v(xpowered_flag_cell.a_282_47#)
-+ v(xpowered_flag_cell.a_394_47#)
++ v(xpowered_enable_cell.a_27_47) v(xpowered_enable_cell.a_282_47)
++ v(xpowered_enable_cell.a_394_47) v(xpowered_out_cell.a_27_47) v(xpowered_out_cell.a_282_47)
++ v(xpowered_out_cell.a_394_47) v(xpowered_flag_cell.a_27_47) v(xpowered_flag_cell.a_282_47)
++ v(xpowered_flag_cell.a_394_47)
 tran 1n 30u 0 5n
 
 * preset failing values
