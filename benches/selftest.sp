@@ -90,6 +90,10 @@ write selftest.raw
 * time the comparator's high time after the kick, the step's fall, on the transistors
 let half = v(vdd18)[length(time)-1]/2
 meas tran kick_at when v(step)=$&half fall=1
+
+* preset the edges that a failing part never makes, so that its hold is 0.1 us and fails its row
+let sense_rise = kick_at
+let sense_fall = kick_at + 100n
 meas tran sense_rise when v(sense_out)=$&half rise=1 from=$&kick_at
 meas tran sense_fall when v(sense_out)=$&half fall=1 from=$&sense_rise
 let hold_us = (sense_fall - sense_rise)*1e6
@@ -108,8 +112,11 @@ meas tran vssc_peak_v max v(vssc) from=$&kick_at to=$&sense_fall
 meas tran source_high_max_v max v(source_high) from=$&kick_at to=$&sense_fall
 
 * the fire phase, after the kick's guard
+let fire_rise = sense_fall + 200n
 meas tran fire_rise when v(fire)=$&half rise=1 from=$&sense_fall
+let fire_sense_rise = fire_rise
 meas tran fire_sense_rise when v(sense_out)=$&half rise=1 from=$&fire_rise
+let fire_sense_fall = fire_sense_rise + 100n
 meas tran fire_sense_fall when v(sense_out)=$&half fall=1 from=$&fire_sense_rise
 let fire_hold_us = (fire_sense_fall - fire_sense_rise)*1e6
 

@@ -121,3 +121,38 @@ Model in Icarus
 ---------------
 
 Icarus Verilog 13 refused a ``case`` on a string, an associative array and a task named ``solve`` (a SystemVerilog keyword), so the model takes its parameters as plusargs, one ``$value$plusargs`` each, and a missing one stops the run. At a 2 ps step a microsecond of zap took about 130 s, so the zap runs use 20 ps, which moved the 2 kV peak by 0.5 mV against 5 ps (model at tt, parameters of the tt model bench run).
+
+Comparator output pulsing after sense_en rises
+----------------------------------------------
+
+Starting the comparator's tail kicks the divider tap up through the input pair's gate capacitance, and the tap decays over several of the divider's time constants, so sense_out pulsed high for up to about 0.9 us after sense_en rose and the logic's settle had to cover it. Both outputs are now held low by a delayed copy of sense_en (850 um of res_high_po into a 28 by 28 um MIM, reset at once when sense_en falls), which releases them 0.77 to 1.52 us after sense_en rises, once the comparator has settled (gate_sense_enable at the four corners, extracted, ``signoff sim`` while building). sense_out and rail_low no longer rise after sense_en at any corner.
+
+Fold copies in triode under their cascodes
+------------------------------------------
+
+With gate_sense moved to thick-oxide switches, the fold copies (xm5, xm6, xmr7, xmr8) got thick cascodes so that no 1.8 V device can hold the whole of vdd18. Biased from nbias, the cascodes left the copies' drains at 0.10 V at ss_cold, in triode. The cascodes are now biased from a tap in the middle of the reference resistor, about 0.2 V higher.
+
+Thick mirror slowing the comparator's fall
+------------------------------------------
+
+A thick PMOS mirror of 48 to 256 um2 lowered the offset but slowed sense_out's fall, and the falling trip at ss_cold went to 0.5435 V and then 0.5484 V against the 0.55 V floor of gate_sense_trip (development runs of the gate_sense benches). The mirror went back to W/L = 24/2 with the cascode bias above, which gives 0.556 V at ss_cold and 4.09 mV of offset at 3 sigma.
+
+Thick devices sharing guard rings
+---------------------------------
+
+Thick NMOS whose rings shared a bar, or stood 0.5 um apart, failed hvntm.2 (0.66 against 0.7 um) and diff/tap.3 (0.21 against 0.27 um), and thick PMOS wells of unequal width failed nwell.2a and nwell.8. Thick NMOS now stand 1 um apart (0.6 um in source_sense, with only the input pair sharing bars), and thick PMOS share a bar only when they are equally wide, otherwise 4 um apart.
+
+Via stacks to small MIMs
+------------------------
+
+The via stacks down to the new filter MIMs failed the metal3 minimum area. The metal3 pads are larger.
+
+Source check glitching on a vssc step
+-------------------------------------
+
+A 1 ns, 5 V step on vssc coupled through the input pair's gate-to-well capacitance onto the floating tail and lifted side_b, so source_high glitched to 1.75 V with sense_en low, and at ff_hot dipped 12 mV below vss, 1.992 V across the logic's input cell (source_sense_stress, development run). While disabled the tail and both sides are now held at vss, and vssc reaches the pair through 100 kohm into 0.2 pF. The stress bench had also started from 0 V (uic) and showed false start-up glitches, so it starts from the operating point.
+
+Injector filter too slow
+------------------------
+
+The first filter on the injector's fire input (50 kohm into an 80 fF MIM) moved the pin by 1.5 mV, but the fire delay reached 20.8 ns at ss_hot against 20 ns (injector_fire, schematic). 20 kohm with the same MIM gives 18.0 ns at ss_hot and moves the pin by at most 3.24 mV.

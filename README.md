@@ -18,7 +18,9 @@ The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs
  vss ───┴─────────────────────────────────────────────────────────┘      └─► comparator ─► sense_out
 ```
 
-In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparator, then fire. The injector pulls the RC node low exactly as a zap would, the clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5.
+In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparators. It then raises step for 10 clocks and drops it. step turns on a pull-up that lifts C_det's far plate (plate) from vss to about 2.5 V, and when step falls the plate returns to vss through its passive return of about 85 ohm, so C_det itself kicks rc about 2 V below the rail and the trigger opens as in a zap. The stimulus passes through C_det, so a part whose C_det is open fails. The clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. Once that hold is over, the logic fires the injector, which pulls the RC node low itself, and times the hold a second time, so a dead injector or level shifter fails too. In a zap the plate's only path to vss is its return, which needs no supply, and the pull-up is held off from vdd5 and turned on only through a thick NMOS gated by step, so losing vdd18 in any phase leaves the plate at vss. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5. A third comparator, the source check, compares vssc at the block's pin with vss while the fired clamp carries the tester's current (about 0.23 A held) and raises source_high when the difference exceeds vref (trip about 0.157 V, 0.6 to 0.7 ohm at that current). rail_low proves that the clamp conducts, and source_high that its source path to the VSS pad is sound. A bond shared by vss and vssc moves both and is seen only through the sag.
+
+Every 1.8 V pin that gates a device on a 5 V node (fire, step, sense_en) reaches that gate through a res_high_po with a MIM to vss at the gate, so that a zap moves the pin by no more than a few millivolts, and every device of the comparators that could hold the whole of vdd18 between two terminals is a g5v0d10v5 device or sits under a thick cascode.
 
 ## Ports
 
@@ -29,12 +31,14 @@ In test mode the tester logic raises sense_en, which switches the keeper off and
 | vssc | ground | | clamp sources only, joined to vss at the VSS pad outside the block |
 | vdd18 | supply | 1.8 V | level-shifter input stage and comparator |
 | fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
-| sense_en | input | 1.8 V | test mode: enables the comparator and switches the keeper off |
+| step | input | 1.8 V | test kick: high lifts C_det's far plate, the fall kicks rc; pulled low inside the block |
+| sense_en | input | 1.8 V | test mode: enables the comparators and switches the keeper off |
 | vref | input | analog | comparator reference from the tester, 0.15 V nominal |
 | sense_out | output | 1.8 V | comparator output to the tester logic |
 | rail_low | output | 1.8 V | rail-sag flag to the tester logic: high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
+| source_high | output | 1.8 V | source check to the tester logic: high while sense_en is high and vssc is more than vref above vss, low whenever sense_en is low |
 
-The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It raises sense_en at start, fires for 2 clocks 40 clocks later, and counts the comparator's high time. rail_low reaches it through a two-flip-flop synchroniser. pass is 1 only if sense_out and rail_low are both low at the end of the settle, sense_out rises within 16 clocks of fire, rail_low is high on at least one clock in the 16 clocks after fire, sense_out falls before the count saturates at 255, the count is 20 to 200 clocks, and sense_out does not rise again within 40 clocks of its fall.
+The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It raises sense_en at start and, 40 clocks later, runs two phases. The kick phase raises step for 10 clocks and drops it, and the fire phase, after the kick's hold and a 40-clock guard, raises fire for 2 clocks. In each phase the logic counts the comparator's high time, and count returns the kick phase's. sense_out, rail_low and source_high reach it through two-flip-flop synchronisers. pass is 1 only if sense_out, rail_low and source_high are all low at the end of the settle, and in each phase sense_out rises within 16 clocks of the stimulus, rail_low is high on at least one clock in those 16 clocks, source_high is never high while rail_low is, sense_out falls before the count saturates at 255, the count is 20 to 200 clocks, and sense_out does not rise again within 40 clocks of its fall.
 
 ## Set-up and use
 
@@ -135,6 +139,8 @@ Each [[fault]] of signoff/petal_clamp.toml is a patch in tests/faults/ that `sig
 | open_source_trunk | the clamp array's source trunk is left open in the top | test_pass |
 | short_bleed | the bleed is drawn and entered at a tenth of its length (5.63 um fingers, l = 56) | model_rail_settle, on the model through its fitted bleed |
 | fire_not_reset_gated | fire leaves the logic without the reset gate | the logic's testbench |
+| c_det_open | the via that takes C_det's top plate to the rc bar is left out of the detector's layout (the schematic follows, so the open cell passes LVS) | test_pass |
+| source_path_resistive | 1.65 ohm between the vssc pin and the VSS pad in the selftest bench, a poor bond | test_pass |
 | slice_source_via | the slice's source columns lose their via3 (signoff/clamp_slice.toml) | LVS |
 
 Under short_bleed the held gate lets go while the zap still has charge, and the model's rail rises again after the first microsecond.
