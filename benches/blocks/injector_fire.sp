@@ -11,7 +11,7 @@ v18 vdd18 0 {vdd18}
 
 * detector as load
 * The trigger drains into 10 pF in place of the hold and clamp, so the rail stays at 3.3 V here.
-xdet vdd5 rc_det kick 0 detector
+xdet vdd5 rc_det kick 0 0 detector
 ckick kick 0 10p
 vrc rc_det rc 0
 

@@ -10,7 +10,7 @@ cdom vdd5 0 1n
 v18 vdd18 0 {vdd18}
 
 * detector as load
-xdet vdd5 rc_det kick 0 detector
+xdet vdd5 rc_det kick 0 0 detector
 ckick kick 0 10p
 vrc rc_det rc 0
 

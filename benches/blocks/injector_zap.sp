@@ -10,7 +10,7 @@ c18 vdd18 0 1n
 .ic v(vdd18)=0
 
 * detector as load
-xdet vdd5 rc_det kick 0 detector
+xdet vdd5 rc_det kick 0 0 detector
 ckick kick 0 10p
 vrc rc_det rc 0
 
@@ -22,7 +22,7 @@ xdut fire rc vdd5 vdd18 0 injector
 * powered: the domain at 5.5 V steps to 8 V in 1 ns, vdd18 up and fire held low by the logic's cell
 vpowered_zap powered_vdd5 0 pwl(0 5.5 10n 5.5 11n 8)
 vpowered_vdd18 powered_vdd18 0 {vdd18}
-xpowered_det powered_vdd5 powered_rc_det powered_kick 0 detector
+xpowered_det powered_vdd5 powered_rc_det powered_kick 0 0 detector
 cpowered_kick powered_kick 0 10p
 vpowered_rc powered_rc_det powered_rc 0
 xpowered_fire 0 0 0 powered_vdd18 powered_vdd18 powered_fire sky130_fd_sc_hd__clkdlybuf4s15_1

@@ -53,41 +53,48 @@ The block and the tester logic are connected as below in test mode.
 | vssc | ground | | clamp sources only, joined to vss at the VSS pad outside the block |
 | vdd18 | supply | 1.8 V | level shifter's input stage, comparator and rail-sag detector |
 | fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
-| sense_en | input | 1.8 V | selects test mode, which enables the comparator and rail-sag detector and switches the keeper off |
+| step | input | 1.8 V | test kick from the tester logic: high lifts C_det's far plate, the fall kicks rc below the rail; pulled low inside the block |
+| sense_en | input | 1.8 V | selects test mode, which enables the comparator, the rail-sag detector and the source check and switches the keeper off |
 | vref | input | analog | reference from the tester, 0.15 V nominal |
 | sense_out | output | 1.8 V | high while sense_en is high and the clamp gate is above four times vref, low whenever sense_en is low |
 | rail_low | output | 1.8 V | high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
+| source_high | output | 1.8 V | high while sense_en is high and vssc at the pin is more than vref above vss, low whenever sense_en is low |
 
 The tester logic has these ports.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | 20 MHz clock from the tester |
-| rst_n | input | asynchronous reset, active low, which also gates fire, so fire is low in reset and at power-up |
+| rst_n | input | asynchronous reset, active low, which also gates step and fire, so both are low in reset and at power-up |
 | start | input | a rising edge, sampled on clk, begins one test |
 | sense_out | input | from the comparator, through a two-flip-flop synchroniser |
 | rail_low | input | from the rail-sag detector, through a two-flip-flop synchroniser |
+| source_high | input | from the source check, through a two-flip-flop synchroniser |
 | sense_en | output | to the block, high from the start of a test until done |
-| fire | output | to the block, high for two clocks |
+| step | output | to the block, high for ten clocks in the kick phase |
+| fire | output | to the block, high for two clocks in the fire phase |
 | done | output | the result is valid |
 | pass | output | 1 if the test passed, valid while done is high |
-| count[7:0] | output | comparator high time in clocks, saturating at 255 |
+| count[7:0] | output | the kick phase's comparator high time in clocks, saturating at 255 |
 
 ### Pins and supplies
 
-No top cell of the whole clamp is drawn. You receive five drawn cells and the top netlist, spice/petal_clamp.spice, which scripts/gen_top.py types out from the drawn slice's pitch and strap widths. The ports of each cell are labelled on these layers.
+No top cell of the whole clamp is drawn. You receive six drawn cells and the top netlist, spice/petal_clamp.spice, which scripts/gen_top.py types out from the drawn slice's pitch and strap widths. The ports of each cell are labelled on these layers.
 
 | Cell | Ports and layers |
 |---|---|
 | clamp_slice | vdd5 on metal5, vssc on metal4, gate on metal3, vss on metal1 of the ring |
-| detector | vdd5, rc and kick on metal2, vss on metal1 |
+| detector | vdd5, rc, kick and step on metal2, vss on metal1 (plate, C_det's far plate, is labelled on metal3 for probing) |
 | hold | vdd5, kick, well and sense_en on metal2, gate on metal3, vss on metal1 |
 | injector | fire, rc, vdd5, vdd18 and vss on metal1 |
 | gate_sense | every port on metal3 |
+| source_sense | every port on metal3 |
 
 The array is assembled from slices at a 2.94 um pitch, four rows of 25, with the vdd5 strap 35.78 um wide on metal5, the vssc strap 30.14 um wide on metal4 and the gate strap 2 um wide on metal3. The vdd5, vssc and gate trunks enter midway up the array and feed each row at its centre, which is what the top netlist's strap ladders assume. Bring vdd5 and vssc to that point from the pads by the shortest path you can, because every resistance in the zap's path adds directly to the peak rail.
 
-vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up. The ramp bench covers each of these orders. Mf keeps the injector off in all of them, because it conducts only while fire is driven high.
+vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up, also while step is high. The ramp bench covers each of these orders. Mf keeps the injector off in all of them, because it conducts only while fire is driven high, and the far plate's pull-up is on only while step is driven high, so losing vdd18 leaves the plate at vss.
+
+Every 1.8 V input that gates a device on a 5 V node (fire, step and sense_en) reaches that gate through a res_high_po with a MIM to vss, so that a zap moves the pin by no more than a few millivolts behind the logic's port cell. At ff_hot vdd18 is 1.98 V, the 1.8 V devices' limit, and the logic's port cells carry vdd18 itself, so any coupling onto a pin takes them a fraction of a millivolt past it (see Open items).
 
 ## Operating conditions
 
@@ -101,7 +108,7 @@ vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up. The ramp be
 | Tester supply in test mode | 3.3 V through 10 ohm onto vdd5 | the rail-sag check depends on the 10 ohm |
 | vref in test mode | 0.15 V through 1 kohm | as the test-mode benches drive it |
 | clk | 20 MHz (50 ns) | |
-| fire, sense_en | 1.8 V logic from selftest_ctrl | hold both low outside test mode |
+| fire, step, sense_en | 1.8 V logic from selftest_ctrl | hold all three low outside test mode |
 | Zap | positive HBM on vdd5 to vss, 2 kV (4 kV stretch) | the benches use the fourth-order network of Verhaege et al. (100 pF, 1.5 kohm, 7.5 uH, 1 pF stray) with 10 pF of board at the pin |
 
 ## Electrical characteristics
@@ -213,7 +220,7 @@ Each cell is drawn by one Magic script in layout/ from the kit's device generato
 
 ## Self-test procedure
 
-The self-test fires the clamp from the tester and checks three things on silicon: that the gate charges and holds for a time inside the window, that the comparator falls again, and that the rail sags, which only a clamp that carries current can cause.
+The self-test fires the clamp from the tester twice and checks, on silicon, that the trigger opens through C_det, that the gate charges and holds for a time inside the window, that the comparator falls again, that the rail sags, which only a clamp that carries current can cause, and that the clamp's source path to the VSS pad carries that current without lifting vssc. The first stimulus, the kick, passes through C_det exactly as a zap does, so a part whose C_det is open fails. The second fires the injector, so a dead injector or level shifter fails too.
 
 ### Set-up
 
@@ -228,43 +235,48 @@ Apply the supplies and inputs in this order, as the selftest bench does:
 
 ### Sequence
 
-The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done and pass and raises sense_en. sense_en switches the keeper off and enables the comparator and the rail-sag detector.
+The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done and pass and raises sense_en. sense_en switches the keeper off and enables the comparator, the rail-sag detector and the source check.
 
-The logic then waits 40 clocks (2 us) for the comparator to settle. When sense_en rises, the comparator's tail kicks the divider tap, and sense_out can pulse high for up to about 1 us before it settles low (580 to 942 ns from sense_en to its last fall, gate_sense_enable at the four corners of the sign-off run). The settle covers that pulse. At the end of the settle the logic raises fire for two clocks, and the clamp fires.
+The logic then waits 40 clocks (2 us) for the comparators to settle. The comparators hold sense_out, rail_low and source_high low until they have settled, 0.77 to 1.52 us after sense_en rises (gate_sense_enable, extracted, at the four corners, ``signoff sim`` while building), so a settle of at least 1.6 us is needed and the logic's 2 us covers it.
 
-After fire the logic watches the synchronised sense_out and rail_low. It counts every clock on which the synchronised sense_out is high, and waits for it to fall. After the fall it waits 40 more clocks, then raises done, lowers sense_en and sets pass.
+The kick phase follows. The logic raises step for 10 clocks (500 ns), which lifts C_det's far plate to about three quarters of the rail, and drops it. The plate falls back to vss through its return within a few nanoseconds, C_det kicks rc below the rail, and the trigger charges the clamp gate. The logic counts every clock on which the synchronised sense_out is high and waits for it to fall. After the fall it waits 40 more clocks (the guard).
+
+The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold and the guard again. Then it raises done, lowers sense_en and sets pass. The whole test takes about 21 us at tt (selftest at tt, ``signoff sim`` while building: the kick's hold 5.97 us, the fire's 6.47 us).
 
 ### Pass rule
 
-pass is 1 only if every condition below holds. The windows are timed on the synchronised signals, which trail the pins by two clocks.
+pass is 1 only if every condition below holds. The windows are timed on the synchronised signals, which trail the pins by two clocks. Each phase is judged on its own, from the fall of step or the rise of fire.
 
 | Check | Condition |
 |---|---|
-| settle | sense_out and rail_low are both low on the 40th clock after sense_en rises |
-| rise | sense_out is high on one of the 18 clock edges after fire rises (16 clocks at the pin) |
+| settle | sense_out, rail_low and source_high are all low on the 40th clock after sense_en rises |
+| rise | sense_out is high on one of the 18 clock edges after the stimulus (16 clocks at the pin) |
 | sag | rail_low is high on one of the same 18 clock edges |
-| fall | sense_out falls before count reaches 255 |
-| hold | count is 20 to 200 clocks (1 to 10 us) |
+| source | source_high is never high on a clock on which rail_low is high |
+| fall | sense_out falls before the phase's count reaches 255 |
+| hold | the phase's count is 20 to 200 clocks (1 to 10 us) |
 | guard | sense_out does not rise again within 40 clocks of its fall |
 
-A failed settle check or a missing rise ends the test at once with pass low. A count that reaches 255, or a second rise in the guard, also ends it with pass low.
+A failed settle check or a missing rise ends the test at once with pass low. A count that reaches 255, or a second rise in the guard, also ends it with pass low, and a kick phase that fails any check ends the test without the fire phase.
+
+The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, ``signoff sim`` while building). At the held current of about 0.23 A that is 0.6 to 0.7 ohm between the vssc pin and the VSS pad, well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin, interpolated between 1.5 ohm, 5.81 V, and 1.8 ohm, 6.23 V). A part with 1.65 ohm there fails the test (the planted fault source_path_resistive). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
 
 ### Reading count
 
-count is the comparator's high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 6.74 us, a count of 135 (selftest at tt, sign-off run). Over the four corners of the sign-off run it is 6.69 to 7.76 us, and at the corner crossings of the specification's ranges 5.05 to 9.05 us (101 to 181 clocks). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
+count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 5.97 us, a count of 120, and the fire phase's is 6.47 us (selftest at tt, extracted, ``signoff sim`` while building). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
 
 ### On a fail
 
 | done, pass, count | What it means |
 |---|---|
 | done stays low | the logic did not begin, so check clk, rst_n and start's rising edge |
-| 1, 0, 0 with done 40 clocks after the test began | sense_out or rail_low was high at the end of the settle, because the gate is still held from an earlier test or zap, the comparator is stuck high, or vdd5 is below V_sag |
-| 1, 0, 0 with done 58 clocks after the test began | sense_out did not rise within the window after fire, because the injector, trigger, hold diode or comparator does not work, or vref is wrong |
-| 1, 0, 1 to 19 | the hold is too short, because the gate charged too little or bleeds too fast |
-| 1, 0, 201 to 255 | the hold is too long, or the comparator did not fall |
-| 1, 0, 20 to 200 | the rail did not sag after fire, so the clamp did not carry current, or sense_out rose again after its fall |
+| 1, 0, 0 with done 40 clocks after the test began | sense_out, rail_low or source_high was high at the end of the settle, because the gate is still held from an earlier test or zap, a comparator is stuck high, or vdd5 is below V_sag |
+| 1, 0, 0 with done about 68 clocks after the test began | sense_out did not rise after the kick, because C_det, its far plate's driver, the trigger, the hold diode or the comparator does not work, or vref is wrong |
+| 1, 0, 1 to 19 | the kick's hold is too short, because the gate charged too little or bleeds too fast |
+| 1, 0, 201 to 255 | the kick's hold is too long, or the comparator did not fall |
+| 1, 0, 20 to 200 | the rail did not sag after the kick, source_high rose while the rail was down (a resistive source path), sense_out rose again after its fall, or the fire phase failed (no rise, no sag, a source fault or a hold outside the window after fire) |
 
-Before you reject a part, check the set-up: the 3.3 V supply and its 10 ohm, vdd18, vref and the clock. A stiffer supply or a missing resistor keeps the rail above V_sag, and every part then fails the sag check. vref sets both thresholds, the gate's trip at four times vref and V_sag at about fifteen times vref, so an error in vref moves the count and the sag check together. Then wait at least 10 us, so that the gate has bled off, and raise start again. A new test can begin as soon as done is high. A part that fails again with a correct set-up has failed the self-test.
+Before you reject a part, check the set-up: the 3.3 V supply and its 10 ohm, vdd18, vref and the clock. A stiffer supply or a missing resistor keeps the rail above V_sag, and every part then fails the sag check. vref sets all three thresholds, the gate's trip at four times vref, V_sag at about fifteen times vref and the source check's trip at vref, so an error in vref moves the count, the sag check and the source check together. Then wait at least 10 us, so that the gate has bled off, and raise start again. A new test can begin as soon as done is high. A part that fails again with a correct set-up has failed the self-test.
 
 ## Integration notes
 
@@ -297,10 +309,12 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp
 - the clamp slice's gate capacitance and its drain-gate capacitance as smooth off-to-on steps in the gate voltage, with the gate-drain capacitance apart (the two are not reciprocal in inversion), and the small blocks' capacitance matrix with the straps' capacitance from the top netlist
 - the keeper as a first-order relaxation that releases above a gate voltage, and the injector's current
 - the comparator as a trip voltage with a delay, and the rail-sag detector as a falling and a rising threshold
+- C_det's far plate in test mode, which follows step after a delay with one time constant, to a fitted share of the rail, and kicks rc through C_det, while the rail carries the plate's current through the return
+- the source check as a trip voltage with a delay on vssc, which is the clamp current times a source resistance given as +r_source (0 unless set), the clamp's source lifted by the same resistance
 
-Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the bleed, divider and keeper, the injector, the comparator's trip and delay and the rail-sag thresholds. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.019. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
+Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.019. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
 
-`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.342 V against 3.329 V on the transistors, an error of 0.013 V against the specification's 0.3 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model's gate crosses half its peak once (`signoff sim signoff/petal_clamp.toml model --corner tt`, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold and a comparator that never falls.
+`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.342 V against 3.329 V on the transistors, an error of 0.013 V against the specification's 0.3 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model's gate crosses half its peak once (`signoff sim signoff/petal_clamp.toml model --corner tt`, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold, a comparator that never falls, a kick that never reaches rc (C_det open), a 1.65 ohm source path and a source check stuck high.
 
 The model has known limits:
 
