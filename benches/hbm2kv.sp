@@ -1,7 +1,7 @@
 hbm2kv: 2 kV human-body-model zap on vdd5, chip unpowered
 
 .include spice/petal_clamp.spice
-.param kv=2
+.param kv=2 rsource=0
 
 * HBM network and the 10 pF board at the pin
 .include benches/include/hbm_network.spice
@@ -12,7 +12,9 @@ cboard vdd5 0 10p
 * block; vssc reaches vss through an ammeter at the pad
 xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
 csource_high source_high 0 50f
-vclamp vssc 0 0
+* rsource stands for the path from the vssc pin to the VSS pad, 0 unless a run sets it
+rsource vssc vssc_pad {max(rsource, 1e-6)}
+vclamp vssc_pad 0 0
 
 * unpowered 1.8 V domain floats on its 1 nF, inputs held low through 10 kohm
 cvdd18 vdd18 0 1n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, the first review of the built clamp added R4, and the architecture change A1 that answers R1 was reviewed in the same way. Building and drawing the circuit found D10 to D14. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, with every block extracted from its layout, unless a row names a development run, the schematic or an estimate.
+The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, the first review of the built clamp added R4, and the architecture change A1 that answers R1 was reviewed in the same way. Building and drawing the circuit found D10 to D14. A review of the drawn clamp planted manufacturing defects in copies and found R5 to R9, and the architecture changes that answer them were reviewed in the same way (A2-F1 to A2-F5); R7, R9 and A2-F3 are not yet built. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, with every block extracted from its layout, unless a row names a development run, the schematic or an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,38 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - serious
      - The logic's settle is 40 clocks. A matched vref network that cancels the kick was tried and left out, because its kickback lowered the falling trip to 0.554 V at ss_cold.
      - comparator_enable_settle at every corner (580 to 942 ns, the worst at ss_cold, against 1850 ns); selftest at ss_cold passes (count 134); the logic's case startup_pulse in ``make test``.
+   * - R5
+     - C_det open. The injector pulls rc low itself, so the test passed (count 107 against 104 healthy, schematic), while a 2 kV zap reached 10.05 V with 68 % of the charge through the clamp.
+     - serious
+     - The test's first stimulus is a kick through C_det: step lifts C_det's far plate (plate) through a pull-up Mu, and its fall returns the plate to vss through a passive return, so C_det kicks rc below the rail. C_det is two 30 by 30 um MIMs (3.6 pF) with R_det halved, so tau stays near 26 ns. The injector stays as the second phase's stimulus, because the specification names it and the fire phase proves the injector and its level shifter.
+     - The planted fault c_det_open (C_det's top plate left unconnected in the detector's layout) must fail test_pass at every corner; at tt the gate then peaks at 7.5 mV and pass is 0 (selftest on a patched copy, ``signoff sim`` while building). kick at every corner (extracted, ``signoff sim`` while building): the kick takes rc 1.20 to 1.66 V below the rail, 0.75 to 0.90 V over Mt's threshold for 1 uA (0.75 V at ss_cold), and the gate peaks at 1.29 to 1.52 V against the own row's 1.2 V.
+   * - R6
+     - A few ohms in the source path (3 ohm between vssc and the VSS pad) passed the test, because the test rail still fell under V_sag, while a 2 kV zap reached 7.55 V.
+     - serious
+     - A Kelvin check, the thick-oxide comparator source_sense, compares vssc at the block's pin with vss while the clamp carries the test current and raises source_high above vref (0.15 V). The logic fails a phase if source_high is high on any clock on which rail_low is high.
+     - hbm2kv at ss_hot with a source resistance in series with the pin (``signoff sim`` while building): 5.81 V at 1.5 ohm and 6.23 V at 1.8 ohm, so 6.0 V at about 1.64 ohm. The planted fault source_path_resistive (1.65 ohm in the selftest bench) must fail test_pass at every corner. source_sense_trip at every corner: 156.8 to 158.4 mV rising (extracted), 139.2 to 163.5 mV over 10 seeds at tt.
+   * - R8
+     - At ff_hot vdd18 is 1.98 V, and every 1.8 V switch already sat at the limit: 2.0096 V at xmpb (powered zap, 4 kV) and 2.0483 V at xmbn (rail_sag).
+     - serious
+     - Every gate_sense device that can hold the whole of vdd18 is a g5v0d10v5 device or sits under a thick cascode. The fourteen 1.8 V devices left (the input pair, the diode and cross-coupled loads, the fold copies under their cascodes) stay at least a diode drop from the rails. source_sense is thick throughout.
+     - rail_sag at ff_hot: the block's own 1.8 V devices reach 1.750 V, 230 mV under the limit (stress_1v8_block_v, extracted, ``signoff sim`` while building). Counted with the logic's port cells, which carry vdd18 itself, the rows read 1.9802 V (rail_sag) and 1.9803 V (hbm_powered at 4 kV), and stay in signoff/pending (see A2-F5).
+   * - A2-F1
+     - A pull-up on C_det's far plate driven from the level shifter would keep its state with vdd18 lost, hold the plate at vdd5 and draw tens of mA, and the next zap would behave as with C_det open.
+     - serious
+     - Mu is held off from vdd5 by 11 kohm with a MIM from its gate to vdd5, and turned on only through the thick NMOS Ms, whose gate is reached from step through 50 kohm with a MIM to vss. step has 100 kohm to vss inside the block, and the logic gates step with rst_n.
+     - ramp at every corner with step high from vdd18 while vdd18 falls, and with step open and vdd18 off (ramp_step_false_trigger): 24.3 to 48.6 uA against 100 uA, and the plate at most 0.45 uV once vdd18 is off (ramp_plate_off). leak with vdd18 off: 0.0116 uA at tt and 3.146 uA at ff_hot. The logic's testbench cases step_gated_by_reset and reset_drops_step.
+   * - A2-F2
+     - A return sized against R_det (1 kohm) lifts rc by about 0.3 V in the powered zap and 2.7 V in the unpowered first nanosecond.
+     - serious
+     - The return is 12 strips of res_high_po in parallel, 71 ohm at tt (85 ohm at ss_hot), with a 3.6 pF MIM beside it. With the return alone the first peak rose by 32 mV, so C_det was doubled.
+     - plate lift in the first 5 ns (extracted, ``signoff sim`` while building): hbm_powered at 2 kV 33 to 37 mV, unpowered 44 to 47 mV, under 50 mV; at 4 kV 54 to 68 mV, over 50 mV on an edge of about 1 V/ns, faster than the 0.65 V/ns that the target assumed; hbm2kv 0.17 to 0.22 V. hbm2kv's first peak in the first 3 ns is 3.16 V at tt against 3.23 V before. The powered 4 kV peak is 7.55 to 7.76 V against 7.82 V before and 8.0 V.
+   * - A2-F4
+     - No threshold on the test rail fails the source resistance that breaks the 6.0 V row, because the healthy test rail spreads over about 1.6 ohm's worth.
+     - serious
+     - The Kelvin check of R6, which trips near 0.157 V, 0.6 to 0.7 ohm at the held 0.23 A.
+     - source_path_resistive and the logic bench's case source_path_resistive (model, 1.65 ohm: vssc reaches 0.246 V and the part fails); the healthy part passes selftest at tt and over the 10 seeds (count 119 to 121, ``signoff sim`` while building).
+   * - A2-F5
+     - With gate_sense thick, the overstress moves onto the logic's output cells, because keep's fall couples through Mk's overlap onto sense_en, held low behind 10 kohm, which dipped by about 30 mV.
+     - serious
+     - Every 1.8 V pin that gates a device on a 5 V node reaches it through a res_high_po with a MIM to vss at the gate: Mk (50 kohm, 15 by 15 um), Ms (50 kohm, 12 by 12 um), the injector's shifter and inverter (20 kohm, 6 by 6 um) and gate_sense's sense_en gates (100 kohm, 8 by 8 um). hbm_powered and rail_sag drive and load the 1.8 V pins with sky130_fd_sc_hd__clkdlybuf4s15_1, the logic's port cell, from the kit's layout.
+     - hbm_powered at 4 kV: sense_en moves at most 3.65 mV and step 2.8 mV (extracted, ``signoff sim`` while building). The port cells carry vdd18 itself, 1.98 V at ff_hot, so any movement of a pin at all takes them past the limit: powered_stress_1v8 1.9803 V at ff_hot (xsense_en_cell, sense_en 0.28 mV below vss) and rail_sag_stress_1v8 1.9802 V (the cell that takes sense_out). Both rows stay in signoff/pending, and the block's own devices keep 230 mV.

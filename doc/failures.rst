@@ -156,3 +156,23 @@ Injector filter too slow
 ------------------------
 
 The first filter on the injector's fire input (50 kohm into an 80 fF MIM) moved the pin by 1.5 mV, but the fire delay reached 20.8 ns at ss_hot against 20 ns (injector_fire, schematic). 20 kohm with the same MIM gives 18.0 ns at ss_hot and moves the pin by at most 3.24 mV.
+
+Far plate's return lifting the zap's first peak
+-----------------------------------------------
+
+With C_det's far plate on its return alone (one 1.8 pF MIM over 85 ohm), a zap's current through C_det and the pull-up's drain junction lifted the plate by 0.30 V, which raised hbm2kv's first peak by 32 mV at tt and took the powered 4 kV peak at ss_cold to 7.863 V, above the 7.82 V it had before (development runs of hbm2kv and hbm_powered). C_det is now two MIMs (3.6 pF) with R_det halved, so that tau stays near 26 ns, the return is 71 ohm, and a 3.6 pF MIM sits beside it from plate to vss. The first peak is then 3.16 V at tt against 3.23 V before, and the powered peak 7.76 V at ss_cold.
+
+Kick weak at ff_hot
+-------------------
+
+The first filter on the pull-up switch's gate (50 kohm into 0.47 pF) slowed the plate's fall, and the kick's gate peak at ff_hot was 1.22 V on the extracted detector, against the kick row's 1.2 V. A 12 by 12 um MIM speeds the fall, and step still moves by under 4 mV in the powered zap. The gate now peaks at 1.29 V at ff_hot.
+
+Kick bench measures
+-------------------
+
+The kick bench's first cut took Mt's threshold from a DC run whose vector was lost once the transient made its own plot, and the ramp bench read the plate at the stop time, which ngspice put out of the interval. The threshold is now carried in a variable, and the plate is read at 99 % of the stop time.
+
+1.8 V stress with the logic's port cells counted
+------------------------------------------------
+
+With gate_sense's switches thick, the block's own 1.8 V devices stay at or under 1.75 V at every corner, but the benches now drive and load the 1.8 V pins with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1), which carries vdd18 itself, 1.98 V at ff_hot. With sense_en's gates driven straight from the pin, the zap moved sense_en by 0.31 mV and the cell-counted figure read 1.9802 V (rail_sag, schematic). Behind the RC filters the pin moved by 0.1 mV on the schematic, but the extracted coupling onto sense_out still gives 1.98016 V in rail_sag, and in the powered 4 kV zap sense_en dips 0.28 mV below vss and the driving cell reads 1.9803 V. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so these two rows stay unmet at ff_hot, listed with the three attempts of "1.8 V stress at ff_hot, where vdd18 is 1.98 V" and this fourth.
