@@ -54,8 +54,11 @@ set yc 40.0
 set xi 4.0
 set xl 9.2
 set xr 14.4
-set xf 18.3
-set xm 21.8
+set xv 16.75
+set xf 19.485
+set xm 24.565
+set xh 28.115
+set xs 29.215
 set xd 21.0
 set xg -1.2
 set yg 27.0
@@ -70,8 +73,8 @@ set ycm 6.0
 set yr 1.55
 place res_high_po_0p35 xrf 4.3 [expr {$yr + 14.16 / 2}] l 14.16 nx 8 snake 1
 place res_high_po_0p35 xrmf 11.0 [expr {$yr + 14.69 / 2}] l 14.69 nx 4 snake 1
-place nfet_g5v0d10v5 xmf $xf $yb w 10
-place nfet_g5v0d10v5 xmi $xm $yb w 10
+place nfet_g5v0d10v5 xmf $xf $yb w 10 nf 4
+place nfet_g5v0d10v5 xmi $xm $yb w 10 nf 2
 place nfet_g5v0d10v5 xni $xi $yn w 1
 place nfet_g5v0d10v5 xn1 $xl $yn w 4
 place nfet_g5v0d10v5 xn2 $xr $yn w 4
@@ -89,12 +92,12 @@ sideways
 select clear
 
 # draw the vss rails, with the strap to xcl's bottom plate
-rect metal1 [expr {$xg - 0.15}] 0.3 26.6 0.7
-rect metal2 2.2 [expr {$yn - 4.75}] 26.6 [expr {$yn - 4.25}]
-rect metal2 26.3 0.3 26.6 [expr {$yc + 0.3}]
-via1 26.45 0.5
-via2 26.45 $yc
-rect metal3 21.9 [expr {$yc - 0.3}] 26.6 [expr {$yc + 0.3}]
+rect metal1 [expr {$xg - 0.15}] 0.3 [expr {$xs + 0.15}] 0.7
+rect metal2 2.2 [expr {$yn - 4.75}] [expr {$xs + 0.15}] [expr {$yn - 4.25}]
+rect metal2 [expr {$xs - 0.15}] 0.3 [expr {$xs + 0.15}] [expr {$yc + 0.3}]
+via1 $xs 0.5
+via2 $xs $yc
+rect metal3 21.9 [expr {$yc - 0.3}] [expr {$xs + 0.15}] [expr {$yc + 0.3}]
 
 # contact the resistor ends
 # The snake draws no metal on its end contacts.
@@ -104,7 +107,7 @@ foreach x {1.395 7.205 9.755 12.245} {
 }
 
 # tie the resistor rings and Mi's ring to vss
-foreach {x y} [list 4.3 [expr {$yr - 0.565}] 11.0 [expr {$yr - 0.565}] [expr {$xm - 0.9}] [expr {$yb - 5.965}]] {
+foreach {x y} [list 4.3 [expr {$yr - 0.565}] 11.0 [expr {$yr - 0.565}] [expr {$xm - 1.0}] [expr {$yb - 5.965}]] {
     mcon $x $y
     rect metal1 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] $y
 }
@@ -150,19 +153,29 @@ via1 $xl [expr {$yn - 3.8}]
 rect metal2 0.3 [expr {$yn - 3.95}] [expr {$xl + 0.23}] [expr {$yn - 3.65}]
 rect metal1 [expr {$xl - 0.23}] [expr {$yn - 3.95}] [expr {$xl + 0.23}] [expr {$yn - 2.16}]
 
-# run fire_mf from xrmf to Mf's gate
+# run fire_mf from xrmf to Mf's gates
 rect metal1 12.12 1.15 12.37 [expr {$yr + 0.1}]
 via1 12.245 1.3
 via1 $xf 1.3
 rect metal2 12.245 1.15 $xf 1.45
 rect metal1 [expr {$xf - 0.23}] 1.15 [expr {$xf + 0.23}] [expr {$yb - 5.16}]
+rect metal1 [expr {$xf - 1.415}] [expr {$yb - 5.39}] [expr {$xf + 1.415}] [expr {$yb - 5.16}]
 
-# tie Mf's source to vss, and draw mid and rc
-rect metal1 [expr {$xf - 1.7}] 0.3 [expr {$xf - 1.4}] [expr {$yn + 0.2}]
-via1 [expr {$xf - 1.55}] [expr {$yn - 4.5}]
-tab $xf $yb -1 [expr {$xf - 1.7}] 0.4 1
-rect metal1 [expr {$xf + 0.28}] [expr {$yb - 0.4}] [expr {$xm - 0.28}] [expr {$yb + 0.4}]
-tab $xm $yb 1 24.3 0.4
+# tie Mf's sources to vss
+rect metal1 [expr {$xv - 0.15}] 0.3 [expr {$xv + 0.15}] [expr {$yn + 0.2}]
+via1 $xv [expr {$yn - 4.5}]
+tab $xf $yb -1 $xv 0.4 1 1.58 2.25
+rect metal2 $xv [expr {$yb - 3.7}] [expr {$xf + 1.58}] [expr {$yb - 3.3}]
+foreach x [list $xv [expr {$xf - 1.58}] $xf [expr {$xf + 1.58}]] { via1 $x [expr {$yb - 3.5}] }
+
+# join Mf's drains to Mi's sources on metal2
+rect metal2 [expr {$xf - 0.79}] [expr {$yb - 0.2}] [expr {$xm + 0.79}] [expr {$yb + 0.2}]
+foreach x [list [expr {$xf - 0.79}] [expr {$xf + 0.79}] [expr {$xm - 0.79}] [expr {$xm + 0.79}]] { via1 $x $yb }
+
+# bring Mi's drain out to the rc pad
+rect metal2 $xm [expr {$yb + 2.8}] [expr {$xm + 2.6}] [expr {$yb + 3.2}]
+via1 $xm [expr {$yb + 3.0}]
+via1 [expr {$xm + 2.6}] [expr {$yb + 3.0}]
 
 # tie the inverter's sources to vss and vdd18
 tab $xi $yn -1 [expr {$xi - 1.8}] 0.4 1
@@ -189,16 +202,16 @@ rect metal1 [expr {$xr + 1.6}] [expr {$yn - 4.75}] [expr {$xr + 1.9}] [expr {$yn
 via1 [expr {$xr + 1.75}] [expr {$yn - 4.5}]
 
 # tie the pull-down to vss, fire_hv and vdd5
-tab $xd $yn -1 [expr {$xf - 1.7}] 0.2 1 2.645 3.315
-tab $xd $yn 1 25.5 0.2 0 2.645
+tab $xd $yn -1 [expr {$xv - 0.15}] 0.2 1 2.645 3.315
+tab $xd $yn 1 [expr {$xh + 0.15}] 0.2 0 2.645
 rect metal1 [expr {$xd - 0.2}] [expr {$yn + 0.4}] [expr {$xd + 0.2}] [expr {$yp + 4.2}]
 
 # run fire_hv from xn2 to the pull-down and Mi's gate
-rect metal1 [expr {$xm - 0.23}] [expr {$yb + 5.3}] 25.5 [expr {$yb + 5.6}]
-rect metal1 25.2 [expr {$yb + 5.3}] 25.5 [expr {$yn + 5.15}]
-via1 25.35 [expr {$yn + 5.0}]
+rect metal1 [expr {$xm - 0.625}] [expr {$yb + 5.16}] [expr {$xh + 0.15}] [expr {$yb + 5.6}]
+rect metal1 [expr {$xh - 0.15}] [expr {$yb + 5.16}] [expr {$xh + 0.15}] [expr {$yn + 5.15}]
+via1 $xh [expr {$yn + 5.0}]
 via1 12.7 [expr {$yn + 5.0}]
-rect metal2 12.7 [expr {$yn + 4.85}] 25.35 [expr {$yn + 5.15}]
+rect metal2 12.7 [expr {$yn + 4.85}] $xh [expr {$yn + 5.15}]
 
 # join the input drains to the load drains
 tab $xl $yn 1 11.05 0.4
@@ -242,7 +255,7 @@ via1 7.45 [expr {$yp + 4.0}]
 
 # label the ports
 set order 0
-foreach {name x y} [list fire 0.45 [expr {$yr + 2.0}] rc 23.5 $yb vdd5 18.0 [expr {$yp + 4.0}] \
+foreach {name x y} [list fire 0.45 [expr {$yr + 2.0}] rc [expr {$xm + 2.6}] [expr {$yb + 3.0}] vdd5 18.0 [expr {$yp + 4.0}] \
         vdd18 [expr {$xi - 1.65}] [expr {$yp + 3.3}] vss 13.0 0.5] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c metal1

@@ -38,10 +38,11 @@ xch fire_hv_b vdd5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * pull rc low
 * Mf is gated by fire itself, so the pair conducts only while the 1.8 V domain drives fire, whatever state
-* the shifter holds. 10 um each pulls the detector's 1 pF and the trigger gate down within 10 ns at ss and
-* 125 C and holds rc near 0.1 V against R_det.
-xmi rc fire_hv mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
-xmf mid fire_mf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+* the shifter holds. Against the detector's 3.6 pF and 6.2 kohm, Mi at 20 um and Mf at 40 um (its gate sees
+* only 1.62 V at ss) pull rc past vdd5 - 1.5 V within 16 ns at ss and 125 C and hold it near 0.15 V.
+* Mf gains more than Mi, because a wider Mi loads fire_hv and slows the shifter.
+xmi rc fire_hv mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmf mid fire_mf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * feed Mf's gate through a filter
 * About 50 kohm and a small MIM against Mf's gate. Driven straight from fire, Mf let go of mid before
