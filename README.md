@@ -114,9 +114,9 @@ The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 
 
 ## Model
 
-model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulated in Icarus with a fixed time step. It holds the fourth-order HBM network with the 10 pF board (or, in test mode, the tester's 3.3 V behind 10 ohm onto the domain's 1 nF), and four nodes: the rail, the clamp gate, kick and rc. The clamp, the trigger and the hold diode are EKV channels (subthreshold to saturation, with mobility and length modulation). The capacitance between the four nodes is a Maxwell matrix, whose gate terms follow the gate voltage from off to inverted, so the gate-drain coupling is in it. The bleed, the sense divider, the keeper with its release and lag, the injector, the comparator's trip and delay, and the rail-sag detector's two thresholds complete it. Each step solves the four nodes by linearised backward Euler, because the clamp's conductance makes the rail stiff.
+model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulated in Icarus with a fixed time step. It holds the fourth-order HBM network with the 10 pF board (or, in test mode, the tester's 3.3 V behind 10 ohm onto the domain's 1 nF), and four nodes: the rail, the clamp gate, kick and rc. The clamp, the trigger and the hold diode are EKV channels (subthreshold to saturation, with mobility and length modulation). The capacitance between the four nodes is a Maxwell matrix, whose gate terms follow the gate voltage from off to inverted, so the gate-drain coupling is in it. The bleed, the sense divider, the keeper with its release and lag, the injector, C_det's far plate with its driver and return, the comparator's trip and delay, the rail-sag detector's two thresholds and the source check's trip and delay complete it. A source resistance given as +r_source lifts the clamp's source and is what the source check sees. Each step solves the four nodes by linearised backward Euler, because the clamp's conductance makes the rail stiff.
 
-The model has no parameter of its own. The model bench (benches/model/bench.py, a command bench of signoff/petal_clamp.toml) simulates the blocks at the corner through the netlists that signoff gives it (the slice's I-V over gate and drain and its capacitance, the trigger's I-V and RC, the hold diode with its PNP, the bleed, the keeper's sweep and step, the small blocks' capacitance, the comparator, the rail-sag detector and the injector), fits the parameters for that run only (benches/measure/model_params.py), runs the model at 2 kV and 4 kV for 3 us, and runs the transistors' 2 kV zap itself.
+The model has no parameter of its own. The model bench (benches/model/bench.py, a command bench of signoff/petal_clamp.toml) simulates the blocks at the corner through the netlists that signoff gives it (the slice's I-V over gate and drain and its capacitance, the trigger's I-V and RC, the far plate's step, the hold diode with its PNP, the bleed, the keeper's sweep and step, the small blocks' capacitance, the comparator, the rail-sag detector, the injector and the source check), fits the parameters for that run only (benches/measure/model_params.py), runs the model at 2 kV and 4 kV for 3 us, and runs the transistors' 2 kV zap itself.
 
 | Figure | Row | Limit | tt (model bench, the sign-off run named under Results; `signoff sim signoff/petal_clamp.toml model --corner tt` gives the same) |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The model has no parameter of its own. The model bench (benches/model/bench.py, 
 
 The model bench takes about 75 s a corner. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.37 V against the transistors' 0.97 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
-The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth) and a comparator that never falls. It checks the verdict, the count against the model's own high time within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (52 cases). In the logic bench of the sign-off run named under Results, the healthy part held for 7.03 us on the model (140 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.74 us at tt, and their rail falls to about 1.0 V against the model's 1.24 V.
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm and a source check stuck high. It checks the verdict, the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (63 cases). The bench takes about 12 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 7.03 us on the model (140 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.74 us at tt, and their rail falls to about 1.0 V against the model's 1.24 V.
 
 ## Planted faults
 
