@@ -141,7 +141,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - A return sized against R_det (1 kohm) lifts rc by about 0.3 V in the powered zap and 2.7 V in the unpowered first nanosecond.
      - serious
      - The return is 12 strips of res_high_po in parallel, 71 ohm at tt (85 ohm at ss_hot), with a 3.6 pF MIM beside it. With the return alone the first peak rose by 32 mV, so C_det was doubled.
-     - plate lift in the first 5 ns (extracted, ``signoff sim`` while building): hbm_powered at 2 kV 33 to 37 mV, unpowered 44 to 47 mV, under 50 mV; at 4 kV 54 to 68 mV, over 50 mV on an edge of about 1 V/ns, faster than the 0.65 V/ns that the target assumed; hbm2kv 0.17 to 0.22 V. hbm2kv's first peak in the first 3 ns is 3.16 V at tt against 3.23 V before. The powered 4 kV peak is 7.55 to 7.76 V against 7.82 V before and 8.0 V.
+     - plate lift in the first 5 ns, at the four corners of the sign-off run of ``make test`` on commit 0eafab3 (extracted): hbm_powered at 2 kV 33 to 46 mV, under 50 mV; unpowered with the 1 nF 41 to 51 mV, 51 mV at ss_hot just over the target; at 4 kV 54 to 71 mV, over 50 mV on an edge of about 1 V/ns, faster than the 0.65 V/ns that the target assumed; hbm2kv 0.17 to 0.22 V. hbm2kv's first peak in the first 3 ns is 3.16 V at tt against 3.23 V before (development run). The powered peak is 7.32 to 7.76 V against 7.82 V before and 8.0 V, and peak_rail_2kv 3.33 to 3.64 V, as before.
    * - A2-F4
      - No threshold on the test rail fails the source resistance that breaks the 6.0 V row, because the healthy test rail spreads over about 1.6 ohm's worth.
      - serious
@@ -151,4 +151,4 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - With gate_sense thick, the overstress moves onto the logic's output cells, because keep's fall couples through Mk's overlap onto sense_en, held low behind 10 kohm, which dipped by about 30 mV.
      - serious
      - Every 1.8 V pin that gates a device on a 5 V node reaches it through a res_high_po with a MIM to vss at the gate: Mk (50 kohm, 15 by 15 um), Ms (50 kohm, 12 by 12 um), the injector's shifter and inverter (20 kohm, 6 by 6 um) and gate_sense's sense_en gates (100 kohm, 8 by 8 um). hbm_powered and rail_sag drive and load the 1.8 V pins with sky130_fd_sc_hd__clkdlybuf4s15_1, the logic's port cell, from the kit's layout.
-     - hbm_powered at 4 kV: sense_en moves at most 3.65 mV and step 2.8 mV (extracted, ``signoff sim`` while building). The port cells carry vdd18 itself, 1.98 V at ff_hot, so any movement of a pin at all takes them past the limit: powered_stress_1v8 1.9803 V at ff_hot (xsense_en_cell, sense_en 0.28 mV below vss) and rail_sag_stress_1v8 1.9802 V (the cell that takes sense_out). Both rows stay in signoff/pending, and the block's own devices keep 230 mV.
+     - hbm_powered at 2 and 4 kV in the same sign-off run: sense_en moves at most 0.32 mV and step 0.90 mV behind the port cells (3.65 mV and 2.8 mV behind the 10 kohm stand-ins of a development run). With vdd18 unpowered the cells do not drive, and the pins move by up to 5.6 mV and 23 mV with no supply across any device. The port cells carry vdd18 itself, 1.98 V at ff_hot, so any movement of a pin at all takes them past the limit: powered_stress_1v8 1.9803 V at ff_hot (xsense_en_cell, sense_en 0.28 mV below vss) and rail_sag_stress_1v8 1.9802 V (the cell that takes sense_out). Both rows stay in signoff/pending, and the block's own devices keep 230 mV.

@@ -51,12 +51,23 @@ def values_of(path):
     return found
 
 
+def shown(value, row):
+    """Four digits, or more where four would round a missed limit onto the limit itself."""
+    for digits in range(4, 10):
+        text = f"{value:.{digits}g}"
+        rounded = float(text)
+        missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+        if not missed or rounded != row.get("max", row.get("min")):
+            return text
+    return text
+
+
 def worst(row, values):
     """The value nearest the row's limit, or the span when the row has two limits."""
     if "max" in row and "min" in row:
         low, high = min(values), max(values)
-        return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
-    return f"{max(values):.4g}" if "max" in row else f"{min(values):.4g}"
+        return shown(low, row) if low == high else f"{shown(low, row)} to {shown(high, row)}"
+    return shown(max(values), row) if "max" in row else shown(min(values), row)
 
 
 def limit(row):

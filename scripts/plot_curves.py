@@ -53,7 +53,7 @@ def selftest(raw, output):
     vectors = rawfile.read_raw(raw)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     voltages(axis, vectors["time"] * 1e6, vectors, (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"),
-                                                    ("rail_low", "rail_low"), ("fire", "fire")))
+                                                    ("rail_low", "rail_low"), ("step", "step"), ("fire", "fire")))
     axis.set_xlabel("time (us)")
     finish(figure, "Self-test at 3.3 V through 10 ohm", output)
 
@@ -103,7 +103,7 @@ def hold_corners(values, output):
     axis.set_ylabel("hold time (us)")
     axis.set_ylim(0, 11)
     axis.grid(True, axis="y", alpha=0.3)
-    finish(figure, "Comparator high time after fire, extracted, with its 1 to 10 us limits", output)
+    finish(figure, "Comparator high time after the kick, extracted, with its 1 to 10 us limits", output)
 
 
 def main(argv=None):

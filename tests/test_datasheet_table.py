@@ -50,3 +50,11 @@ def test_a_sheet_without_markers_fails(tmp_path):
     datasheet.write_text("# Sheet\n")
     status = sheet.main([os.path.join(CASES, "values.csv"), "--run", "a test", "--datasheet", str(datasheet)])
     assert status == 1
+
+
+def test_a_missed_limit_is_never_rounded_onto_the_limit():
+    row = {"max": 1.98}
+    assert sheet.worst(row, [1.9803, 1.62]) == "1.9803"
+    assert sheet.worst(row, [1.62, 1.9803]) == "1.9803"
+    assert sheet.worst(row, [1.97981]) == "1.98"
+    assert sheet.worst({"min": 95}, [94.999]) == "94.999"

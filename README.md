@@ -81,7 +81,7 @@ Without TEMP, a process with one corner runs at that corner, and ss, which has t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 3fcb8d9 (the datasheet's table is written from the same run's values.csv). All five blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 0eafab3 with an empty HOME. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -91,24 +91,52 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | stress_1v8 | at most 1.98 V | hbm2kv | extracted | 0.52 V | 0.50 to 0.67 V | ss_hot |
 | gate_crossings | exactly 1 | hbm2kv | extracted | 1 | 1 | |
 | rail_settle | at most 1.0 V | hbm2kv | extracted | 0.0014 V | 0.0013 to 0.0015 V | ss_hot |
-| false_trigger | at most 100 uA | ramp | extracted | 24.4 uA | 24.3 to 48.6 uA | ff_hot |
-| leakage_tt | at most 1 uA | leak | extracted | 0.0106 uA | | tt only |
-| leakage_fast_hot | at most 10 uA | leak | extracted | | 3.13 uA | ff_hot only |
+| false_trigger | at most 100 uA | ramp | extracted | 24.4 uA | 24.3 to 48.5 uA | ff_hot |
+| leakage_tt | at most 1 uA | leak | extracted | 0.0116 uA | | tt only |
+| leakage_fast_hot | at most 10 uA | leak | extracted | | 3.15 uA | ff_hot only |
 | test_pass | 1 | selftest | extracted | 1 | 1 | |
-| test_hold | 1 to 10 us | selftest | extracted | 6.74 us | 6.69 to 7.76 us | ss_hot (high end) |
-| test_count | at most 1 clock | selftest | extracted | 0.29 | 0.16 to 0.75 | ff_hot |
-| test_hold_mismatch | 1 to 10 us | selftest | extracted | 6.72 to 6.78 us | | tt seeds |
-| test_count_mismatch | at most 1 clock | selftest | extracted | 0.13 to 0.53 | | tt seeds |
+| test_hold | 1 to 10 us | selftest | extracted | 5.97 us | 5.18 to 7.26 us | ss_hot (high end) |
+| test_count | at most 1 clock | selftest | extracted | 0.60 | 0.05 to 0.75 | ss_hot |
+| test_hold_mismatch | 1 to 10 us | selftest | extracted | 5.91 to 6.02 us | | tt seeds |
+| test_count_mismatch | at most 1 clock | selftest | extracted | 0.02 to 0.66 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
-| model_agreement | at most 0.3 V | model | model against extracted | 0.013 V | 0.013 to 0.169 V | ss_cold |
+| model_agreement | at most 0.3 V | model | model against extracted | 0.069 V | 0.024 to 0.069 V | tt (0.068 V at ss_hot) |
 | model_no_retrigger_4kv (stretch) | exactly 1 | model | model | 1 | 1 | |
 | logic_bench, logic_reset | 0 | logic | Icarus, around the model | 0, 0 | | no corner |
-| flow_setup, flow_hold | at least 0 ns | flow | routed | 4.37 ns, 0.138 ns | | slow, fast |
+| flow_setup, flow_hold | at least 0 ns | flow | routed | 4.38 ns, 0.149 ns | | slow, fast |
 | flow_violations | 0 | flow | routed | 0 | | |
 
-The same run meets the project's own rows on the extracted blocks: the HBM network's waveform, the powered zap's peak rail, charge and gate crossings (a peak rail of 7.41 to 7.82 V against 8.0 V on the powered rail at 2 and 4 kV and 3.47 to 3.79 V against 6.0 V unpowered with the 1 nF, at least 99.97 % of the charge and one gate crossing in every case), the comparator's offset (2.53 mV at 3 sigma against 5 mV), start (580 to 942 ns against 1850 ns), disabled current, output and stress, the rail-sag detector's V_sag (2.03 to 2.34 V over the corners and 10 seeds each), delay, divider current and off state, the injector's delay, leakage share, test-mode stress and power-up, and the logic inside ngspice. It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (2.0096 V at 4 kV) and rail_sag_stress_1v8 (2.0483 V) against 1.98 V. Three attempts are recorded in Design failures, under "1.8 V stress at ff_hot, where vdd18 is 1.98 V". The model's own rows are met too: its peak rail at 2 kV is 3.32 to 3.57 V against 6.0 V and its rail after 1 us at most 0.0012 V. The four planted faults are each caught, short_bleed at every corner (the model's rail after 1 us at 5.46 to 9.18 V). Every unmet row and every part not built stands in signoff/pending.
+The hold rows are the kick phase's, timed from step's fall. The same run meets the project's own rows on the extracted blocks, among them:
 
-What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). Each block's short bench has been run once at the crossings of the specification's ranges (`make crossings`, recorded in Corner crossings). The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+| Own row | Limit | Range over the corners (seeds at tt) |
+|---|---|---|
+| test_pass_mismatch | 1 | 1 on every seed |
+| kick_opens_trigger, the clamp gate's peak after the kick | at least 1.2 V | 1.29 (ff_hot) to 1.52 V |
+| powered_peak_rail, 2 and 4 kV on the powered rail | at most 8.0 V | 7.32 to 7.76 V (ss_cold, 4 kV) |
+| domain_peak_rail, 2 kV unpowered with the 1 nF | at most 6.0 V | 3.45 to 3.78 V |
+| ramp_step_false_trigger, step high from vdd18 or open | at most 100 uA | 24.3 to 48.5 uA |
+| ramp_plate_off, the plate with vdd18 ending off | at most 0.05 V | at most 0.45 uV |
+| leakage_vdd18_off_tt, leakage_vdd18_off_fast_hot | 1 uA, 10 uA | 0.0118 uA, 3.15 uA |
+| comparator_offset | 5 mV at 3 sigma | 4.09 mV |
+| gate_sense enable_valid, sense_en rising to a valid sense_out | at most 1850 ns | 773 to 1517 ns (ss_cold) |
+| source_sense_trip, vssc at source_high's edges with vref at 0.15 V | 100 to 200 mV | 140.4 to 158.4 mV (139.2 to 163.5 mV over the seeds) |
+| source_sense response to a 0.1 to 0.2 V step | at most 250 ns | 109 to 172 ns |
+| source_sense off current and output | 10 nA, 0.1 V | 0.87 nA, under 0.1 uV |
+| injector_fire_delay | at most 20 ns | 8.84 to 15.69 ns (ss_hot) |
+| rail_sag_v_sag | 1.8 to 2.6 V | 2.02 to 2.47 V |
+
+It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (1.9803 V at 2 and 4 kV) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Both worst devices are the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.75 V. Four attempts are recorded in Design failures, and both rows stand in signoff/pending. The faults check catches every planted fault (see Planted faults). What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`) were last run on the blocks before the kick, the source check and the thick comparators, and have not been run again. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+
+The kick bench at each corner of the same run gives the kick, rc's largest drop below the rail after step falls, against the trigger's threshold (Mt's |Vgs| for 1 uA):
+
+| Corner | Plate up | Kick | Threshold | Margin | Gate peak | Hold | Rail minimum |
+|---|---|---|---|---|---|---|---|
+| tt | 2.20 V | 1.46 V | 0.67 V | 0.79 V | 1.43 V | 5.86 us | 1.49 V |
+| ss_cold | 2.35 V | 1.66 V | 0.90 V | 0.75 V | 1.52 V | 6.41 us | 1.41 V |
+| ss_hot | 2.19 V | 1.38 V | 0.48 V | 0.90 V | 1.51 V | 7.17 us | 1.41 V |
+| ff_hot | 2.02 V | 1.20 V | 0.36 V | 0.84 V | 1.29 V | 5.09 us | 1.66 V |
+
+In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. In the powered zap the logic's port cells hold sense_en within 0.32 mV and step within 0.90 mV of vss. With vdd18 unpowered the cells do not drive, and the pins move by up to 5.6 mV (sense_en) and 23 mV (step), with no 1.8 V supply across any device. The source check trips at 0.157 V, 0.6 to 0.7 ohm between the vssc pin and the VSS pad at the tester's held 0.23 A. hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
 
@@ -161,21 +189,24 @@ The slacks come from an OpenROAD session of their own (flow/timing.tcl) on 6_fin
 
 ## Layout
 
-Each block is drawn by one Magic script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ that runs DRC (the KLayout deck and Magic's full rules), LVS and extraction, and one row on that block alone. `make layout` draws them into build/layout, and `make extract` extracts each through its configuration. The same `make test` run ends SIGNOFF PASS on all five.
+Each block is drawn by one Magic script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ that runs DRC (the KLayout deck and Magic's full rules), LVS and extraction, and one row on that block alone. `make layout` draws them into build/layout, and `make extract` extracts each through its configuration. The same `make test` run ends SIGNOFF PASS on all six.
 
 | Block | Size, um | Area, um2 | Own row in signoff/BLOCK.toml, worst over the four corners (extracted, same `make test` run) |
 |---|---|---|---|
 | clamp_slice | 3.70 x 35.78 | 132.4 | slice_drive: 13.83 mA at ss_hot, at least 13.3 |
-| detector | 50.50 x 55.71 | 2813.4 | detector_drive: 14.52 mA at ss_cold, at least 10 |
-| hold | 50.60 x 62.14 | 3144.3 | hold_bleed: 7.01 us at ss_hot, 1 to 10 |
-| injector | 26.36 x 42.90 | 1130.8 | injector_fire_delay: 13.19 ns at ss_hot, at most 20 |
-| gate_sense | 136.08 x 137.37 | 18693 | gate_sense_trip: 0.568 V at ss_cold, 0.55 to 0.65 |
+| detector | 139.50 x 94.81 | 13226 | detector_drive: 17.04 mA at ss_cold, at least 10 |
+| hold | 50.60 x 82.14 | 4156 | hold_bleed: 7.01 us at ss_hot, 1 to 10 |
+| injector | 31.57 x 42.90 | 1354 | injector_fire_delay: 15.52 ns at ss_hot, at most 20 |
+| gate_sense | 173.30 x 152.57 | 26440 | gate_sense_trip: 0.556 V at ss_cold, 0.55 to 0.65 |
+| source_sense | 95.08 x 86.73 | 8246 | source_sense_trip: 158.4 mV at ss_hot, 100 to 200 |
+
+The detector grew from 2813 um2 with C_det doubled and the far plate's return, pull-up and filters, the hold from 3144 um2 with Mk's filter, the injector from 1131 um2 with its filters and the wider Mi and Mf, and gate_sense from 18693 um2 with its thick devices, cascodes and delays.
 
 The clamp array is 100 slices in four rows of 25 at a 2.94 um pitch, 73.5 by 143.1 um, which scripts/gen_top.py types out from the slice's drawn pitch and strap widths. The images below are drawn by `$PYTHON_EXE scripts/plot_layout.py CELL` from the built GDS (the slice at 120 pixels wide, the others at 400).
 
-| clamp_slice | detector | hold | injector | gate_sense |
-|---|---|---|---|---|
-| ![clamp_slice](doc/layout_clamp_slice.png) | ![detector](doc/layout_detector.png) | ![hold](doc/layout_hold.png) | ![injector](doc/layout_injector.png) | ![gate_sense](doc/layout_gate_sense.png) |
+| clamp_slice | detector | hold | injector | gate_sense | source_sense |
+|---|---|---|---|---|---|
+| ![clamp_slice](doc/layout_clamp_slice.png) | ![detector](doc/layout_detector.png) | ![hold](doc/layout_hold.png) | ![injector](doc/layout_injector.png) | ![gate_sense](doc/layout_gate_sense.png) | ![source_sense](doc/layout_source_sense.png) |
 
 ## Curves
 
@@ -185,7 +216,7 @@ The 2 kV zap at tt (hbm2kv): the trigger lifts kick and the clamp gate within th
 
 ![self-test at tt](doc/selftest_tt.png)
 
-The tester sequence at tt (selftest): fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out is high for 6.74 us (135 clocks). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of the tt runs of hbm2kv and selftest in the same sign-off run (build/signoff/petal_clamp/spec/hbm2kv/tt/zap.raw and .../selftest/tt/selftest.raw). The datasheet adds the 4 kV zap, the model against the transistors, the 1 us ramp and the hold time at each corner, drawn from the same run.
+The tester sequence at tt (selftest): step lifts C_det's far plate, which draws the tester's rail down by about 0.3 V, and its fall kicks the trigger open, so the clamp collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out is high for 5.97 us (120 clocks). After the guard fire repeats the hold through the injector (6.88 us). sense_out and rail_low stay low through the settle, because the comparators hold them until they have settled. Both plots are drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the raw files of the tt runs of hbm2kv and selftest in the same sign-off run (build/signoff/petal_clamp/spec/hbm2kv/tt/zap.raw and .../selftest/tt/selftest.raw). The datasheet adds the 4 kV zap, the model against the transistors, the 1 us ramp and the hold time at each corner, drawn from the same run.
 
 ## Layout of the repository
 

@@ -120,63 +120,84 @@ Each figure in the table below is marked model, schematic or extracted, after th
 |---|---|---|---|---|---|---|---|
 | Share of the 2 kV zap's charge that leaves through the clamp, whole circuit on transistors at typical | at least 95 | 99.99 |  |  |  | % | extracted |
 | Share of the 2 kV zap's charge that leaves through the clamp, transistors | at least 95 | 99.99 | 99.99 | 99.99 | 99.99 | % | extracted |
-| Peak rail during a 2 kV HBM zap, extracted | at most 6 | 3.329 | 3.402 | 3.638 | 3.351 | V | extracted |
+| Peak rail during a 2 kV HBM zap, extracted | at most 6 | 3.327 | 3.402 | 3.638 | 3.349 | V | extracted |
 | Highest voltage across any two terminals of any 5 V device, over the peak rail, extracted | at most 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Highest voltage across any two terminals of any 1.8 V device during the zap, extracted | at most 1.98 | 0.5245 | 0.5013 | 0.6704 | 0.5919 | V | extracted |
+| Highest voltage across any two terminals of any 1.8 V device during the zap, extracted | at most 1.98 | 0.5231 | 0.5 | 0.6668 | 0.5881 | V | extracted |
 | Rising crossings of half the peak clamp-gate voltage during the zap, transistors | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Highest rail voltage from 1 us after the zap to the end of the run, transistors | at most 1 | 0.001368 | 0.001287 | 0.001494 | 0.001468 | V | extracted |
-| Peak clamp current for a 1 us supply ramp to 5.5 V, transistors | at most 100 | 24.42 | 24.29 | 32.09 | 48.57 | uA | extracted |
-| Standby current from the 5.5 V rail, all blocks, schematic | at most 1 | 0.0106 |  |  |  | uA | extracted |
-| Standby current from the 5.5 V rail, all blocks, schematic | at most 10 |  |  |  | 3.132 | uA | extracted |
+| Highest rail voltage from 1 us after the zap to the end of the run, transistors | at most 1 | 0.001367 | 0.001285 | 0.00149 | 0.001466 | V | extracted |
+| Peak clamp current for a 1 us supply ramp to 5.5 V, transistors | at most 100 | 24.43 | 24.3 | 32.03 | 48.46 | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 1 | 0.01161 |  |  |  | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 10 |  |  |  | 3.147 | uA | extracted |
 | Pass bit of the tester sequence at 3.3 V through 10 ohms, transistors with the logic acting | at least 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Comparator high time after fire, transistors | 1 to 10 | 6.735 | 6.692 | 7.76 | 6.838 | us | extracted |
-| Difference between the logic's count and the transistors' hold time, in 50 ns clocks | at most 1 | 0.2946 | 0.1637 | 0.1912 | 0.7503 | clocks | extracted |
-| Comparator high time after fire, fixed-seed mismatch at typical | 1 to 10 | 6.717 to 6.777 |  |  |  | us | extracted |
-| Count against transistors, fixed-seed mismatch at typical | at most 1 | 0.5345 |  |  |  | clocks | extracted |
-| real-number model against the extracted transistors, peak rail at 2 kV | at most 0.3 | 0.0128 | 0.1693 | 0.068 | 0.0289 | V | model against extracted |
+| Comparator high time after fire, transistors | 1 to 10 | 5.97 | 6.503 | 7.263 | 5.181 | us | extracted |
+| Difference between the logic's count and the transistors' hold time, in 50 ns clocks | at most 1 | 0.6025 | 0.05246 | 0.7483 | 0.387 | clocks | extracted |
+| Comparator high time after fire, fixed-seed mismatch at typical | 1 to 10 | 5.915 to 6.022 |  |  |  | us | extracted |
+| Count against transistors, fixed-seed mismatch at typical | at most 1 | 0.6603 |  |  |  | clocks | extracted |
+| real-number model against the extracted transistors, peak rail at 2 kV | at most 0.3 | 0.069 | 0.0237 | 0.068 | 0.0281 | V | model against extracted |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
-| Worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 4.375 |  |  |  | ns | routed logic |
-| Worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.1376 |  |  |  | ns | routed logic |
+| Worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 4.377 |  |  |  | ns | routed logic |
+| Worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.1485 |  |  |  | ns | routed logic |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  |  | routed logic |
-| Peak rail during a 4 kV HBM zap, extracted (stretch) | at most 7 | 4.729 | 4.683 | 5.294 | 4.973 | V | extracted |
+| Peak rail during a 4 kV HBM zap, extracted (stretch) | at most 7 | 4.729 | 4.683 | 5.294 | 4.972 | V | extracted |
 | Rising crossings of half the peak clamp gate on the model at 4 kV (stretch) | exactly 1 | 1 | 1 | 1 | 1 |  | model |
+| Pass bit of the tester sequence, fixed-seed mismatch at typical | at least 1 | 1 |  |  |  |  | extracted |
+| Clamp gate's peak after step falls, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high, fire low | at least 1.2 | 1.434 | 1.518 | 1.512 | 1.291 | V | extracted |
+| Peak clamp current on the ramp bench's cases with step high from the logic on vdd18 (1) or left open (2) | at most 100 | 24.43 | 24.3 | 32.03 | 48.46 | uA | extracted |
+| C_det's far plate at the end of every ramp case in which vdd18 ends off, step held low, high from vdd18 or open | at most 0.05 | 7.175e-08 | 7.203e-08 | 1.462e-07 | 4.483e-07 | V | extracted |
+| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 1 | 0.01182 |  |  |  | uA | extracted |
+| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 10 |  |  |  | 3.148 | uA | extracted |
 | Peak current of the bench's HBM network into a short at 2 kV | 1.2 to 1.48 | 1.273 |  |  |  | A | tester network |
 | 10 to 90 % rise of the network's current into a short | 2 to 10 | 7.414 |  |  |  | ns | tester network |
 | Decay of the network's current into a short, from its peak to 36.8 % | 130 to 170 | 147 |  |  |  | ns | tester network |
-| Current through the injector on a vdd5 ramp with vdd18 off, fixed-seed mismatch at typical | at most 1 | 0.04833 |  |  |  | uA | extracted |
-| Comparator offset referred to the divider tap, fixed-seed mismatch at typical | -5 to 5 | -2.468 to 2.526 |  |  |  | mV | extracted |
-| Peak rail for a 2 kV and a 4 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH, with the domain's 1 nF | at most 8 | 7.749 | 7.823 | 7.815 | 7.649 | V | extracted |
-| Share of the zap's charge that the clamp carries on the powered rail, to its source and body, less what the supply delivers | at least 95 | 99.97 | 99.99 | 100 | 99.98 | % | extracted |
+| Current through the injector on a vdd5 ramp with vdd18 off, fixed-seed mismatch at typical | at most 1 | 0.06741 |  |  |  | uA | extracted |
+| Comparator offset referred to the divider tap, fixed-seed mismatch at typical | -5 to 5 | -4.086 to 2.496 |  |  |  | mV | extracted |
+| Peak rail for a 2 kV and a 4 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH, with the domain's 1 nF | at most 8 | 7.642 | 7.757 | 7.75 | 7.555 | V | extracted |
+| Share of the zap's charge that the clamp carries on the powered rail, to its source and body, less what the supply delivers | at least 95 | 100 | 99.96 | 100 | 100 | % | extracted |
 | Rising crossings of half the peak clamp gate in the 10 us after a zap on the powered rail | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Worst voltage across two terminals of a 1.8 V device in a 2 kV and a 4 kV zap on the powered rail, with vdd18 up and sense_en low (unmet, see open items) | at most 1.98 | 1.83 | 1.65 | 1.649 | 2.01 | V | extracted |
-| Peak rail for a 2 kV zap on the unpowered rail with the domain's 1 nF | at most 6 | 3.469 | 3.515 | 3.791 | 3.481 | V | extracted |
+| Worst voltage across two terminals of a 1.8 V device in a 2 kV and a 4 kV zap on the powered rail, with vdd18 up and sense_en low (unmet, see open items) | at most 1.98 | 1.8 | 1.62 | 1.62 | 1.9803 | V | extracted |
+| Peak rail for a 2 kV zap on the unpowered rail with the domain's 1 nF | at most 6 | 3.451 | 3.501 | 3.779 | 3.46 | V | extracted |
 | Share of the 2 kV zap's charge that the clamp carries on the unpowered rail with the domain's 1 nF | at least 95 | 100 | 100 | 100 | 100 | % | extracted |
 | Rising crossings of half the peak clamp gate after a 2 kV zap on the unpowered rail with the domain's 1 nF | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
 | The logic passes a healthy stand-in comparator inside ngspice | at least 1 | 1 | 1 | 1 | 1 |  | logic in ngspice |
-| Fire rising to rc below vdd5 - 1.5 V, with the 3.3 V tester supply and the detector as load | at most 20 | 8.471 | 11 | 13.54 | 7.386 | ns | extracted |
+| Fire rising to rc below vdd5 - 1.5 V, with the 3.3 V tester supply and the detector as load | at most 20 | 10.75 | 14.08 | 15.69 | 8.842 | ns | extracted |
 | Worst voltage between fire, vdd18 and vss while the injector fires in test mode, the stress on the 1.8 V cell that drives fire | at most 1.98 | 1.8 | 1.62 | 1.62 | 1.98 | V | extracted |
-| The injector's share of the standby current from vdd5 at 5.5 V | at most 0.3 | 3.214e-05 | 1.858e-05 | 0.00111 | 0.004737 | uA | extracted |
-| Current into the injector's rc pin on a 1 ns edge to 6 V with vdd18 floating | at most 100 | 13.7 | 14.03 | 12.17 | 13.59 | uA | extracted |
-| vdd18 current of the comparator with sense_en low | at most 10 | 0.0377 | 0.03122 | 0.3725 | 0.4601 | nA | extracted |
-| sense_out with sense_en low and the gate at 1.3 V | at most 0.1 | 8.608e-10 | 6.847e-10 | 6.062e-09 | 4.696e-09 | V | extracted |
-| Worst voltage across two terminals of a 1.8 V device with the gate at 7 V and vdd18 floating | at most 1.98 | 1.717 | 1.749 | 1.797 | 1.681 | V | extracted |
-| sense_en rising to sense_out's last fall, with the gate held low by the bleed and vdd5 at the tester's 3.3 V | at most 1850 | 742.7 | 941.9 | 825.4 | 579.8 | ns | extracted |
-| rail_low after sense_en rises with vdd5 at the tester's 3.3 V | at most 0.1 | 2.007e-05 | 2.121e-05 | 3.192e-05 | 2.256e-05 | V | extracted |
-| vdd5 at which rail_low rises on the falling sweep and falls on the rising one, fixed-seed mismatch at every corner | 1.8 to 2.6 | 2.069 to 2.312 | 2.064 to 2.338 | 2.032 to 2.304 | 2.057 to 2.285 | V | extracted |
-| vdd5 stepping across V_sag, either way, to rail_low crossing half of vdd18 | at most 200 | 83.43 | 101.3 | 109.1 | 69.27 | ns | extracted |
-| vdd5 current of the block with sense_en low and vdd5 at 7 V, vdd18 floating or on | at most 10 | 0.1836 | 0.1455 | 0.4615 | 0.7785 | nA | extracted |
-| Worst voltage across two terminals of a 1.8 V device with vdd5 and the gate at 7 V and sense_en low, vdd18 floating or on (unmet, see open items) | at most 1.98 | 1.867 | 1.75 | 1.75 | 2.048 | V | extracted |
-| rail_low with vdd5 off, vdd18 on and sense_en low | at most 0.1 | 8.608e-10 | 6.847e-10 | 6.062e-09 | 4.696e-09 | V | extracted |
-| Peak rail during a 2 kV zap on the real-number model | at most 6 | 3.341 | 3.572 | 3.571 | 3.322 | V | model |
+| The injector's share of the standby current from vdd5 at 5.5 V | at most 0.3 | 4.294e-05 | 2.518e-05 | 0.001585 | 0.006493 | uA | extracted |
+| Current into the injector's rc pin on a 1 ns edge to 6 V with vdd18 floating | at most 100 | 14.31 | 13.81 | 13.43 | 16.72 | uA | extracted |
+| vdd18 current of the comparator with sense_en low | at most 10 | 0.04312 | 0.03237 | 0.5223 | 1.881 | nA | extracted |
+| sense_out with sense_en low and the gate at 1.3 V | at most 0.1 | 2.356e-09 | 2.181e-09 | 9.378e-09 | 3.047e-08 | V | extracted |
+| Worst voltage across two terminals of a 1.8 V device with the gate at 7 V and vdd18 floating | at most 1.98 | 1.725 | 1.751 | 1.822 | 1.709 | V | extracted |
+| sense_en rising to sense_out's last fall, with the gate held low by the bleed and vdd5 at the tester's 3.3 V | at most 1850 | 0 | 0 | 0 | 0 | ns | extracted |
+| sense_out after sense_en rises, with the gate held low by the bleed and vdd5 at the tester's 3.3 V | at most 0.1 | 5.61e-05 | 0.0001483 | 1.986e-05 | 8.736e-05 | V | extracted |
+| sense_en rising to the first moment sense_out follows the gate: the outputs' release, the comparator's last wrong decision with the gate low, and sense_out's rise with the gate at 1.3 V, whichever is last | at most 1850 | 993.8 | 1517 | 1340 | 772.8 | ns | extracted |
+| rail_low after sense_en rises with vdd5 at the tester's 3.3 V | at most 0.1 | 0.0004771 | 0.0003295 | 0.0004904 | 0.0006385 | V | extracted |
+| vdd5 at which rail_low rises on the falling sweep and falls on the rising one, fixed-seed mismatch at every corner | 1.8 to 2.6 | 2.067 to 2.422 | 2.042 to 2.465 | 2.022 to 2.427 | 2.064 to 2.393 | V | extracted |
+| vdd5 stepping across V_sag, either way, to rail_low crossing half of vdd18 | at most 200 | 118.6 | 159.3 | 165 | 99.46 | ns | extracted |
+| vdd5 current of the block with sense_en low and vdd5 at 7 V, vdd18 floating or on | at most 10 | 0.2134 | 0.1499 | 0.8911 | 1.439 | nA | extracted |
+| Worst voltage across two terminals of a 1.8 V device with vdd5 and the gate at 7 V and sense_en low, vdd18 floating or on (unmet, see open items) | at most 1.98 | 1.8 | 1.75 | 1.75 | 1.9802 | V | extracted |
+| Largest excursion of the sense_en pin, driven low by a sky130_fd_sc_hd__clkdlybuf4s15_1 on vdd18, with vdd5 and the gate stepping to 7 V | at most 5 | 0.5087 | 0.4809 | 0.6974 | 0.6061 | mV | extracted |
+| rail_low with vdd5 off, vdd18 on and sense_en low | at most 0.1 | 7.322e-09 | 7.118e-09 | 2.983e-08 | 9.045e-08 | V | extracted |
+| Vssc at which source_high rises on the rising sweep and falls on the falling one, vref at 0.15 V | 100 to 200 | 143 to 156.8 | 140.4 to 158.1 | 141.3 to 158.4 | 143.8 to 157.3 | mV | extracted |
+| The same trips, fixed-seed mismatch at typical | 100 to 200 | 139.2 to 163.5 |  |  |  | mV | extracted |
+| Middle of the two trips less vref, fixed-seed mismatch at typical | -25 to 25 | -9.592 to 11.32 |  |  |  | mV | extracted |
+| Edges of source_high over the slow sweep up and back, one each way | exactly 2 | 2 | 2 | 2 | 2 |  | extracted |
+| Vssc stepping from 0.1 to 0.2 V or back to source_high crossing half of vdd18, the worse edge | at most 250 | 114.3 | 172.2 | 158.7 | 109.3 | ns | extracted |
+| vdd18 current of the block with sense_en low | at most 10 | 0.0232 | 0.01726 | 0.2295 | 0.8695 | nA | extracted |
+| source_high with sense_en low and vssc at 0.4 V | at most 0.1 | 7.322e-09 | 7.118e-09 | 2.983e-08 | 9.045e-08 | V | extracted |
+| Highest source_high after sense_en rises, vssc at vss | at most 0.1 | 0.0002623 | 0.000141 | 0.0001729 | 0.0003253 | V | extracted |
+| sense_en rising to source_high rising, vssc held at 0.3 V | at most 1000 | 346.2 | 563.8 | 463.4 | 261.8 | ns | extracted |
+| Worst voltage across two terminals of the block's devices with vssc stepping to 5 V in 1 ns, vdd18 floating or on with sense_en low | at most 5.5 | 5 | 5 | 5.002 | 5.004 | V | extracted |
+| sense_en and source_high beyond the 1.8 V rails in the same step with vdd18 on, the stress that the logic's cells see | at most 5 | 0.005547 | 0.006173 | 0.00953 | 0.003317 | mV | extracted |
+| Fire held low by the logic's cell while the powered rail steps from 5.5 to 8 V in 1 ns | at most 5 | 2.612 | 2.412 | 3.323 | 3.081 | mV | extracted |
+| Peak rail during a 2 kV zap on the real-number model | at most 6 | 3.258 | 3.426 | 3.57 | 3.321 | V | model |
 | Highest rail from 1 us to 3 us after a 2 kV zap on the real-number model | at most 1 | 0.0006 | 0.0005 | 0.0012 | 0.0012 | V | model |
 
-*Generated by scripts/datasheet_table.py from the values.csv of signoff run signoff/petal_clamp.toml in the .ci/run of commit 3fcb8d9 in a clean clone. Each figure is the worst at that corner over its cases and samples, or their span for a row with two limits.*
+*Generated by scripts/datasheet_table.py from the clean-clone sign-off run of commit 0eafab3 (make test under .ci/run, empty HOME). Each figure is the worst at that corner over its cases and samples, or their span for a row with two limits.*
 <!-- characteristics: end -->
 
 ## Curves
 
-Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the run folders of the same sign-off run as the table (`signoff run signoff/petal_clamp.toml` in the .ci/run of commit 3fcb8d9), with every block extracted from its layout. `signoff sim signoff/petal_clamp.toml BENCH --corner tt` leaves the same files for one bench.
+Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the run folders of the same sign-off run as the table (`signoff run signoff/petal_clamp.toml` in the .ci/run of commit 0eafab3), with every block extracted from its layout. `signoff sim signoff/petal_clamp.toml BENCH --corner tt` leaves the same files for one bench.
 
 ![2 kV zap at tt](zap_2kv_tt.png)
 
@@ -192,15 +213,15 @@ The real-number model against the extracted transistors during the 2 kV zap (the
 
 ![1 us ramp at tt](ramp_1us_tt.png)
 
-A 1 us ramp of vdd5 to 5.5 V with vdd18 on (ramp at tt, extracted, drawn from `signoff sim signoff/petal_clamp.toml ramp --corner tt`, because the sign-off run's raw file did not yet hold rc). rc follows the rail, so the trigger stays off, and the keeper holds the clamp gate near vss. Most of the small clamp current on a 1 us ramp is displacement current through the capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
+A 1 us ramp of vdd5 to 5.5 V with vdd18 on (ramp at tt, extracted). rc follows the rail, so the trigger stays off, and the keeper holds the clamp gate near vss. Most of the small clamp current on a 1 us ramp is displacement current through the capacitance between the vdd5 and vssc straps, since the 10 us ramp gives a tenth of it.
 
 ![self-test at tt](selftest_tt.png)
 
-The self-test sequence on transistors with the logic acting (selftest at tt, extracted). The short pulse on sense_out after sense_en rises is the comparator's start, which ends inside the logic's 40-clock settle. fire collapses the rail behind the tester's 10 ohm, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out stays high for the hold time given under Reading count.
+The self-test sequence on transistors with the logic acting (selftest at tt, extracted). sense_out and rail_low stay low through the settle. While step is high the plate's current pulls the tester's rail down by about 0.3 V through its 10 ohm, and step's fall kicks the trigger open, so the clamp collapses the rail, rail_low rises while the rail is below V_sag, the gate decays through the bleed, and sense_out stays high for the hold time given under Reading count. After the guard, fire repeats the hold through the injector.
 
 ![hold time at each corner](hold_corners.png)
 
-The comparator's high time after fire (hold_us of the selftest bench) at each corner of the sign-off run, against the 1 to 10 us window.
+The comparator's high time after the kick (hold_us of the selftest bench) at each corner of the sign-off run, against the 1 to 10 us window.
 
 ### Layout
 
@@ -241,7 +262,7 @@ The logic then waits 40 clocks (2 us) for the comparators to settle. The compara
 
 The kick phase follows. The logic raises step for 10 clocks (500 ns), which lifts C_det's far plate to about three quarters of the rail, and drops it. The plate falls back to vss through its return within a few nanoseconds, C_det kicks rc below the rail, and the trigger charges the clamp gate. The logic counts every clock on which the synchronised sense_out is high and waits for it to fall. After the fall it waits 40 more clocks (the guard).
 
-The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold and the guard again. Then it raises done, lowers sense_en and sets pass. The whole test takes about 21 us at tt (selftest at tt, ``signoff sim`` while building: the kick's hold 5.97 us, the fire's 6.47 us).
+The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold and the guard again. Then it raises done, lowers sense_en and sets pass. The whole test takes about 21 us at tt (selftest at tt in the sign-off run named under the characteristics: the kick's hold 5.97 us, the fire's 6.88 us).
 
 ### Pass rule
 
@@ -263,7 +284,7 @@ The source check compares vssc at the block's pin with vss while the clamp carri
 
 ### Reading count
 
-count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 5.97 us, a count of 120, and the fire phase's is 6.47 us (selftest at tt, extracted, ``signoff sim`` while building). count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
+count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 5.97 us, a count of 120, and the fire phase's is 6.88 us (selftest at tt, extracted, in the sign-off run named under the characteristics). Over the four corners the kick's hold is 5.18 to 7.26 us. count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
 
 ### On a fail
 
@@ -298,6 +319,7 @@ The self-test shows that the trigger opens, that the hold diode and bleed hold t
 - The 2 kV peak rail itself is not measured on silicon by the test.
 - The injector pulls rc low directly, so the test does not show that the RC discriminator responds to a fast edge.
 - The keeper is switched off by sense_en during the test, so its hold on a supply ramp is not tested.
+- The source check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc is seen only through the sag.
 
 ## Model
 
@@ -328,8 +350,8 @@ These rows stand in signoff/pending:
 
 | Row | Reason |
 |---|---|
-| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device. A 4 kV zap on the powered rail puts 2.0096 V across xmpb in gate_sense (hbm_powered at ff_hot and 4 kV, sign-off run, extracted), because keep's fall couples through Mk onto sense_en, which the bench holds low through 10 kohm. Three recorded attempts (Design failures, 1.8 V stress at ff_hot, where vdd18 is 1.98 V) reached 1.986 V at best. Any node that a switch holds at a rail moves by millivolts on a 7 V edge, and 1.98 V leaves no margin for it. The row is met at tt, ss_cold and ss_hot. |
-| rail_sag_stress_1v8 | At ff_hot the rail_sag bench puts 2.0483 V across xmbn in gate_sense (rail_sag at ff_hot, sign-off run, extracted), because nbias is held at vdd18 only through 577 kohm while the comparator is disabled. Three recorded attempts reached 1.989 V at best, for the same reason. The row is met at the other three corners. |
+| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device, and the logic's port cells, which the benches place on every 1.8 V pin, carry vdd18 itself. A 4 kV zap on the powered rail pulls sense_en 0.28 mV below vss behind its filter, which puts 1.9803 V across the port cell that drives it (hbm_powered at ff_hot and 4 kV, extracted, ``signoff sim`` while building). The block's own 1.8 V devices stay at or under 1.75 V. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so four recorded attempts (Design failures) leave the row unmet at ff_hot. It is met at tt, ss_cold and ss_hot. |
+| rail_sag_stress_1v8 | At ff_hot rail_sag puts 1.9802 V across the port cell that takes sense_out (rail_sag at ff_hot, extracted, ``signoff sim`` while building), for the same reason, while the block's own devices reach 1.750 V. It is met at the other three corners. |
 
 Not run, or out of scope for now:
 
