@@ -145,7 +145,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
    * - A2-F4
      - No threshold on the test rail fails the source resistance that breaks the 6.0 V row, because the healthy test rail spreads over about 1.6 ohm's worth.
      - serious
-     - The Kelvin check of R6, which trips near 0.157 V, 0.6 to 0.7 ohm at the held 0.23 A.
+     - The Kelvin check of R6, which trips near 0.157 V, about 0.4 to 0.6 ohm at the kick phase's peak current of 0.28 to 0.39 A (an estimate from the trip and the current; no sweep of the resistance was run).
      - source_path_resistive and the logic bench's case source_path_resistive (model, 1.65 ohm: vssc reaches 0.246 V and the part fails); the healthy part passes selftest at tt and over the 10 seeds (count 119 to 121, ``signoff sim`` while building).
    * - A2-F5
      - With gate_sense thick, the overstress moves onto the logic's output cells, because keep's fall couples through Mk's overlap onto sense_en, held low behind 10 kohm, which dipped by about 30 mV.

@@ -280,7 +280,7 @@ pass is 1 only if every condition below holds. The windows are timed on the sync
 
 A failed settle check or a missing rise ends the test at once with pass low. A count that reaches 255, or a second rise in the guard, also ends it with pass low, and a kick phase that fails any check ends the test without the fire phase.
 
-The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, ``signoff sim`` while building). At the held current of about 0.23 A that is 0.6 to 0.7 ohm between the vssc pin and the VSS pad, well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin, interpolated between 1.5 ohm, 5.81 V, and 1.8 ohm, 6.23 V). A part with 1.65 ohm there fails the test (the planted fault source_path_resistive). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
+The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, ``signoff sim`` while building). The clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run), puts that at about 0.4 to 0.6 ohm between the vssc pin and the VSS pad (the trip over that peak; no sweep of the resistance was run), well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). A part with 1.65 ohm there fails the test (the planted fault source_path_resistive). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
 
 ### Reading count
 
