@@ -18,7 +18,7 @@ The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs
  vss ───┴─────────────────────────────────────────────────────────┘      └─► comparator ─► sense_out
 ```
 
-In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparators. It then raises step for 10 clocks and drops it. step turns on a pull-up that lifts C_det's far plate (plate) from vss to about 2.5 V, and when step falls the plate returns to vss through its passive return of about 85 ohm, so C_det itself kicks rc about 2 V below the rail and the trigger opens as in a zap. The stimulus passes through C_det, so a part whose C_det is open fails. The clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. Once that hold is over, the logic fires the injector, which pulls the RC node low itself, and times the hold a second time, so a dead injector or level shifter fails too. In a zap the plate's only path to vss is its return, which needs no supply, and the pull-up is held off from vdd5 and turned on only through a thick NMOS gated by step, so losing vdd18 in any phase leaves the plate at vss. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5. A third comparator, the source check, compares vssc at the block's pin with vss while the fired clamp carries the tester's current and raises source_high when the difference exceeds vref (trip about 0.157 V), and the clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run of commit 0eafab3), puts the trip at a source path of about 0.4 to 0.6 ohm (the trip over that peak; no sweep of the resistance was run). rail_low proves that the clamp conducts, and source_high that its source path to the VSS pad is sound. A bond shared by vss and vssc moves both and is seen only through the sag.
+In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparators. It then raises step for 10 clocks and drops it. step turns on a pull-up that lifts C_det's far plate (plate) from vss to 2.0 to 2.35 V, and when step falls the plate returns to vss through its passive return of about 71 ohm, so C_det itself kicks rc 1.2 to 1.7 V below the rail and the trigger opens as in a zap (kick bench at the four corners of the sign-off run). The stimulus passes through C_det, so a part whose C_det is open fails. The clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. Once that hold is over, the logic fires the injector, which pulls the RC node low itself, and times the hold a second time, so a dead injector or level shifter fails too. In a zap the plate's only path to vss is its return, which needs no supply, and the pull-up is held off from vdd5 and turned on only through a thick NMOS gated by step, so losing vdd18 in any phase leaves the plate at vss. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5. A third comparator, the source check, compares vssc at the block's pin with vss while the fired clamp carries the tester's current and raises source_high when the difference exceeds vref (trip about 0.157 V), and the clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run of commit 0eafab3), puts the trip at a source path of about 0.4 to 0.6 ohm (the trip over that peak; no sweep of the resistance was run). rail_low proves that the clamp conducts, and source_high that its source path to the VSS pad is sound. A bond shared by vss and vssc moves both and is seen only through the sag.
 
 Every 1.8 V pin that gates a device on a 5 V node (fire, step, sense_en) reaches that gate through a res_high_po with a MIM to vss at the gate, so that a zap moves the pin by no more than a few millivolts, and every device of the comparators that could hold the whole of vdd18 between two terminals is a g5v0d10v5 device or sits under a thick cascode.
 
