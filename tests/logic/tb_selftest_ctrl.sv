@@ -187,6 +187,26 @@ module tb_selftest_ctrl;
         end
     endtask
 
+    // Start a test and pull reset 20 ns into step's or fire's high time
+    task automatic reset_while_high(input bit on_step, output bit finished);
+        fork
+            run_test(finished);
+            begin
+                if (on_step) @(posedge step);
+                else         @(posedge fire);
+                #20 rst_n = 1'b0;
+                #1;
+                if (on_step)
+                    report("reset_drops_step", step === 1'b0 && !outputs_unknown(),
+                           $sformatf("step=%b sense_en=%b", step, sense_en));
+                else
+                    report("reset_drops_fire", fire === 1'b0 && !outputs_unknown(),
+                           $sformatf("fire=%b sense_en=%b", fire, sense_en));
+                #200 rst_n = 1'b1;
+            end
+        join
+    endtask
+
     // Run one comparator case and check the result
     task automatic check_case(input string name, input real delay_ns,
                               input real high_ns, input real gap_ns,
@@ -381,29 +401,9 @@ module tb_selftest_ctrl;
             comparator(300.0, 4000.0, -1, 0);
             rail(200.0, 3000.0);
         join_none
-        fork
-            run_test(finished);
-            begin
-                @(posedge step);
-                #20 rst_n = 1'b0;
-                #1;
-                report("reset_drops_step", step === 1'b0 && !outputs_unknown(),
-                       $sformatf("step=%b sense_en=%b", step, sense_en));
-                #200 rst_n = 1'b1;
-            end
-        join
+        reset_while_high(1'b1, finished);
         repeat (60) @(posedge clk);
-        fork
-            run_test(finished);
-            begin
-                @(posedge fire);
-                #20 rst_n = 1'b0;
-                #1;
-                report("reset_drops_fire", fire === 1'b0 && !outputs_unknown(),
-                       $sformatf("fire=%b sense_en=%b", fire, sense_en));
-                #200 rst_n = 1'b1;
-            end
-        join
+        reset_while_high(1'b0, finished);
         disable fork;
         report("reset_unknowns", reset_unknowns == 0, $sformatf("%0d", reset_unknowns));
 
