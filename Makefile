@@ -13,9 +13,13 @@ TRISE  ?= 1us
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all build sim hbm ramp selftest crossings layout extract model-check flow test test-measure signoff pending
+.PHONY: all setup build sim hbm ramp selftest crossings layout extract model-check flow test test-measure signoff pending
 
 all: build
+
+# system and Python packages that the targets use
+setup:
+	bash scripts/setup.sh
 
 # build everything that the benches load
 build: logic-build layout-build

@@ -3,12 +3,14 @@
 `timescale 1ns / 1fs
 
 module petal_clamp_model (
-    input  logic fire,
-    input  logic step,
-    input  logic sense_en,
-    output logic sense_out,
-    output logic rail_low,
-    output logic source_high
+    input  logic       fire,
+    input  logic       step,
+    input  logic       sense_en,
+    input  logic       keep_off,
+    input  logic [1:0] vref_sel,
+    output logic       sense_out,
+    output logic       rail_low,
+    output logic       source_high
 );
 
     // Fourth-order HBM tester of Verhaege et al., "Analysis of HBM ESD testers and
@@ -24,6 +26,12 @@ module petal_clamp_model (
     localparam real R_TESTER    = 10.0;
     localparam real T_TESTER_UP = 2e-6;
     localparam real C_DOMAIN    = 1e-9;
+
+    // Tester's reference levels for vref_sel, and its settling through 1 kohm onto 50 pF
+    localparam real V_REF_NORMAL = 0.15;
+    localparam real V_REF_LOW    = 0.05;
+    localparam real V_REF_CHECK  = -0.1;
+    localparam real T_REF        = 50e-9;
 
     localparam real K_OVER_Q = 8.617333e-5;
 
@@ -82,6 +90,7 @@ module petal_clamp_model (
     real sense_rise_at;
     real rail_min;
     real source_max;
+    real vref;
 
     // Take one parameter from the plusargs; a missing one stops the run
     function automatic real required(input string name);
@@ -301,10 +310,10 @@ module petal_clamp_model (
         i_coil    += h * (v_stray - v[RAIL]) / L_HBM;
     endtask
 
-    // Relax the keeper toward its state; the gate above the release voltage or sense_en turns it off
+    // Relax the keeper toward its state; the gate above the release voltage or keep_off turns it off
     task automatic step_keeper();
         real target;
-        target = (!sense_en && v[GATE] < keeper_release_v) ? 1.0 : 0.0;
+        target = (!keep_off && v[GATE] < keeper_release_v) ? 1.0 : 0.0;
         // Scale the keeper down below 1 V of rail, because keep comes from the rail through R_keep.
         if (v[RAIL] < 1.0) target = target * v[RAIL];
         keep += h * (target - keep) / keeper_tau;
@@ -349,30 +358,49 @@ module petal_clamp_model (
         for (int k = 0; k < N; k++) v[k] += rhs[k];
     endtask
 
+    // Settle the tester's reference toward the level that vref_sel asks for
+    task automatic step_reference();
+        real target;
+        case (vref_sel)
+            2'd1:    target = V_REF_LOW;
+            2'd2:    target = V_REF_CHECK;
+            default: target = V_REF_NORMAL;
+        endcase
+        vref = vref + (target - vref) * (1.0 - $exp(-h / T_REF));
+    endtask
+
     // Compare the gate and the rail in test mode
+    // The trip on the gate and both sag thresholds are fitted at the normal reference and
+    // scale with it, because each compares a divided node with vref.
     task automatic step_comparators(input real t);
+        real trip;
+        real scale;
+        scale = vref / V_REF_NORMAL;
+        trip  = comparator_trip_v * scale;
         if (!sense_en) begin
             sense_out     = 1'b0;
             rail_low      = 1'b0;
             sense_rise_at = -1.0;
             return;
         end
-        if (!sense_out && v[GATE] > comparator_trip_v) begin
+        if (!sense_out && v[GATE] > trip) begin
             if (sense_rise_at < 0.0) sense_rise_at = t + comparator_delay;
             if (t >= sense_rise_at) sense_out = 1'b1;
         end else if (!sense_out) begin
             sense_rise_at = -1.0;
-        end else if (v[GATE] < comparator_trip_v) begin
+        end else if (v[GATE] < trip) begin
             sense_out     = 1'b0;
             sense_rise_at = -1.0;
         end
-        if (!rail_low && v[RAIL] < sag_fall_v) rail_low = 1'b1;
-        else if (rail_low && v[RAIL] > sag_rise_v) rail_low = 1'b0;
+        if (!rail_low && v[RAIL] < sag_fall_v * scale) rail_low = 1'b1;
+        else if (rail_low && v[RAIL] > sag_rise_v * scale) rail_low = 1'b0;
     endtask
 
     // Compare vssc at the pin with vss against the trip set by vref
     task automatic step_source_check(input real t);
         real current;
+        real trip;
+        trip = source_trip_v + vref - V_REF_NORMAL;
         if (!sense_en) begin
             source_high    = 1'b0;
             source_rise_at = -1.0;
@@ -380,12 +408,12 @@ module petal_clamp_model (
         end
         current  = clamp_current(v[GATE], v[RAIL]);
         v_source = r_source * current;
-        if (!source_high && v_source > source_trip_v) begin
+        if (!source_high && v_source > trip) begin
             if (source_rise_at < 0.0) source_rise_at = t + source_delay;
             if (t >= source_rise_at) source_high = 1'b1;
         end else if (!source_high) begin
             source_rise_at = -1.0;
-        end else if (v_source < source_trip_v) begin
+        end else if (v_source < trip) begin
             source_high    = 1'b0;
             source_rise_at = -1.0;
         end
@@ -434,6 +462,7 @@ module petal_clamp_model (
         step_at       = -1.0;
         rail_min      = 1e9;
         source_max    = 0.0;
+        vref          = V_REF_NORMAL;
         steps         = 0;
 
         forever begin
@@ -443,6 +472,7 @@ module petal_clamp_model (
             step_keeper();
             step_plate(now);
             step_nodes(now);
+            step_reference();
             step_comparators(now);
             step_source_check(now);
             if (sense_en && v[RAIL] < rail_min) rail_min = v[RAIL];

@@ -23,14 +23,17 @@ SOURCE_FAULT_OHM = 1.65
 def cases(params):
     """Parts around which the logic runs: (name, pass expected, plusargs that change the part)."""
     return [
-        ("healthy", 1, []),
+        ("healthy", 1, ["+want_phase=0"]),
         ("open_clamp", 0, ["+clamp_is=0"]),
         ("slow_hold", 0, [f"+r_bleed={params['r_bleed'] * 2:.6g}", f"+r_divider={params['r_divider'] * 2:.6g}"]),
         ("fast_hold", 0, [f"+r_bleed={params['r_bleed'] / 10:.6g}", f"+r_divider={params['r_divider'] / 10:.6g}"]),
         ("never_falls", 0, ["+stuck_high"]),
         ("never_kicks", 0, ["+never_kicks"]),
         ("source_path_resistive", 0, [f"+r_source={SOURCE_FAULT_OHM}"]),
-        ("source_check_stuck", 0, ["+source_stuck"]),
+        ("source_check_stuck", 0, ["+source_stuck", "+want_phase=1"]),
+        ("source_check_dead", 0, ["+source_dead", "+want_phase=2"]),
+        ("keeper_open", 0, ["+keeper_g=0", "+want_phase=5"]),
+        ("keeper_stuck_on", 0, ["+keeper_stuck_on", "+want_phase=4"]),
     ]
 
 

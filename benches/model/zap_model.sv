@@ -13,6 +13,8 @@ module zap_model;
         .fire        (1'b0),
         .step        (1'b0),
         .sense_en    (1'b0),
+        .keep_off    (1'b0),
+        .vref_sel    (2'd0),
         .sense_out   (sense_out),
         .rail_low    (rail_low),
         .source_high (source_high)

@@ -5,7 +5,7 @@
 module tb_selftest_model;
 
     localparam real CLOCK_NS    = 50.0;
-    localparam int  DONE_CLOCKS = 1000;
+    localparam int  DONE_CLOCKS = 1500;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -16,10 +16,13 @@ module tb_selftest_model;
     logic       source_high;
     logic       source_seen;
     logic       sense_en;
+    logic       keep_off;
     logic       step;
     logic       fire;
+    logic [1:0] vref_sel;
     logic       done;
     logic       pass;
+    logic [2:0] failed_phase;
     logic [7:0] count;
 
     string   case_name;
@@ -27,6 +30,9 @@ module tb_selftest_model;
     bit      stuck_high;
     bit      never_kicks;
     bit      source_stuck;
+    bit      source_dead;
+    bit      keeper_stuck_on;
+    int      want_phase;
     bit      armed = 1'b0;
     bit      risen = 1'b0;
     int      failed = 0;
@@ -37,11 +43,13 @@ module tb_selftest_model;
     real     hold_ns;
     int      hold_clocks;
 
-    // A part whose C_det is open never sees the step
+    // A part whose C_det is open never sees the step, and a keeper stuck on ignores keep_off
     petal_clamp_model clamp (
         .fire        (fire),
         .step        (step && !never_kicks),
         .sense_en    (sense_en),
+        .keep_off    (keep_off && !keeper_stuck_on),
+        .vref_sel    (vref_sel),
         .sense_out   (sense_out),
         .rail_low    (rail_low),
         .source_high (source_high)
@@ -50,8 +58,8 @@ module tb_selftest_model;
     // A comparator that never falls holds its output once it has risen
     assign sense_seen = stuck_high ? (sense_out || risen) : sense_out;
 
-    // A source check stuck high reads high whenever it is enabled
-    assign source_seen = source_stuck ? sense_en : source_high;
+    // A source check stuck high reads high whenever it is enabled, and a dead one never rises
+    assign source_seen = source_stuck ? sense_en : (source_dead ? 1'b0 : source_high);
 
     selftest_ctrl dut (
         .clk       (clk),
@@ -61,10 +69,13 @@ module tb_selftest_model;
         .rail_low  (rail_low),
         .source_high (source_seen),
         .sense_en  (sense_en),
+        .keep_off  (keep_off),
         .step      (step),
         .fire      (fire),
+        .vref_sel  (vref_sel),
         .done      (done),
         .pass      (pass),
+        .failed_phase (failed_phase),
         .count     (count)
     );
 
@@ -79,12 +90,13 @@ module tb_selftest_model;
     always @(negedge sense_out) if (rise_at >= 0 && fall_at < 0) fall_at = $realtime;
 
     // Count unknown outputs from the first clock after reset is applied
-    always @(posedge clk) if (armed && (^{sense_en, step, fire, done, pass, count}) === 1'bx) begin
-        reset_unknowns++;
-        if (reset_unknowns <= 4)
-            $display("  unknown output at %0.1f ns: sense_en=%b step=%b fire=%b done=%b pass=%b count=%b",
-                     $realtime, sense_en, step, fire, done, pass, count);
-    end
+    always @(posedge clk)
+        if (armed && (^{sense_en, keep_off, step, fire, vref_sel, done, pass, failed_phase, count}) === 1'bx) begin
+            reset_unknowns++;
+            if (reset_unknowns <= 4)
+                $display("  unknown output at %0.1f ns: sense_en=%b keep_off=%b step=%b fire=%b vref_sel=%b done=%b pass=%b failed_phase=%b count=%b",
+                         $realtime, sense_en, keep_off, step, fire, vref_sel, done, pass, failed_phase, count);
+        end
 
     task automatic check(input string name, input bit ok, input string detail);
         if (!ok) failed++;
@@ -99,6 +111,9 @@ module tb_selftest_model;
         stuck_high   = $test$plusargs("stuck_high");
         never_kicks  = $test$plusargs("never_kicks");
         source_stuck = $test$plusargs("source_stuck");
+        source_dead  = $test$plusargs("source_dead");
+        keeper_stuck_on = $test$plusargs("keeper_stuck_on");
+        if (!$value$plusargs("want_phase=%d", want_phase)) want_phase = -1;
         $display("selftest_ctrl around the clamp model, case %s", case_name);
 
         // Hold reset while the tester supply comes up
@@ -128,6 +143,9 @@ module tb_selftest_model;
         check({case_name, "_done"}, finished, $sformatf("done=%b", done));
         check({case_name, "_verdict"}, pass === want_pass,
               $sformatf("pass=%b, %b expected, count=%0d", pass, want_pass, count));
+        if (want_phase >= 0)
+            check({case_name, "_failed_phase"}, int'(failed_phase) == want_phase,
+                  $sformatf("failed_phase=%0d, %0d expected", failed_phase, want_phase));
         if (want_pass) begin
             hold_ns     = (rise_at >= 0 && fall_at >= 0) ? fall_at - rise_at : -1.0;
             hold_clocks = $rtoi(hold_ns / CLOCK_NS + 0.5);
