@@ -13,7 +13,7 @@ TRISE  ?= 1us
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all build sim hbm ramp selftest crossings layout extract model-check flow test test-measure signoff pending
+.PHONY: all build sim hbm ramp selftest rsource-sweep crossings layout extract model-check flow test test-measure signoff pending
 
 all: build
 
@@ -50,6 +50,12 @@ selftest: build
 	@settings=$$($(PICK) --target "make selftest" --corner='$(CORNER)' $(if $(TEMP),--temp='$(TEMP)')) || exit 1; \
 	echo "$(SIGNOFF) sim $(CONFIG) selftest $$settings $(SIGNOFF_SIM_ARGS)"; \
 	$(SIGNOFF) sim $(CONFIG) selftest $$settings $(SIGNOFF_SIM_ARGS)
+
+# self-test over the source path's resistance at tt and ss_hot, into doc/rsource_sweep.md
+RSOURCE_SWEEP_ARGS ?=
+
+rsource-sweep: build
+	$(PYTHON) scripts/rsource_sweep.py $(RSOURCE_SWEEP_ARGS)
 
 # each block's short bench at the crossings of the ranges, outside sign-off
 crossings: build
