@@ -197,17 +197,17 @@ def problems(runs, corners=CORNERS):
     """Why the sweep does not show the check working, or an empty list."""
     found = [f"{run.corner} at {run.rsource:g} ohm: {run.error}" for run in runs if run.error]
     for corner in corners:
-        mine = [run for run in runs if run.corner == corner and not run.error]
-        zero = [run for run in mine if run.rsource == 0]
-        high = [run for run in mine if run.rsource >= MUST_FAIL_OHM]
-        if not zero:
-            found.append(f"{corner}: 0 ohm has no result")
-        elif not all(run.passed for run in zero):
-            found.append(f"{corner}: the test fails at 0 ohm")
-        if not high:
-            found.append(f"{corner}: no result at {MUST_FAIL_OHM:g} ohm or more")
-        for run in high:
-            if run.passed:
+        mine = [run for run in runs if run.corner == corner]
+        if not any(run.rsource == 0 for run in mine):
+            found.append(f"{corner}: 0 ohm was not swept")
+        if not any(run.rsource >= MUST_FAIL_OHM for run in mine):
+            found.append(f"{corner}: nothing of {MUST_FAIL_OHM:g} ohm or more was swept")
+        for run in mine:
+            if run.error:
+                continue
+            if run.rsource == 0 and not run.passed:
+                found.append(f"{corner}: the test fails at 0 ohm")
+            if run.rsource >= MUST_FAIL_OHM and run.passed:
                 found.append(f"{corner}: the test passes at {run.rsource:g} ohm")
     return found
 

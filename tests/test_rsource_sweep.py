@@ -34,10 +34,14 @@ def at(runs, corner):
 
 
 # reading one run
-def test_known_output_is_read():
-    run = rsource_sweep.read_run("tt", 0, os.path.join(CASES, "tt_0"))
+@pytest.mark.parametrize("folder, rsource, figures", [
+    ("tt_0", 0, (True, 120, 0)),
+    ("tt_1", 1.0, (False, 120, 2)),
+])
+def test_known_output_is_read(folder, rsource, figures):
+    run = rsource_sweep.read_run("tt", rsource, os.path.join(CASES, folder))
     print(rsource_sweep.describe(run))
-    assert (run.passed, run.count, run.failed_phase, run.error) == (True, 120, 0, "")
+    assert (run.passed, run.count, run.failed_phase, run.error) == (*figures, "")
 
 
 def test_other_resistance_is_not_taken():
@@ -161,12 +165,12 @@ def test_bad_sweep_fails(name, problem):
 def test_errored_run_never_passes():
     runs = load_sweep("sound")
     runs[0] = rsource_sweep.Run("tt", 0.0, runs[0].folder, error="the bench printed no pass")
-    assert rsource_sweep.problems(runs) == ["tt at 0 ohm: the bench printed no pass", "tt: 0 ohm has no result"]
+    assert rsource_sweep.problems(runs) == ["tt at 0 ohm: the bench printed no pass"]
 
 
 def test_missing_corner_fails():
     assert rsource_sweep.problems(at(load_sweep("sound"), "tt")) == [
-        "ss_hot: 0 ohm has no result", "ss_hot: no result at 1 ohm or more"]
+        "ss_hot: 0 ohm was not swept", "ss_hot: nothing of 1 ohm or more was swept"]
 
 
 # the target, on results already read
