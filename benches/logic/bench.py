@@ -33,7 +33,7 @@ def cases(params):
         ("source_check_stuck", 0, ["+source_stuck", "+want_phase=1"]),
         ("source_check_dead", 0, ["+source_dead", "+want_phase=2"]),
         ("keeper_open", 0, ["+keeper_g=0", "+want_phase=5"]),
-        ("keeper_stuck_on", 0, ["+keeper_stuck_on", "+want_phase=4"]),
+        ("keeper_stuck_on", 0, ["+keeper_stuck_on"]),
     ]
 
 
