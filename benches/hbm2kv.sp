@@ -10,7 +10,7 @@ vzap_in zap_pin vdd5 0
 cboard vdd5 0 10p
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 csource_high source_high 0 50f
 * rsource stands for the path from the vssc pin to the VSS pad, 0 unless a run sets it
 rsource vssc vssc_pad {max(rsource, 1e-6)}
@@ -21,6 +21,7 @@ cvdd18 vdd18 0 1n
 rfire fire 0 10k
 rstep step 0 10k
 rsense_en sense_en 0 10k
+rkeep_off keep_off 0 10k
 rvref vref 0 10k
 csense_out sense_out 0 50f
 crail_low rail_low 0 50f

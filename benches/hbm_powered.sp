@@ -17,7 +17,7 @@ lsupply supply_r vdd5 100n
 cdomain vdd5 0 1n
 
 * block; vssc and vss reach ground through their own ammeters at the pad
-xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 vclamp vssc 0 0
 vsubstrate vss 0 0
 
@@ -32,9 +32,11 @@ vlogic_low logic_low 0 0
 rfire_in logic_low fire_in 1k
 rstep_in logic_low step_in 1k
 rsense_en_in logic_low sense_en_in 1k
+rkeep_off_in logic_low keep_off_in 1k
 xfire_cell fire_in 0 0 vdd18 vdd18 fire sky130_fd_sc_hd__clkdlybuf4s15_1
 xstep_cell step_in 0 0 vdd18 vdd18 step sky130_fd_sc_hd__clkdlybuf4s15_1
 xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
+xkeep_off_cell keep_off_in 0 0 vdd18 vdd18 keep_off sky130_fd_sc_hd__clkdlybuf4s15_1
 xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
 xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
 xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
@@ -55,6 +57,7 @@ save v(sense_out_next) v(rail_low_next) v(source_high_next)
 save v(xfire_cell.a_27_47) v(xfire_cell.a_282_47) v(xfire_cell.a_394_47)
 save v(xstep_cell.a_27_47) v(xstep_cell.a_282_47) v(xstep_cell.a_394_47)
 save v(xsense_en_cell.a_27_47) v(xsense_en_cell.a_282_47) v(xsense_en_cell.a_394_47)
+save v(keep_off) v(keep_off_in) v(xkeep_off_cell.a_27_47) v(xkeep_off_cell.a_282_47) v(xkeep_off_cell.a_394_47)
 save v(xsense_out_cell.a_27_47) v(xsense_out_cell.a_282_47) v(xsense_out_cell.a_394_47)
 save v(xrail_low_cell.a_27_47) v(xrail_low_cell.a_282_47) v(xrail_low_cell.a_394_47)
 save v(xsource_high_cell.a_27_47) v(xsource_high_cell.a_282_47) v(xsource_high_cell.a_394_47)

@@ -10,6 +10,7 @@ vlow vdd18 0 {vdd18}
 
 * test mode on, vref from the tester through 1 kohm, fire low
 rsense_en vdd18 sense_en 1k
+rkeep_off vdd18 keep_off 1k
 vref_src vref_in 0 0.15
 rvref vref_in vref 1k
 rfire fire 0 10k
@@ -19,7 +20,7 @@ vstep step_src 0 pwl(0 0 1u 0 1.0005u {vdd18} 1.5u {vdd18} 1.5005u 0)
 rstep step_src step 1k
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 csource_high source_high 0 50f
 vclamp vssc 0 0
 csense_out sense_out 0 50f

@@ -6,12 +6,13 @@ leak: standby current from the 5.5 V rail
 .param vdd18_on=1
 vsupply vdd5 0 pwl(0 0 1u {vdd})
 vlow vdd18 0 pwl(0 0 1u {vdd18_on*vdd18})
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 csource_high source_high 0 50f
 vclamp vssc 0 0
 rfire fire 0 10k
 rstep step 0 10k
 rsense_en sense_en 0 10k
+rkeep_off keep_off 0 10k
 vref_src vref_in 0 0.15
 rvref vref_in vref 1k
 csense_out sense_out 0 50f

@@ -16,11 +16,12 @@ rlow low_src vdd18 1k
 cvdd18 vdd18 0 1n
 
 * block; the logic holds its outputs low
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 csource_high source_high 0 50f
 vclamp vssc 0 0
 rfire fire 0 10k
 rsense_en sense_en 0 10k
+rkeep_off keep_off 0 10k
 
 * step held low by the logic (case 0), high from the logic on vdd18 as in the test's up phase (1),
 * or left open by an unpowered logic (2)

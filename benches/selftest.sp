@@ -24,7 +24,7 @@ vstart start_src 0 pwl(0 0 4.012u 0 4.013u {vdd18} 4.112u {vdd18} 4.113u 0)
 rstart start_src start 50
 
 * block; vssc reaches vss through the source path's resistance and an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high sense_en petal_clamp
 rsource vssc vssc_pad {max(rsource, 1e-6)}
 vclamp vssc_pad 0 0
 csense_out sense_out 0 20f

@@ -263,11 +263,13 @@ foreach x [list $keeper_x [expr {$keeper_x + 2.63}]] {
 set x [expr {$keeper_x + 2.63}]
 rect m1 [expr {$x - 0.115}] [expr {$mpd_y + 11.7}] [expr {$x + 0.115}] [expr {$deg_y + 0.3}]
 
-# feed Mk's gate from sense_en through R_sense, with C_sense at the gate
+# feed Mk's gate from keep_off through R_off, with C_off at the gate, and R_pd beside them
 set sense_x 22.0
 set sense_y -23.0
 set filter_x 33.0
+set pull_x 11.5
 resistor_at hold_sense_res $sense_x $sense_y 14.69 4
+resistor_at hold_pull_res $pull_x $sense_y 14.16 8
 set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set cap w 15
 dict set cap l 15
@@ -278,29 +280,40 @@ set pin_end [expr {$sense_x + 3.23}]
 resistor_end $gate_end $sense_y
 resistor_end $pin_end $sense_y
 
-# run sense_gate on metal2 around R_sense's left side
+# run off_gate on metal2 around R_off's left side
 rect m2 21.0 -6.3 [expr {$pad + 0.215}] -5.9
 rect m2 21.0 -22.1 21.4 -5.9
 rect m2 21.0 -22.1 [expr {$gate_end + 0.16}] -21.7
 via1_at $gate_end -21.9
 
-# take sense_gate onto C_sense's top plate, clear of its capm
+# take off_gate onto C_off's top plate, clear of its capm
 rect m2 [expr {$pad + 0.215}] -6.3 31.0 -5.9
 via2_at 30.6 -6.1
 rect m3 30.3 -6.4 30.9 -5.8
 via3_at 30.6 -6.1
 rect m4 30.4 -8.5 34.5 -5.9
 
-# C_sense's bottom plate and R_sense's ring to the vss strip
+# C_off's bottom plate and R_off's ring to the vss strip
 rect m3 48.5 -7.7 49.5 -1.0
 via2_at 49.0 -1.25
 via1_at 49.0 -1.25
 rect m1 [expr {$sense_x + 3.855}] -7.3 [expr {$sense_x + 4.085}] -0.9
 
-# bring sense_en out at the bottom
+# bring keep_off out at the bottom
 set pin_low [expr {$sense_y - 1.5}]
 via1_at $pin_end -21.9
-rect m2 [expr {$pin_end - 0.2}] $pin_low [expr {$pin_end + 0.2}] -21.7
+rect m2 [expr {$pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pin_end + 0.2}] -21.7
+
+# R_pd: one end to its ring, the other under R_off to the pin
+set pull_vss_end [expr {$pull_x + 0.74}]
+set pull_pin_end [expr {$pull_x + 6.55}]
+resistor_end $pull_vss_end $sense_y
+resistor_end $pull_pin_end $sense_y
+rect m1 [expr {$pull_x - 0.115}] [expr {$sense_y + 0.595}] [expr {$pull_vss_end + 0.125}] [expr {$sense_y + 2.7}]
+via1_at $pull_pin_end -21.9
+rect m2 [expr {$pull_pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pull_pin_end + 0.2}] -21.7
+rect m2 [expr {$pull_pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pin_end + 0.2}] $pin_low
+rect m1 [expr {$pull_x - 0.115}] -7.8 [expr {$pull_x + 0.115}] -0.9
 
 # label the ports on metal drawn in this cell
 set labels [list \
@@ -308,7 +321,7 @@ set labels [list \
     kick 0.6 [expr {$kick_bottom + 1.0}] m2 \
     gate [expr {$gate_x + 2.0}] [expr {$bus_bottom + 0.45}] m3 \
     well [expr {$diode_x + 8.6}] 2.3 m2 \
-    sense_en $pin_end [expr {$pin_low + 0.3}] m2 \
+    keep_off $pin_end [expr {$pin_low + 0.3}] m2 \
     vss 0.6 [expr {$vss_bottom + 0.35}] m1]
 set index 1
 foreach {port x y layer} $labels {
@@ -317,6 +330,10 @@ foreach {port x y layer} $labels {
     port make $index
     incr index
 }
+
+# label keep for the benches' probes
+box ${keep_lane}um ${mpd_y}um ${keep_lane}um ${mpd_y}um
+label keep c m3
 
 gds write hold
 quit -noprompt

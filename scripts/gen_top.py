@@ -27,11 +27,11 @@ HEADER = """* petal-clamp top
 * the kit's metal resistors, one segment per {pitch:g} um slice pitch, with each segment's
 * estimated capacitance, so the straps and their loads are in the netlist.
 
-.subckt petal_clamp vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high
+.subckt petal_clamp vdd5 vss vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off
 
 * detector, hold, injector and comparators
 xdet vdd5 rc kick step vss detector
-xhold vdd5 kick gate well sense_en vss hold
+xhold vdd5 kick gate well keep_off vss hold
 xinj fire rc vdd5 vdd18 vss injector
 xsense gate vref sense_en sense_out rail_low vdd5 vdd18 vss gate_sense
 

@@ -1,6 +1,6 @@
 * petal-clamp peak hold, bleed and gate keeper
 
-.subckt hold vdd5 kick gate well sense_en vss
+.subckt hold vdd5 kick gate well keep_off vss
 
 * peak-hold diode, channel sized to carry the charge so the source junction stays shallow
 * The well is a port because its parasitic PNP to the substrate sits in the level above.
@@ -26,13 +26,17 @@ XRdeg keep_low vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 * at 1.2 V at ss and -40 C. The gate is never above 0.25 V on a ramp, so Mr stays off there.
 XMr keep gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* test mode pulls keep low so the bleed alone sets the hold
-XMk keep sense_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keep_off pulls keep low so the bleed alone sets the hold
+XMk keep off_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feed Mk's gate through a resistor
 * About 50 kohm into 0.47 pF. keep's fall in a zap couples through Mk's overlap onto its gate, and the
-* MIM takes that charge instead of the logic's output cell on the sense_en pin.
-XRsense sense_en sense_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
-XCsense sense_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* MIM takes that charge instead of the logic's output cell on the keep_off pin.
+XRoff keep_off off_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
+XCoff off_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* hold keep_off low
+* About 100 kohm, so the logic's 1.8 V cell overrides it easily and an undriven pin leaves the keeper on.
+XRpd keep_off vss vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 .ends hold

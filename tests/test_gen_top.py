@@ -67,6 +67,13 @@ def test_step_reaches_the_detector():
     text = gen_top.build(4, 25, numbers, "slice_numbers.tcl")
     ports = re.search(r"^\.subckt petal_clamp (.*)$", text, re.MULTILINE).group(1).split()
     assert ports == ["vdd5", "vss", "vssc", "vdd18", "fire", "step", "sense_en", "vref", "sense_out", "rail_low",
-                     "source_high"]
+                     "source_high", "keep_off"]
     assert re.search(r"^xdet vdd5 rc kick step vss detector$", text, re.MULTILINE)
     assert re.search(r"^xsource vssc vss vref sense_en source_high vdd18 source_sense$", text, re.MULTILINE)
+
+
+def test_keep_off_reaches_the_keeper():
+    numbers = gen_top.read_slice(os.path.join(CASES, "slice_numbers.tcl"))
+    text = gen_top.build(4, 25, numbers, "slice_numbers.tcl")
+    assert re.search(r"^xhold vdd5 kick gate well keep_off vss hold$", text, re.MULTILINE)
+    assert not re.search(r"^xhold .*sense_en", text, re.MULTILINE)

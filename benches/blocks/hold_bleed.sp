@@ -2,10 +2,10 @@ hold bleed time constant
 
 .include spice/hold.spice
 
-* rail up and test mode on, so that Mk holds the keeper off
+* rail up and the keeper switched off by Mk
 vrail vdd5 0 {vdd}
-vsense sense_src 0 {vdd18}
-rsense sense_src sense_en 1k
+vkeep_off keep_off_src 0 {vdd18}
+rkeep_off keep_off_src keep_off 1k
 
 * trigger stand-in, kick driven to 6 V for 100 ns through 10 ohm
 vkick kick_src 0 pwl(0 0 100n 0 101n 6 200n 6 201n 0)
@@ -14,7 +14,7 @@ rkick kick_src kick 10
 * clamp gate stand-in, 6 mm at the on-state 1.74 fF/um
 cgate gate 0 10.4p
 
-xdut vdd5 kick gate well sense_en 0 hold
+xdut vdd5 kick gate well keep_off 0 hold
 
 .control
 set num_threads=1

@@ -13,10 +13,10 @@ rrail rail_src vdd5 1
 * the 58 um2 of Mh's drawn source, its four inner strips on kick.
 xdet vdd5 rc kick step 0 detector
 rstep step 0 10k
-xhold vdd5 kick gate well sense_en 0 hold
+xhold vdd5 kick gate well keep_off 0 hold
 xpnp collector well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 vsubstrate collector 0 0
-rsense_en sense_en 0 10k
+rkeep_off keep_off 0 10k
 
 * clamp gate stand-in, 6 mm at the off-state 1.03 fF/um, through an ammeter
 vgate gate gate_load 0

@@ -4,12 +4,12 @@ model: peak-hold diode, its parasitic PNP, bleed and keeper
 .include cells.spice
 
 * hold with kick, gate and rail forced; the PNP as the top places it
-xhold rail kick gate well sense_en 0 hold
+xhold rail kick gate well keep_off 0 hold
 xpnp 0 well kick sky130_fd_pr__pnp_05v5_W3p40L3p40 m=5
 vrail rail 0 dc 0
 vkick kick 0 dc 0
 vgate gate 0 dc 0
-vsense sense_en 0 dc 0
+vkeep_off keep_off 0 dc 0
 
 .control
 set num_threads=1
@@ -30,15 +30,15 @@ let ig = i(vgate)
 wrdata hold_keeper.txt ig v(xhold.keep)
 destroy all
 
-* same with the keeper switched off by sense_en
-alter vsense dc = 5.5
+* same with the keeper switched off
+alter vkeep_off dc = 5.5
 dc vgate 0 3 0.02
 let ig = i(vgate)
 wrdata hold_bleed.txt ig
 destroy all
 
 * time the keeper's turn-on after a rail step, with the gate at 0.1 V
-alter vsense dc = 0
+alter vkeep_off dc = 0
 alter vgate dc = 0.1
 alter @vrail[pulse] = [ 0 5.5 10n 1n 1n 1 2 ]
 tran 0.1n 400n
