@@ -176,3 +176,8 @@ The kick bench's first cut took Mt's threshold from a DC run whose vector was lo
 ------------------------------------------------
 
 With gate_sense's switches thick, the block's own 1.8 V devices stay at or under 1.75 V at every corner, but the benches now drive and load the 1.8 V pins with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1), which carries vdd18 itself, 1.98 V at ff_hot. With sense_en's gates driven straight from the pin, the zap moved sense_en by 0.31 mV and the cell-counted figure read 1.9802 V (rail_sag, schematic). Behind the RC filters the pin moved by 0.1 mV on the schematic, but the extracted coupling onto sense_out still gives 1.98016 V in rail_sag, and in the powered 4 kV zap sense_en dips 0.28 mV below vss and the driving cell reads 1.9803 V. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so these two rows stay unmet at ff_hot, listed with the three attempts of "1.8 V stress at ff_hot, where vdd18 is 1.98 V" and this fourth.
+
+Low reference trip read on a fast sweep
+---------------------------------------
+
+The first cut of the reference_levels bench swept the gate from 0.7 to 0 V in 3.5 us (0.2 V/us) with vref at 0.05 V and read the gate at sense_out's fall. It gave 0.165 V at tt against the row's 0.19 to 0.21 V, 35 mV low (``signoff sim signoff/petal_clamp.toml reference_levels --corner tt``, extracted). The comparator's 173 ns delay accounts for all of it, so the threshold itself was not at fault. The bench now sweeps the gate between 0.3 and 0.1 V at 10 mV/us, a quarter of the held gate's slope at 0.2 V, in both directions, and both trips are judged. They lie between 0.192 and 0.209 V over the four corners, and the step delay is printed on its own.
