@@ -108,6 +108,9 @@ write selftest.raw
 
 * time the comparator's high time after the kick, the step's fall, on the transistors
 let half = v(vdd18)[length(time)-1]/2
+* a part that stops before the kick is timed from 1 us before the end, so its hold is 0.1 us
+let end_at = time[length(time)-1]
+let kick_at = end_at - 1u
 meas tran kick_at when v(step)=$&half fall=1
 
 * preset the edges that a failing part never makes, so that its hold is 0.1 us and fails its row
@@ -153,16 +156,17 @@ let source_check_ns = (source_check_rise - check_at)*1e9
 
 * the comparator's high time under the low reference, after the fire phase and after the keeper phase
 * A phase that never reaches its tail leaves its window at zero length.
-let end_at = time[length(time)-1]
-let keeper_at = end_at
+let keeper_at = end_at - 100n
 let done_at = end_at
 meas tran keeper_at when v(keep_off)=$&half fall=1
 meas tran done_at when v(done)=$&half rise=1
 let tail_off_from = fire_sense_fall
 let tail_on_from = keeper_at
 meas tran tail_on_from when v(sense_out)=$&half fall=1 from=$&keeper_at
-let tail_off_to = max(keeper_at, tail_off_from)
-let tail_on_to = max(done_at, tail_on_from)
+let tail_off_to = min(max(keeper_at, tail_off_from + 10n), end_at)
+let tail_on_to = min(max(done_at, tail_on_from + 10n), end_at)
+let tail_off_vs = 0
+let tail_on_vs = 0
 meas tran tail_off_vs integ v(sense_out) from=$&tail_off_from to=$&tail_off_to
 meas tran tail_on_vs integ v(sense_out) from=$&tail_on_from to=$&tail_on_to
 let tail_off_us = tail_off_vs/$&half/2*1e6
