@@ -9,7 +9,7 @@ The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs
 ```
  vdd5 ──┬────────────┬──────────────┬──────────────────────┬──────────────────────────────┐
       R_det      Mt trigger      R_keep                 clamp array       │               │
-        │ rc ───── gate           │ keep ── Mk ◄ sense_en (4 x 25 slices) │            divider 1:15
+        │ rc ───── gate           │ keep ── Mk ◄ keep_off (4 x 25 slices) │            divider 1:15
         │          drain kick     │   ▲                  gate ◄───┐       │               ├─ tap ─► rail-sag ─► rail_low
       C_det          │           Mpd  Mr ◄ gate                   │  source ── vssc       │         detector ◄ vref
         │          Mh diode ──────┴──── gate ─────────────────────┤                    foot ◄ sense_en
@@ -18,66 +18,7 @@ The clamp is a two-stage RC-triggered circuit with a peak-hold gate, so it needs
  vss ───┴─────────────────────────────────────────────────────────┘      └─► comparator ─► sense_out
 ```
 
-In test mode the tester logic raises sense_en, which switches the keeper off and enables the comparators. It then raises step for 10 clocks and drops it. step turns on a pull-up that lifts C_det's far plate (plate) from vss to 2.0 to 2.35 V, and when step falls the plate returns to vss through its passive return of about 71 ohm, so C_det itself kicks rc 1.2 to 1.7 V below the rail and the trigger opens as in a zap (kick bench at the four corners of the sign-off run). The stimulus passes through C_det, so a part whose C_det is open fails. The clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. Once that hold is over, the logic fires the injector, which pulls the RC node low itself, and times the hold a second time, so a dead injector or level shifter fails too. In a zap the plate's only path to vss is its return, which needs no supply, and the pull-up is held off from vdd5 and turned on only through a thick NMOS gated by step, so losing vdd18 in any phase leaves the plate at vss. The comparator on the 1.8 V supply compares a quarter of the gate with vref, and the logic counts its high time in 50 ns clocks. Beside it the rail-sag detector compares a fifteenth of vdd5 with the same vref and raises rail_low while the rail is below V_sag (about 2.2 V). A clamp that conducts pulls the tester's supply well below V_sag, so rail_low proves that the clamp carries current and not only that its gate holds charge. With sense_en low the detector's divider foot is open, so it draws no current from vdd5. A third comparator, the source check, compares vssc at the block's pin with vss while the fired clamp carries the tester's current and raises source_high when the difference exceeds vref (trip about 0.157 V), and the clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run of commit 0eafab3), puts the trip at a source path of about 0.4 to 0.6 ohm (the trip over that peak; no sweep of the resistance was run). rail_low proves that the clamp conducts, and source_high that its source path to the VSS pad is sound. A bond shared by vss and vssc moves both and is seen only through the sag.
-
-Every 1.8 V pin that gates a device on a 5 V node (fire, step, sense_en) reaches that gate through a res_high_po with a MIM to vss at the gate, so that a zap moves the pin by no more than a few millivolts, and every device of the comparators that could hold the whole of vdd18 between two terminals is a g5v0d10v5 device or sits under a thick cascode.
-
-## Ports
-
-| Port | Direction | Domain | Use |
-|---|---|---|---|
-| vdd5 | supply | 2.7 to 5.5 V | protected rail and clamp drain |
-| vss | ground | | substrate, every body, the small blocks |
-| vssc | ground | | clamp sources only, joined to vss at the VSS pad outside the block |
-| vdd18 | supply | 1.8 V | level-shifter input stage and comparator |
-| fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
-| step | input | 1.8 V | test kick: high lifts C_det's far plate, the fall kicks rc; pulled low inside the block |
-| sense_en | input | 1.8 V | test mode: enables the comparators and switches the keeper off |
-| vref | input | analog | comparator reference from the tester, 0.15 V nominal |
-| sense_out | output | 1.8 V | comparator output to the tester logic |
-| rail_low | output | 1.8 V | rail-sag flag to the tester logic: high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
-| source_high | output | 1.8 V | source check to the tester logic: high while sense_en is high and vssc is more than vref above vss, low whenever sense_en is low |
-
-The tester logic, rtl/selftest_ctrl.sv, runs at 20 MHz in the 1.8 V domain. It raises sense_en at start and, 40 clocks later, runs two phases. The kick phase raises step for 10 clocks and drops it, and the fire phase, after the kick's hold and a 40-clock guard, raises fire for 2 clocks. In each phase the logic counts the comparator's high time, and count returns the kick phase's. sense_out, rail_low and source_high reach it through two-flip-flop synchronisers. pass is 1 only if sense_out, rail_low and source_high are all low at the end of the settle, and in each phase sense_out rises within 16 clocks of the stimulus, rail_low is high on at least one clock in those 16 clocks, source_high is never high while rail_low is, sense_out falls before the count saturates at 255, the count is 20 to 200 clocks, and sense_out does not rise again within 40 clocks of its fall.
-
-## Set-up and use
-
-You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD, the OpenROAD flow scripts (ORFS) under $FLOW_HOME, and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
-
-From a clean clone:
-
-```
-make sim      # the whole clamp at typical with a 2 kV zap
-make test     # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
-```
-
-| Target | Runs |
-|---|---|
-| make sim | hbm2kv at tt |
-| make hbm KV=3 CORNER=ss TEMP=27 | hbm2kv at that kV, at the corner of that process nearest TEMP, run at TEMP |
-| make ramp VDD=2.7 TRISE=500ns | the ramp bench at tt and that supply, with a ramp of TRISE and one ten times longer |
-| make selftest CORNER=ff TEMP=27 | the tester sequence on transistors at the corner of that process nearest TEMP, run at TEMP |
-| make crossings | each block's short bench at the crossings of the ranges, outside sign-off |
-| make layout | each cell's Magic script, which writes build/layout/CELL.gds |
-| make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
-| make flow | the tester logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners |
-| make model-check | the model bench at every corner: block simulations, the model's parameters, its 2 kV and 4 kV zaps and the transistors' 2 kV zap |
-| make test | what .ci/run runs |
-
-Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
-
-The values of make hbm, ramp and selftest are checked by scripts/pick_corner.py before any simulation starts. A value outside the table below stops the target with a one-line message and a non-zero exit.
-
-| Variable | Default | Takes |
-|---|---|---|
-| KV | 2 | above 0 and up to 8 kV |
-| CORNER | tt | a process (tt, ss, ff) or a corner name (ss_hot) |
-| TEMP | the corner's own | -40 to 125 C |
-| VDD | 5.5 | 2.7 to 5.5 V |
-| TRISE | 1us | 10 ns to 1 ms, written as 500ns, 1us, 0.5u or 10us |
-| SIGNOFF_SIM_ARGS | none | more options for `signoff sim` (-j 2, --out DIR) |
-
-Without TEMP, a process with one corner runs at that corner, and ss, which has two, needs TEMP. With TEMP, the corner of that process nearest in temperature is taken, the hotter one on a tie, and run at TEMP. So ss at 27 C runs ss_cold's models and supplies at 27 C. make hbm sets the kv parameter of hbm2kv, and hbm4kv is left to its own row. The ramp bench scales its vdd18 edge, its 2 us of settling and its 2 ns time step with TRISE, so a run takes about as long at any TRISE. At the default 1 us the run is the one that false_trigger judges. make selftest also runs the 10 mismatch samples of the test rows at the chosen corner, which `SIGNOFF_SIM_ARGS="--samples 0"` leaves out.
+In test mode the tester logic, rtl/selftest_ctrl.sv, first shows that the source check can trip, then kicks the trigger open through C_det, fires the injector with the keeper off and fires it again with the keeper on. Each time a comparator on the 1.8 V supply times the held gate, a rail-sag detector shows that the clamp carries current and the source check shows that the clamp's source path to the VSS pad is sound. The datasheet's Self-test procedure gives the sequence, the pass rule and how to read a failed test.
 
 ## Results
 
@@ -139,6 +80,69 @@ The kick bench at each corner of the same run gives the kick, rc's largest drop 
 In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. In the powered zap the logic's port cells hold sense_en within 0.32 mV and step within 0.90 mV of vss. With vdd18 unpowered the cells do not drive, and the pins move by up to 5.6 mV (sense_en) and 23 mV (step), with no 1.8 V supply across any device. The source check trips at 0.157 V, and the clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run of commit 0eafab3), puts the trip at a source path of about 0.4 to 0.6 ohm (the trip over that peak; no sweep of the resistance was run). hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
+
+## Ports
+
+| Port | Direction | Domain | Use |
+|---|---|---|---|
+| vdd5 | supply | 2.7 to 5.5 V | protected rail and clamp drain |
+| vss | ground | | substrate, every body, the small blocks |
+| vssc | ground | | clamp sources only, joined to vss at the VSS pad outside the block |
+| vdd18 | supply | 1.8 V | level-shifter input stage and comparator |
+| fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
+| step | input | 1.8 V | test kick: high lifts C_det's far plate, the fall kicks rc; pulled low inside the block |
+| sense_en | input | 1.8 V | test mode: enables the comparators |
+| vref | input | analog | comparator reference from the tester, 0.15 V nominal, set to 0.05 V and -0.1 V in two steps of the self-test as the logic's vref_sel asks |
+| sense_out | output | 1.8 V | comparator output to the tester logic |
+| rail_low | output | 1.8 V | rail-sag flag to the tester logic: high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
+| source_high | output | 1.8 V | source check to the tester logic: high while sense_en is high and vssc is more than vref above vss, low whenever sense_en is low |
+| keep_off | input | 1.8 V | high switches the gate keeper off for the self-test's holds; pulled low inside the block, so the keeper is on whenever the pin is low or undriven |
+
+The tester logic adds clk, rst_n and start as inputs, and vref_sel[1:0] (the reference that the tester must apply), done, pass, failed_phase[2:0] and count[7:0] as outputs. The datasheet lists them.
+
+## Set-up and use
+
+You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD, the OpenROAD flow scripts (ORFS) under $FLOW_HOME, and the installed sign-off command `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints.
+
+From a clean clone, first install the system packages (make, patch, git, python3) and the Python packages of requirements.txt, which the scripts, benches and tests import. The step needs root or sudo, and .ci/run runs the same step.
+
+```
+bash scripts/setup.sh   # or make setup, once make is installed
+make sim                # the whole clamp at typical with a 2 kV zap
+make test               # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
+```
+
+`make test` takes «RUN_TIME» on 8 cores (the clean-clone run named under Results). The table under Results gives each bench's time.
+
+| Target | Runs |
+|---|---|
+| make sim | hbm2kv at tt |
+| make hbm KV=3 CORNER=ss TEMP=27 | hbm2kv at that kV, at the corner of that process nearest TEMP, run at TEMP |
+| make ramp VDD=2.7 TRISE=500ns | the ramp bench at tt and that supply, with a ramp of TRISE and one ten times longer |
+| make selftest CORNER=ff TEMP=27 | the tester sequence on transistors at the corner of that process nearest TEMP, run at TEMP |
+| make rsource-sweep | the tester sequence at tt and ss_hot with 0 to 2.0 ohm between the vssc pin and the VSS pad, written to doc/rsource_sweep.md |
+| make crossings | each block's short bench at the crossings of the ranges, outside sign-off |
+| make layout | each cell's Magic script, which writes build/layout/CELL.gds |
+| make extract | the scripts, then `signoff extract` on each drawn cell's own configuration |
+| make flow | the tester logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners |
+| make model-check | the model bench at every corner: block simulations, the model's parameters, its 2 kV and 4 kV zaps and the transistors' 2 kV zap |
+| make setup | scripts/setup.sh |
+| make test | what .ci/run runs after the set-up |
+
+Every target runs the same decks and netlists as sign-off, through `signoff sim` on signoff/petal_clamp.toml. Runs land in build/signoff/.
+
+The values of make hbm, ramp and selftest are checked by scripts/pick_corner.py before any simulation starts. A value outside the table below stops the target with a one-line message and a non-zero exit.
+
+| Variable | Default | Takes |
+|---|---|---|
+| KV | 2 | above 0 and up to 8 kV |
+| CORNER | tt | a process (tt, ss, ff) or a corner name (ss_hot) |
+| TEMP | the corner's own | -40 to 125 C |
+| VDD | 5.5 | 2.7 to 5.5 V |
+| TRISE | 1us | 10 ns to 1 ms, written as 500ns, 1us, 0.5u or 10us |
+| SIGNOFF_SIM_ARGS | none | more options for `signoff sim` (-j 2, --out DIR) |
+
+Without TEMP, a process with one corner runs at that corner, and ss, which has two, needs TEMP. With TEMP, the corner of that process nearest in temperature is taken, the hotter one on a tie, and run at TEMP. So ss at 27 C runs ss_cold's models and supplies at 27 C. make hbm sets the kv parameter of hbm2kv, and hbm4kv is left to its own row. The ramp bench scales its vdd18 edge, its 2 us of settling and its 2 ns time step with TRISE, so a run takes about as long at any TRISE. At the default 1 us the run is the one that false_trigger judges. make selftest also runs the 10 mismatch samples of the test rows at the chosen corner, which `SIGNOFF_SIM_ARGS="--samples 0"` leaves out.
 
 ## Model
 

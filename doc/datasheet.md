@@ -23,7 +23,7 @@ The tester logic, selftest_ctrl, is synthesised on sky130_fd_sc_hd and clocked a
 ```
  vdd5 ──┬────────────┬──────────────┬──────────────────────┬──────────────────────────────┐
       R_det      Mt trigger      R_keep                 clamp array       │               │
-        │ rc ───── gate           │ keep ── Mk ◄ sense_en (4 x 25 slices) │            divider 1:15
+        │ rc ───── gate           │ keep ── Mk ◄ keep_off (4 x 25 slices) │            divider 1:15
         │          drain kick     │   ▲                  gate ◄───┐       │               ├─ tap ─► rail-sag ─► rail_low
       C_det          │           Mpd  Mr ◄ gate                   │  source ── vssc       │         detector ◄ vref
         │          Mh diode ──────┴──── gate ─────────────────────┤                    foot ◄ sense_en
@@ -37,11 +37,14 @@ The block and the tester logic are connected as below in test mode.
 ```
  tester 3.3 V ── 10 ohm ──┬── vdd5          petal_clamp          selftest_ctrl
                     1 nF ─┘                                      (vdd18 domain)
- tester 0.15 V ── 1 kohm ──── vref          sense_en  ◄───────── sense_en
+ tester vref ──── 1 kohm ──── vref          sense_en  ◄───────── sense_en
+      ▲                                     keep_off  ◄───────── keep_off
+      └───────────────────────────────────────────────────────── vref_sel[1:0]
+                                            step      ◄───────── step
                                             fire      ◄───────── fire             ◄── clk (20 MHz)
  1.8 V supply ─────────────── vdd18         sense_out ─────────► sense_out        ◄── rst_n, start
  VSS pad ──┬───────────────── vss           rail_low  ─────────► rail_low         ──► done, pass
-           └── strap ──────── vssc                                                ──► count[7:0]
+           └── strap ──────── vssc          source_high ───────► source_high      ──► failed_phase[2:0], count[7:0]
 ```
 
 ## Ports
@@ -54,11 +57,12 @@ The block and the tester logic are connected as below in test mode.
 | vdd18 | supply | 1.8 V | level shifter's input stage, comparator and rail-sag detector |
 | fire | input | 1.8 V | fire request from the tester logic, pulled low inside the block |
 | step | input | 1.8 V | test kick from the tester logic: high lifts C_det's far plate, the fall kicks rc below the rail; pulled low inside the block |
-| sense_en | input | 1.8 V | selects test mode, which enables the comparator, the rail-sag detector and the source check and switches the keeper off |
-| vref | input | analog | reference from the tester, 0.15 V nominal |
+| sense_en | input | 1.8 V | selects test mode, which enables the comparator, the rail-sag detector and the source check |
+| vref | input | analog | reference from the tester, 0.15 V nominal, 0.05 V and -0.1 V in two steps of the self-test |
 | sense_out | output | 1.8 V | high while sense_en is high and the clamp gate is above four times vref, low whenever sense_en is low |
 | rail_low | output | 1.8 V | high while sense_en is high and vdd5 is below V_sag, low whenever sense_en is low |
 | source_high | output | 1.8 V | high while sense_en is high and vssc at the pin is more than vref above vss, low whenever sense_en is low |
+| keep_off | input | 1.8 V | high switches the gate keeper off, for the self-test's holds; pulled low inside the block, so the keeper is on whenever the pin is low or undriven |
 
 The tester logic has these ports.
 
@@ -71,10 +75,13 @@ The tester logic has these ports.
 | rail_low | input | from the rail-sag detector, through a two-flip-flop synchroniser |
 | source_high | input | from the source check, through a two-flip-flop synchroniser |
 | sense_en | output | to the block, high from the start of a test until done |
+| keep_off | output | to the block, high from the start of a test until the keeper phase |
 | step | output | to the block, high for ten clocks in the kick phase |
-| fire | output | to the block, high for two clocks in the fire phase |
+| fire | output | to the block, high for two clocks in the fire phase and two in the keeper phase |
+| vref_sel[1:0] | output | to the tester, the vref level that the next clocks need (0 for 0.15 V, 1 for 0.05 V, 2 for -0.1 V) |
 | done | output | the result is valid |
 | pass | output | 1 if the test passed, valid while done is high |
+| failed_phase[2:0] | output | the phase in which the test failed, 0 if it passed, valid while done is high (see On a fail) |
 | count[7:0] | output | the kick phase's comparator high time in clocks, saturating at 255 |
 
 ### Pins and supplies
@@ -85,7 +92,7 @@ No top cell of the whole clamp is drawn. You receive six drawn cells and the top
 |---|---|
 | clamp_slice | vdd5 on metal5, vssc on metal4, gate on metal3, vss on metal1 of the ring |
 | detector | vdd5, rc, kick and step on metal2, vss on metal1 (plate, C_det's far plate, is labelled on metal3 for probing) |
-| hold | vdd5, kick, well and sense_en on metal2, gate on metal3, vss on metal1 |
+| hold | vdd5, kick, well and keep_off on metal2, gate on metal3, vss on metal1 |
 | injector | fire, rc, vdd5, vdd18 and vss on metal1 |
 | gate_sense | every port on metal3 |
 | source_sense | every port on metal3 |
@@ -94,7 +101,7 @@ The array is assembled from slices at a 2.94 um pitch, four rows of 25, with the
 
 vdd18 may be off, on, rising after vdd5 or falling while vdd5 is up, also while step is high. The ramp bench covers each of these orders. Mf keeps the injector off in all of them, because it conducts only while fire is driven high, and the far plate's pull-up is on only while step is driven high, so losing vdd18 leaves the plate at vss.
 
-Every 1.8 V input that gates a device on a 5 V node (fire, step and sense_en) reaches that gate through a res_high_po with a MIM to vss, so that a zap moves the pin by no more than a few millivolts behind the logic's port cell. At ff_hot vdd18 is 1.98 V, the 1.8 V devices' limit, and the logic's port cells carry vdd18 itself, so any coupling onto a pin takes them a fraction of a millivolt past it (see Open items).
+Every 1.8 V input that gates a device on a 5 V node (fire, step, sense_en and keep_off) reaches that gate through a res_high_po with a MIM to vss, so that a zap moves the pin by no more than a few millivolts behind the logic's port cell. At ff_hot vdd18 is 1.98 V, the 1.8 V devices' limit, and the logic's port cells carry vdd18 itself, so any coupling onto a pin takes them a fraction of a millivolt past it (see Open items).
 
 ## Operating conditions
 
@@ -106,9 +113,9 @@ Every 1.8 V input that gates a device on a 5 V node (fire, step and sense_en) re
 | vdd18 | 1.8 V | the corners run 1.62 V (ss) and 1.98 V (ff) |
 | Domain decoupling on vdd5 | 1 nF | as in the powered zap and self-test benches |
 | Tester supply in test mode | 3.3 V through 10 ohm onto vdd5 | the rail-sag check depends on the 10 ohm |
-| vref in test mode | 0.15 V through 1 kohm | as the test-mode benches drive it |
+| vref in test mode | 0.15 V through 1 kohm, and 0.05 V and -0.1 V as vref_sel asks | as the test-mode benches drive it |
 | clk | 20 MHz (50 ns) | |
-| fire, step, sense_en | 1.8 V logic from selftest_ctrl | hold all three low outside test mode |
+| fire, step, sense_en, keep_off | 1.8 V logic from selftest_ctrl | hold all four low outside test mode |
 | Zap | positive HBM on vdd5 to vss, 2 kV (4 kV stretch) | the benches use the fourth-order network of Verhaege et al. (100 pF, 1.5 kohm, 7.5 uH, 1 pF stray) with 10 pF of board at the pin |
 
 ## Electrical characteristics
@@ -241,7 +248,7 @@ Each cell is drawn by one Magic script in layout/ from the kit's device generato
 
 ## Self-test procedure
 
-The self-test fires the clamp from the tester twice and checks, on silicon, that the trigger opens through C_det, that the gate charges and holds for a time inside the window, that the comparator falls again, that the rail sags, which only a clamp that carries current can cause, and that the clamp's source path to the VSS pad carries that current without lifting vssc. The first stimulus, the kick, passes through C_det exactly as a zap does, so a part whose C_det is open fails. The second fires the injector, so a dead injector or level shifter fails too.
+The self-test first shows that the source check can trip, then fires the clamp from the tester three times. It checks, on silicon, that the trigger opens through C_det, that the gate charges and holds for a time inside the window, that the comparator falls again, that the rail sags, which only a clamp that carries current can cause, that the clamp's source path to the VSS pad carries that current without lifting vssc, and that the keeper drains the gate once the gate has fallen below Mr's release. The first stimulus, the kick, passes through C_det exactly as a zap does, so a part whose C_det is open fails. The second fires the injector with the keeper off, so a dead injector or level shifter fails too. The third fires it again with the keeper on, so a part whose keeper is open fails.
 
 ### Set-up
 
@@ -249,55 +256,73 @@ Apply the supplies and inputs in this order, as the selftest bench does:
 
 1. Connect the tester's 3.3 V supply to vdd5 through 10 ohm. The domain's 1 nF is the only other load that the bench places on vdd5, so keep the domain's own circuits idle.
 2. Power vdd18 at 1.8 V.
-3. Apply vref at 0.15 V through 1 kohm.
+3. Drive vref through 1 kohm at the level that vref_sel asks for (table below), starting at 0.15 V. vref must settle within 100 ns of a change of vref_sel. The bench settles it through 1 kohm onto 50 pF, a time constant of 50 ns.
 4. Start the 20 MHz clock on clk.
 5. Release rst_n.
 6. Raise start. Change start and rst_n from the clk domain, away from the rising edge. The logic is timed for both arriving at most 10 ns after a rising edge of clk.
 
+| vref_sel | vref | Used for |
+|---|---|---|
+| 0 | 0.15 V | the settle, the holds and the guards (the gate's trip at 0.6 V) |
+| 1 | 0.05 V | the tail after the fire and keeper phases' holds (the gate's trip at 0.2 V, below Mr's release) |
+| 2 | -0.1 V | the source check's own trip, with the clamp off |
+
+vref sets every threshold: the gate's trip at four times vref, V_sag at about fifteen times vref and the source check's trip at vref.
+
 ### Sequence
 
-The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done and pass and raises sense_en. sense_en switches the keeper off and enables the comparator, the rail-sag detector and the source check.
+The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done, pass and failed_phase and raises sense_en and keep_off. sense_en enables the comparator, the rail-sag detector and the source check, and keep_off switches the keeper off.
 
-The logic then waits 40 clocks (2 us) for the comparators to settle. The comparators hold sense_out, rail_low and source_high low until they have settled, 0.77 to 1.52 us after sense_en rises (gate_sense_enable, extracted, at the four corners, ``signoff sim`` while building), so a settle of at least 1.6 us is needed and the logic's 2 us covers it.
+The logic then waits 40 clocks (2 us) for the comparators to settle. The comparators hold sense_out, rail_low and source_high low until they have settled, «SETTLE_RANGE» after sense_en rises, so the logic's 2 us covers it.
+
+The source check phase follows. The logic sets vref_sel to 2, so vref goes below vss. The clamp is off and vssc sits at vss, so vssc is now more than vref above vss and source_high rises (sense_out rises too, because the gate is above four times vref). The logic waits up to 32 clocks for the synchronised source_high, then returns vref_sel to 0 and waits 40 clocks for all three flags to fall. source_high rises «CHECK_RANGE» after vref_sel changes («RUN»).
 
 The kick phase follows. The logic raises step for 10 clocks (500 ns), which lifts C_det's far plate to about three quarters of the rail, and drops it. The plate falls back to vss through its return within a few nanoseconds, C_det kicks rc below the rail, and the trigger charges the clamp gate. The logic counts every clock on which the synchronised sense_out is high and waits for it to fall. After the fall it waits 40 more clocks (the guard).
 
-The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold and the guard again. Then it raises done, lowers sense_en and sets pass. The whole test takes about 21 us at tt (selftest at tt in the sign-off run named under the characteristics: the kick's hold 5.97 us, the fire's 6.88 us).
+The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold. When sense_out falls it sets vref_sel to 1, so the comparator trips at 0.2 V on the gate and sense_out rises again while the gate bleeds from 0.6 V down to 0.2 V. The logic counts that tail until sense_out falls, or for 16 clocks if it never rises, then returns vref_sel to 0 and waits out the guard. With the keeper off the tail is the bleed's time constant times ln 3, «TAIL_OFF_RANGE» («RUN»).
+
+The keeper phase follows. The logic lowers keep_off, waits 20 clocks, checks that all three flags are low, and fires the injector again. The hold, the tail and the guard are timed as in the fire phase. With the keeper on, Mr lets keep rise as soon as the gate has fallen below an NMOS threshold (0.61 V at ff_hot to 0.95 V at ss_cold), and the keeper then drains the gate within tens of nanoseconds, so under the low reference the comparator does not rise again. The keeper phase's tail is «TAIL_ON_RANGE» («RUN»).
+
+Then the logic raises done, lowers sense_en and keep_off, and sets pass and failed_phase. The whole test takes about «TEST_TIME» at tt (selftest at tt, «RUN»).
 
 ### Pass rule
 
-pass is 1 only if every condition below holds. The windows are timed on the synchronised signals, which trail the pins by two clocks. Each phase is judged on its own, from the fall of step or the rise of fire.
+pass is 1 only if every condition below holds. The windows are timed on the synchronised signals, which trail the pins by two clocks. Each of the three firing phases is judged on its own, from the fall of step or the rise of fire.
 
 | Check | Condition |
 |---|---|
 | settle | sense_out, rail_low and source_high are all low on the 40th clock after sense_en rises |
+| source check | source_high is high on one of the 32 clocks with vref_sel at 2, and all three flags are low 40 clocks after vref_sel returns to 0 |
 | rise | sense_out is high on one of the 18 clock edges after the stimulus (16 clocks at the pin) |
 | sag | rail_low is high on one of the same 18 clock edges |
 | source | source_high is never high on a clock on which rail_low is high |
 | fall | sense_out falls before the phase's count reaches 255 |
 | hold | the phase's count is 20 to 200 clocks (1 to 10 us) |
-| guard | sense_out does not rise again within 40 clocks of its fall |
+| tail, keeper off | the fire phase's tail is at least 40 clocks (2 us) |
+| arm | all three flags are low at the end of the keeper phase's 20 clocks |
+| tail, keeper on | the keeper phase's tail is at most 16 clocks (0.8 us) and ends before the count reaches 255 |
+| guard | sense_out does not rise again within 40 clocks of its fall, or of the tail's end |
 
-A failed settle check or a missing rise ends the test at once with pass low. A count that reaches 255, or a second rise in the guard, also ends it with pass low, and a kick phase that fails any check ends the test without the fire phase.
+Any failed check ends the test at once with pass low, and failed_phase names the phase in which it failed.
 
-The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, ``signoff sim`` while building). The clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run), puts that at about 0.4 to 0.6 ohm between the vssc pin and the VSS pad (the trip over that peak; no sweep of the resistance was run), well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). A part with 1.65 ohm there fails the test (the planted fault source_path_resistive). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
+The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted). The resistance between the vssc pin and the VSS pad that the test fails was swept with `make rsource-sweep`, which runs the whole test on the transistors at tt and ss_hot (doc/rsource_sweep.md). The smallest resistance that fails is «RSOURCE_TT» at tt and «RSOURCE_SSHOT» at ss_hot, under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
 
 ### Reading count
 
-count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 5.97 us, a count of 120, and the fire phase's is 6.88 us (selftest at tt, extracted, in the sign-off run named under the characteristics). Over the four corners the kick's hold is 5.18 to 7.26 us. count agrees with the transistors' hold time within one clock. count and pass stay valid until the next start.
+count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is «HOLD_TT», a count of «COUNT_TT», and the fire phase's is «FIRE_HOLD_TT» («RUN»). Over the four corners the kick's hold is «HOLD_RANGE». count agrees with the transistors' hold time within one clock. count, pass and failed_phase stay valid until the next start.
 
 ### On a fail
 
-| done, pass, count | What it means |
-|---|---|
-| done stays low | the logic did not begin, so check clk, rst_n and start's rising edge |
-| 1, 0, 0 with done 40 clocks after the test began | sense_out, rail_low or source_high was high at the end of the settle, because the gate is still held from an earlier test or zap, a comparator is stuck high, or vdd5 is below V_sag |
-| 1, 0, 0 with done about 68 clocks after the test began | sense_out did not rise after the kick, because C_det, its far plate's driver, the trigger, the hold diode or the comparator does not work, or vref is wrong |
-| 1, 0, 1 to 19 | the kick's hold is too short, because the gate charged too little or bleeds too fast |
-| 1, 0, 201 to 255 | the kick's hold is too long, or the comparator did not fall |
-| 1, 0, 20 to 200 | the rail did not sag after the kick, source_high rose while the rail was down (a resistive source path), sense_out rose again after its fall, or the fire phase failed (no rise, no sag, a source fault or a hold outside the window after fire) |
+| failed_phase | Phase | What it means |
+|---|---|---|
+| 0 | none | the test passed, or pass is low because done has not risen yet |
+| 1 | settle | sense_out, rail_low or source_high was high at the end of the settle, because the gate is still held from an earlier test or zap, a comparator is stuck high, or vdd5 is below V_sag |
+| 2 | source check | source_high did not rise under the check reference, so the source check or its output is dead or vref is wrong, or a flag stayed high after vref returned |
+| 3 | kick | after the kick sense_out did not rise (C_det, its far plate's driver, the trigger, the hold diode or the comparator does not work), the rail did not sag, source_high rose while the rail was down (a resistive source path), the hold was outside 20 to 200 clocks, or sense_out rose again in the guard |
+| 4 | fire | the same checks failed after fire (a dead injector or level shifter), or the tail under the low reference was shorter than 40 clocks, because the keeper does not switch off or the bleed is too fast |
+| 5 | keeper | a flag was high at the end of the arm, the same checks failed after the second fire, or the tail was longer than 16 clocks, because the keeper does not drain the gate (an open keeper) |
 
-Before you reject a part, check the set-up: the 3.3 V supply and its 10 ohm, vdd18, vref and the clock. A stiffer supply or a missing resistor keeps the rail above V_sag, and every part then fails the sag check. vref sets all three thresholds, the gate's trip at four times vref, V_sag at about fifteen times vref and the source check's trip at vref, so an error in vref moves the count, the sag check and the source check together. Then wait at least 10 us, so that the gate has bled off, and raise start again. A new test can begin as soon as done is high. A part that fails again with a correct set-up has failed the self-test.
+Before you reject a part, check the set-up: the 3.3 V supply and its 10 ohm, vdd18, vref at each of its three levels and the clock. A stiffer supply or a missing resistor keeps the rail above V_sag, and every part then fails the sag check. An error in vref moves the count, the sag check and the source check together. Then wait at least 10 us, so that the gate has bled off, and raise start again. A new test can begin as soon as done is high. A part that fails again with a correct set-up has failed the self-test.
 
 ## Integration notes
 
@@ -318,7 +343,7 @@ The self-test shows that the trigger opens, that the hold diode and bleed hold t
 - A clamp with one of its four rows open still sags the rail and passes.
 - The 2 kV peak rail itself is not measured on silicon by the test.
 - The injector pulls rc low directly, so the test does not show that the RC discriminator responds to a fast edge.
-- The keeper is switched off by sense_en during the test, so its hold on a supply ramp is not tested.
+- The keeper phase shows that the keeper drains the gate once Mr has released it, so an open keeper fails, but it does not measure how low the keeper holds the gate on a fast supply ramp.
 - The source check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc is seen only through the sag.
 
 ## Model
