@@ -48,6 +48,12 @@ set trig_y 1.5
 set lift_x 53.0
 set return_y -28.0
 set small_x 66.0
+set diode_x 63.8
+set diode_y 54.5
+set pass_x 110.0
+set pass_y -8.0
+set bleed_x 80.0
+set bleed_y -22.0
 
 # place C_det's two MIMs with their top plates on metal4, and the return's two on the left
 set upper_y [expr {$cap_y + 31.2}]
@@ -76,6 +82,18 @@ place nfet_g5v0d10v5 detector_step [expr {$small_x + 17.0}] 38.0 w 10 l 0.5 viag
 place cap_mim_m3_1 detector_filter [expr {$small_x + 3.0}] 18.0 w 12 l 12
 place res_high_po_0p35 detector_feed [expr {$small_x + 23.0}] 18.0 l 14.69 nx 4 snake 1 viagl 100 viagr 100
 place res_high_po_0p35 detector_pull [expr {$small_x + 29.0}] 18.0 l 14.16 nx 8 snake 1 viagl 100 viagr 100
+
+# place the diode that refers lift to vdd5 above the lift bus, clear of Mu's well
+place pfet_g5v0d10v5 detector_diode $diode_x $diode_y w 3 l 0.5 nf 1 viagl 100 viagr 100
+
+# place the step's high-pass on the right: four MIMs and the bleed's thirty strips below them
+set pass_upper [expr {$pass_y + 31.2}]
+set pass_right [expr {$pass_x + 33.0}]
+foreach {name x y} [list detector_pass $pass_x $pass_y detector_pass_upper $pass_x $pass_upper \
+        detector_pass_right $pass_right $pass_y detector_pass_right_upper $pass_right $pass_upper] {
+    place cap_mim_m3_1 $name $x $y w 30 l 30
+}
+place res_high_po_0p35 detector_bleed $bleed_x $bleed_y l 30 nx 30 snake 1 viagl 100 viagr 100
 
 # source and drain columns, 0.79 um apart
 proc column {origin k} {
@@ -231,7 +249,6 @@ rect m2 [expr {$gate_x + 2.0}] 20.14 [expr {$gate_x + 2.32}] 35.76
 rect m2 [expr {$gate_x - 0.2}] 35.44 [expr {$gate_x + 2.32}] 35.76
 via1 [expr {$feed_x + 3.23}] 20.3
 via1 [expr {$pull_x + 0.74}] 20.3
-rect m2 [expr {$feed_x + 3.07}] 20.14 [expr {$pull_x + 0.9}] 20.46
 
 # vss rail under the small devices: rings, the filter's bottom plate and R_pd's far end
 set rail_bottom 16.3
@@ -246,13 +263,62 @@ rect m3 [expr {$hold_x + 1.6}] 16.15 [expr {$hold_x + 2.4}] 18.2
 via2 [expr {$hold_x + 2.0}] 16.55
 via1 [expr {$hold_x + 2.0}] 16.55
 
+# the diode: gate to drain over the fingers, both down to lift, source and ring up from vdd5
+set diode_gate [expr {$diode_x + 1.065}]
+rect m1 [expr {$diode_x + 0.835}] [expr {$diode_y + 4.215}] [expr {$diode_x + 1.575}] [expr {$diode_y + 4.445}]
+rect m1 [expr {$diode_x + 1.345}] [expr {$diode_y + 3.95}] [expr {$diode_x + 1.575}] [expr {$diode_y + 4.445}]
+rect m1 [expr {$diode_gate - 0.23}] [expr {$lift_bottom + 0.14}] [expr {$diode_gate + 0.23}] [expr {$diode_y + 0.805}]
+via1 $diode_gate 53.2
+via2 $diode_gate 53.2
+rect m1 [expr {$diode_x - 0.115}] 56.5 [expr {$diode_x + 0.785}] 57.5
+rect m1 [expr {$diode_x - 0.115}] 50.8 [expr {$diode_x + 0.115}] [expr {$diode_y + 0.5}]
+via1 $diode_x 51.0
+
+# join the high-pass MIMs' bottom plates on metal3 and their top plates on metal4, above the caps
+foreach x [list $pass_x $pass_right] {
+    rect m3 $x [expr {$pass_y + 30.3}] [expr {$x + 31.86}] [expr {$pass_upper + 0.1}]
+    rect m4 [expr {$x + 10.0}] [expr {$pass_y + 29.9}] [expr {$x + 20.0}] [expr {$pass_upper + 0.5}]
+    rect m4 [expr {$x + 10.0}] [expr {$pass_upper + 29.9}] [expr {$x + 20.0}] [expr {$pass_upper + 32.0}]
+}
+rect m3 [expr {$pass_x + 31.76}] $pass_y [expr {$pass_right + 0.1}] [expr {$pass_upper + 30.4}]
+rect m4 [expr {$pass_x + 10.0}] [expr {$pass_upper + 31.4}] [expr {$pass_right + 20.0}] [expr {$pass_upper + 32.0}]
+
+# step: R_pd's upper end down and across to the bottom plates on metal3
+set step_end [expr {$pull_x + 0.74}]
+via2 $step_end 20.3
+rect m3 [expr {$step_end - 0.2}] 14.0 [expr {$step_end + 0.2}] 20.5
+rect m3 [expr {$step_end - 0.2}] 14.0 [expr {$pass_x + 0.5}] 14.6
+
+# high_pass: R_s's far end and the bleed's upper end to the top plates on metal4
+set pass_end [expr {$feed_x + 3.23}]
+via2 $pass_end 20.3
+via3 $pass_end 20.3
+rect m3 [expr {$pass_end - 0.3}] 20.0 [expr {$pass_end + 0.3}] 20.6
+rect m4 [expr {$pass_end - 0.2}] 20.1 [expr {$pass_x + 5.0}] 20.5
+set bleed_top [expr {$bleed_x + 0.74 + 0.83 * 29}]
+set bleed_bottom [expr {$bleed_x + 0.74}]
+foreach x [list $bleed_top $bleed_bottom] {
+    resistor_end $x $bleed_y
+}
+via1 $bleed_top [expr {$bleed_y + 2.3}]
+via2 $bleed_top [expr {$bleed_y + 2.3}]
+via3 $bleed_top [expr {$bleed_y + 2.3}]
+rect m3 [expr {$bleed_top - 0.3}] [expr {$bleed_y + 2.0}] [expr {$bleed_top + 0.3}] [expr {$bleed_y + 2.6}]
+rect m4 [expr {$bleed_top - 0.2}] [expr {$bleed_y + 2.1}] [expr {$bleed_top + 0.2}] 20.5
+
+# the bleed's far end and its ring to vss, on the tie line below the devices
+rect m1 [expr {$bleed_x - 0.115}] [expr {$bleed_y - 0.9}] [expr {$bleed_bottom + 0.125}] [expr {$bleed_y - 0.5}]
+rect m1 [expr {$bleed_bottom - 0.125}] [expr {$bleed_y - 0.9}] [expr {$bleed_bottom + 0.125}] [expr {$bleed_y + 0.7}]
+rect m1 [expr {$bleed_x - 0.115}] [expr {$bleed_y - 0.9}] [expr {$bleed_x + 0.115}] $tie_top
+rect m1 [expr {$return_right - 0.115}] $tie_bottom [expr {$bleed_x + 0.115}] $tie_top
+
 # label the ports on metal drawn in this cell, and the plate for the benches' probes
 rect m1 [expr {$res_x - 0.115}] 15.0 [expr {$res_x + 0.115}] 16.0
 set labels [list \
     vdd5 [expr {$res_x + 4.0}] [expr {$vdd5_bottom + 1.0}] m2 \
     rc 20.0 [expr {$trig_y + 0.15}] m2 \
     kick [expr {$trig_x + 9.0}] [expr {$drain_bottom + 1.0}] m2 \
-    step [expr {$feed_x + 5.0}] 20.3 m2 \
+    step [expr {$pass_x - 3.0}] 14.3 m3 \
     vss $res_x 15.5 m1]
 set index 1
 foreach {port x y layer} $labels {
@@ -263,6 +329,8 @@ foreach {port x y layer} $labels {
 }
 box 23.0um -4.0um 23.0um -4.0um
 label plate c m3
+box 70.0um 53.2um 70.0um 53.2um
+label lift c m3
 
 gds write detector
 quit -noprompt

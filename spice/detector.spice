@@ -28,6 +28,12 @@ XCret vss plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * Same fingers and junctions as Mt. The plate takes the four inner strips, to keep its junction small.
 XMu plate lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9
 
+* refer the pull-up's gate to vdd5
+* Ms's current through this diode sets Mu's gate-source voltage, so Mu's current cannot follow a
+* zap's rise. One 3 um finger leaves about 3 V on a 3.3 V rail, which keeps the plate's lift, and
+* holds Mu near 4 V on a zap, where the plate no longer carries rc with the rail.
+XMref lift lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * hold the pull-up off from vdd5
 * About 11 kohm with Mu's 0.6 pF of gate, so the pull-up lets go within a few ns of step falling.
 * The MIM, three times Mu's gate-drain overlap, keeps lift on the rail through a zap's edge.
@@ -38,10 +44,18 @@ XCoff lift vdd5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * W = 10 sinks R_off's 0.3 mA with only 1.62 V on its gate at ss and -40 C.
 XMs lift step_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* let go of a held step
+* Four MIMs of 1.8 pF and about 820 kohm, a time constant of 5 to 8 us. Ms's gate keeps 95 % of
+* the step through the 500 ns up phase, and a step left high falls under Ms's threshold within
+* 10 us, so the plate sinks back over microseconds and rc hardly moves. The bottom plates take
+* the driven pin.
+XChp high_pass step sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+XRhp high_pass vss vss sky130_fd_pr__res_high_po w=0.35 l=900
+
 * filter Ms's gate
 * About 50 kohm into 0.3 pF. lift follows a zap on vdd5, and what Ms's overlap couples onto its
-* gate lands on the MIM rather than on the pin; the 15 ns delay only slows the kick's edge slightly.
-XRs step step_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
+* gate lands on the MIM rather than on the high-pass; the 15 ns delay only slows the kick's edge slightly.
+XRs high_pass step_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
 XCs step_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * hold step low

@@ -305,3 +305,48 @@ def test_powered_zap_saves_every_1v8_terminal(tmp_path):
                  for node in nodes} - {"0"}
     assert terminals, "no 1.8 V device found"
     assert not terminals - saved, f"hbm_powered does not save {sorted(terminals - saved)}"
+
+
+def test_rating_when_follows_the_run_parameter():
+    assert zap.extra_rating("5v=up_phase", {"SIGNOFF_UP_PHASE": "1"}) == "5v"
+    assert zap.extra_rating("5v=up_phase", {"SIGNOFF_UP_PHASE": "1.0"}) == "5v"
+    assert zap.extra_rating("5v=up_phase", {"SIGNOFF_UP_PHASE": "0"}) is None
+    assert zap.extra_rating("5v=up_phase", {}) is None
+
+
+def test_rating_when_refuses_a_garbled_choice_or_value():
+    for choice, environment in (("5v", {}), ("3v3=up_phase", {}), ("5v=", {}),
+                                ("5v=up_phase", {"SIGNOFF_UP_PHASE": "yes"})):
+        with pytest.raises(ValueError):
+            zap.extra_rating(choice, environment)
+
+
+def run_rating_when(tmp_path, up_phase):
+    write_raw(tmp_path / "zap.raw", {"time": TIME, "v(rail)": 3.0 + 0 * TIME, "v(mid)": 1.0 + 0 * TIME,
+                                     "v(lowv)": 0.5 + 0 * TIME})
+    shutil.copy(os.path.join(CASES, "stress_deck.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(CASES, "stress_cells.spice"), tmp_path / "stress_cells.spice")
+    env = dict(os.environ)
+    env.pop("SIGNOFF_UP_PHASE", None)
+    if up_phase is not None:
+        env["SIGNOFF_UP_PHASE"] = up_phase
+    return subprocess.run([sys.executable, "-m", "benches.measure.zap", "--dir", str(tmp_path), "--rating", "1v8",
+                           "--rating-when", "5v=up_phase", "--gate", "mid", "--rail", "rail"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_command_adds_the_rating_only_in_the_chosen_case(tmp_path):
+    # the 5 V device spans the rail and ground, the whole 3 V peak
+    chosen = run_rating_when(tmp_path, "1")
+    assert chosen.returncode == 0, chosen.stderr
+    assert "stress_5v_ratio = 1.0000" in chosen.stdout
+    assert "stress_1v8_v = 1.0000" in chosen.stdout
+    for up_phase in ("0", None):
+        other = run_rating_when(tmp_path, up_phase)
+        assert other.returncode == 0, other.stderr
+        assert "stress_5v_ratio" not in other.stdout
+        assert "stress_1v8_v = 1.0000" in other.stdout
+
+
+def test_command_fails_on_a_garbled_parameter(tmp_path):
+    assert run_rating_when(tmp_path, "high").returncode != 0

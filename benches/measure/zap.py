@@ -62,6 +62,19 @@ def figures(raw, deck, rail, gate, search=(), skip_prefix=None, ratings=RATINGS)
     return result
 
 
+def extra_rating(choice, environment):
+    """The rating of RATING=PARAMETER if the run sets that parameter to a non-zero value, else None."""
+    rating, _, parameter = choice.partition("=")
+    if rating not in RATINGS or not parameter:
+        raise ValueError(f"--rating-when {choice}: write RATING=PARAMETER, RATING one of {', '.join(RATINGS)}")
+    value = environment.get("SIGNOFF_" + parameter.upper(), "0")
+    try:
+        chosen = float(value) != 0
+    except ValueError:
+        raise ValueError(f"--rating-when {choice}: SIGNOFF_{parameter.upper()} is {value!r}, not a number")
+    return rating if chosen else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
@@ -72,10 +85,19 @@ def main(argv=None):
     parser.add_argument("--root", default=os.getcwd(), help="project root, for the deck's includes")
     parser.add_argument("--rating", action="append", choices=RATINGS,
                         help="judge only these devices' stress; repeat for both (the default)")
+    parser.add_argument("--rating-when", action="append", default=[], metavar="RATING=PARAMETER",
+                        help="judge RATING too in a run whose parameter (SIGNOFF_PARAMETER) is not zero")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
     ratings = tuple(args.rating) if args.rating else RATINGS
+    for choice in args.rating_when:
+        try:
+            rating = extra_rating(choice, os.environ)
+        except ValueError as error:
+            parser.error(str(error))
+        if rating and rating not in ratings:
+            ratings += (rating,)
     pdk = os.environ.get("PDK_ROOT")
     try:
         result = figures(
