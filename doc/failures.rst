@@ -176,3 +176,23 @@ The kick bench's first cut took Mt's threshold from a DC run whose vector was lo
 ------------------------------------------------
 
 With gate_sense's switches thick, the block's own 1.8 V devices stay at or under 1.75 V at every corner, but the benches now drive and load the 1.8 V pins with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1), which carries vdd18 itself, 1.98 V at ff_hot. With sense_en's gates driven straight from the pin, the zap moved sense_en by 0.31 mV and the cell-counted figure read 1.9802 V (rail_sag, schematic). Behind the RC filters the pin moved by 0.1 mV on the schematic, but the extracted coupling onto sense_out still gives 1.98016 V in rail_sag, and in the powered 4 kV zap sense_en dips 0.28 mV below vss and the driving cell reads 1.9803 V. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so these two rows stay unmet at ff_hot, listed with the three attempts of "1.8 V stress at ff_hot, where vdd18 is 1.98 V" and this fourth.
+
+Held step drawing 63 mA
+-----------------------
+
+With Ms's gate on step through R_s alone, a step left high by a stopped clock kept Mu on, and the plate's return drew 63.3 mA from 5.5 V behind 1 ohm for as long as the state lasted, with sense_en high or low (step_held at tt, the old detector extracted). Ms's gate now takes step through a high-pass of four 1.8 pF MIMs into about 820 kohm, ahead of R_s and C_s. Ms keeps 1.45 V of a 1.62 V step after 500 ns at ss_cold, and a held step falls under its threshold within microseconds. The supply then draws 0.9 to 14 uA from 10 us after step rises, the clamp at most 11.5 uA, and rc moves by at most 38 mV (step_held at the four corners, extracted).
+
+Pull-up diode too wide for the kick
+-----------------------------------
+
+The first diode that refers the plate pull-up's gate to vdd5 was one 10 um finger beside Mu's 400 um. Ms's 0.4 to 1 mA through it leaves Mu only about 2.2 V of gate-source voltage on the tester's 3.3 V, so the plate rose to 1.08 V at ss_cold and 1.48 V at ff_hot instead of 2.0 to 2.35 V. The kick's gate peak fell to 3 mV at ss_cold and 0.83 V at ff_hot, against the kick row's 1.2 V (kick bench, development configuration with the detector as schematic). A 5 um diode still gave 0.69 V at ss_cold. The diode is now one 3 um finger, which lets Mu's gate reach about 3 V on the tester's rail.
+
+Up-phase zap with the pull-up's gate referred to vdd5
+------------------------------------------------------
+
+Bounding Mu's gate-source voltage alone did not keep rc from following a zap. With a 5 um diode and Mu widened to 800 um to keep the kick, a 2 kV zap 200 ns into the up phase still reached 8.14 V at tt, against 8.18 V with the pull-up's gate on vss (hbm_powered's up-phase case, development configuration with the detector as schematic). The wide Mu sat deep in triode with 0.5 V across it, and its saturated current at the diode's voltage was about 96 mA against the 35 mA that it carried before the zap, so the plate still rose from 2.45 to 6.7 V with the rail. With Mu back at 400 um and a 2 um diode the peak was 8.03 V, because the narrow diode let Mu's gate-source voltage reach 4.2 V. The 3 um diode holds it to 2.8 to 4.1 V over the corners, the plate then rises to 3.6 to 5.0 V, and the zap peaks at 6.46 to 7.35 V against 8.14 V (tt) and 7.96 V (ff_hot) with the old detector (hbm_powered's up-phase case at the four corners, extracted).
+
+1.8 V stress of the logic's port cells in the up-phase zap
+-----------------------------------------------------------
+
+In the up-phase case sense_en is high, so sense_out and source_high switch when the zap and the kick fire the clamp, and step switches as the stimulus. A port cell that switches into the bench's 5 fF load undershoots below vss at its output while its input stage holds the supply. Its output transistors then see 2.0012 V between gate and drain at tt, 114 ns after step rises and before the zap, and 2.1604 V at ff_hot, against the 1.98 V row (xsense_out_cell and xstep_cell, hbm_powered's up-phase case, extracted). The old detector gives 2.0034 and 2.1582 V in the same case. The figure is set by the cell's own switching, not by the zap or the block, whose own 1.8 V devices stay at 1.02 to 1.48 V over the corners. The row that counts the cells is met at ss_cold and ss_hot (1.66 and 1.82 V) and stays unmet at tt and ff_hot, and the block's own devices have a row of their own.

@@ -31,7 +31,7 @@ XMu plate lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=
 * refer the pull-up's gate to vdd5
 * Ms's current through this diode sets Mu's gate-source voltage, so Mu's current cannot follow a
 * zap's rise. One 3 um finger leaves about 3 V on a 3.3 V rail, which keeps the plate's lift, and
-* holds Mu near 4 V on a zap, where the plate no longer carries rc with the rail.
+* holds Mu at 2.8 to 4.1 V through a zap, where the plate no longer carries rc with the rail.
 XMref lift lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold the pull-up off from vdd5
