@@ -30,7 +30,10 @@ vsubstrate vss 0 0
 vlow low_src 0 {powered*vdd18}
 rlow low_src vdd18 {10/(powered+1e-9)}
 cvdd18 vdd18 0 1n
-rvref vref 0 10k
+
+* vref held at vss outside test mode, and at the tester's 0.15 V through 1 kohm in the up phase
+vvref vref_src 0 {up_phase*0.15}
+rvref vref_src vref {up_phase ? 1k : 10k}
 
 * the logic's port cells drive the inputs low and take the outputs
 vlogic_low logic_low 0 0
@@ -57,6 +60,9 @@ if up_phase > 0
 
   * every node from 2 us, for the 5 V and 1.8 V stress figures
   * The comparators' start after sense_en rises is left out, as the logic's settle leaves it out of the test.
+  * Gear integration, because here the logic's port cells switch, and the trapezoidal rule rings
+  * on their small internal nodes by a tenth of a volt from one time step to the next.
+  option method=gear
   tran 0.05n 5u 2u 0.5n
   meas tran peak_rail_v max v(vdd5)
   meas tran gate_peak_v max v(xdut.gate) from=2u to=2.6u
