@@ -268,7 +268,7 @@ set sense_x 22.0
 set sense_y -23.0
 set filter_x 33.0
 set pull_x 11.5
-resistor_at hold_sense_res $sense_x $sense_y 14.69 4
+resistor_at hold_sense_res $sense_x $sense_y 14.16 8
 resistor_at hold_pull_res $pull_x $sense_y 14.16 8
 set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set cap w 15
@@ -276,7 +276,7 @@ dict set cap l 15
 box ${filter_x}um ${sense_y}um ${filter_x}um ${sense_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 hold_sense_cap {*}$cap
 set gate_end [expr {$sense_x + 0.74}]
-set pin_end [expr {$sense_x + 3.23}]
+set pin_end [expr {$sense_x + 6.55}]
 resistor_end $gate_end $sense_y
 resistor_end $pin_end $sense_y
 
@@ -297,7 +297,7 @@ rect m4 30.4 -8.5 34.5 -5.9
 rect m3 48.5 -7.7 49.5 -1.0
 via2_at 49.0 -1.25
 via1_at 49.0 -1.25
-rect m1 [expr {$sense_x + 3.855}] -7.3 [expr {$sense_x + 4.085}] -0.9
+rect m1 [expr {$sense_x + 7.175}] -7.8 [expr {$sense_x + 7.405}] -0.9
 
 # bring keep_off out at the bottom
 set pin_low [expr {$sense_y - 1.5}]

@@ -30,9 +30,10 @@ XMr keep gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMk keep off_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feed Mk's gate through a resistor
-* About 50 kohm into 0.47 pF. keep's fall in a zap couples through Mk's overlap onto its gate, and the
-* MIM takes that charge instead of the logic's output cell on the keep_off pin.
-XRoff keep_off off_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
+* About 100 kohm into 0.47 pF. keep's fall in a zap couples through Mk's overlap onto its gate, and the
+* MIM takes that charge instead of the logic's output cell on the keep_off pin. The pin has no other
+* load to share the kick with, so the resistor is twice the 50 kohm that sense_en's filters use.
+XRoff keep_off off_gate vss sky130_fd_pr__res_high_po w=0.35 l=110
 XCoff off_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * hold keep_off low
