@@ -181,3 +181,8 @@ Low reference trip read on a fast sweep
 ---------------------------------------
 
 The first cut of the reference_levels bench swept the gate from 0.7 to 0 V in 3.5 us (0.2 V/us) with vref at 0.05 V and read the gate at sense_out's fall. It gave 0.165 V at tt against the row's 0.19 to 0.21 V, 35 mV low (``signoff sim signoff/petal_clamp.toml reference_levels --corner tt``, extracted). The comparator's 173 ns delay accounts for all of it, so the threshold itself was not at fault. The bench now sweeps the gate between 0.3 and 0.1 V at 10 mV/us, a quarter of the held gate's slope at 0.2 V, in both directions, and both trips are judged. They lie between 0.192 and 0.209 V over the four corners, and the step delay is printed on its own.
+
+keep_off pin dipping in the powered zap
+---------------------------------------
+
+The keeper's own control first reached Mk through the filter that sense_en had used, 50 kohm into 0.47 pF. In the powered zap keep falls by several volts as Mr pulls it down, its fall couples through Mk's overlap onto the filter, and the keep_off pin dipped 0.42 mV below vss. The port cell that drives keep_off then read 1.98042 V at 2 and 4 kV, where the sense_en cell had read 1.98032 V while it drove both controls (hbm_powered at ff_hot, extracted, ``signoff sim signoff/petal_clamp.toml hbm_powered --corner ff_hot``, before and after the split). R_off is now about 100 kohm (eight fingers), which halves the current into the pin. The dip is 0.21 mV and the keep_off cell reads 1.98022 V, with the sense_en cell at 1.98006 V (same bench and corner).
