@@ -224,7 +224,7 @@ proc gate_pad {y} {
     rect via1 [expr {$keeper_x + 1.055}] [expr {$y + 0.52}] [expr {$keeper_x + 1.575}] [expr {$y + 0.78}]
 }
 
-# Mk: source to the ring, drain to keep, gate down to R_sense
+# Mk: source to the ring, drain to keep, gate down to R_off
 rect m1 [expr {$keeper_x - 0.115}] [expr {$mk_y + 1.5}] [expr {$inner + 0.115}] [expr {$mk_y + 2.0}]
 column_via $outer [expr {$mk_y + 1.5}] [expr {$mk_y + 2.4}]
 lane_stub [expr {$outer - 0.13}] [expr {$mk_y + 1.95}] $keep_lane
@@ -264,21 +264,21 @@ set x [expr {$keeper_x + 2.63}]
 rect m1 [expr {$x - 0.115}] [expr {$mpd_y + 11.7}] [expr {$x + 0.115}] [expr {$deg_y + 0.3}]
 
 # feed Mk's gate from keep_off through R_off, with C_off at the gate, and R_pd beside them
-set sense_x 22.0
-set sense_y -23.0
+set off_x 22.0
+set off_y -23.0
 set filter_x 33.0
 set pull_x 11.5
-resistor_at hold_sense_res $sense_x $sense_y 14.16 8
-resistor_at hold_pull_res $pull_x $sense_y 14.16 8
+resistor_at hold_off_res $off_x $off_y 14.16 8
+resistor_at hold_pull_res $pull_x $off_y 14.16 8
 set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set cap w 15
 dict set cap l 15
-box ${filter_x}um ${sense_y}um ${filter_x}um ${sense_y}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 hold_sense_cap {*}$cap
-set gate_end [expr {$sense_x + 0.74}]
-set pin_end [expr {$sense_x + 6.55}]
-resistor_end $gate_end $sense_y
-resistor_end $pin_end $sense_y
+box ${filter_x}um ${off_y}um ${filter_x}um ${off_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 hold_off_cap {*}$cap
+set gate_end [expr {$off_x + 0.74}]
+set pin_end [expr {$off_x + 6.55}]
+resistor_end $gate_end $off_y
+resistor_end $pin_end $off_y
 
 # run off_gate on metal2 around R_off's left side
 rect m2 21.0 -6.3 [expr {$pad + 0.215}] -5.9
@@ -297,19 +297,19 @@ rect m4 30.4 -8.5 34.5 -5.9
 rect m3 48.5 -7.7 49.5 -1.0
 via2_at 49.0 -1.25
 via1_at 49.0 -1.25
-rect m1 [expr {$sense_x + 7.175}] -7.8 [expr {$sense_x + 7.405}] -0.9
+rect m1 [expr {$off_x + 7.175}] -7.8 [expr {$off_x + 7.405}] -0.9
 
 # bring keep_off out at the bottom
-set pin_low [expr {$sense_y - 1.5}]
+set pin_low [expr {$off_y - 1.5}]
 via1_at $pin_end -21.9
 rect m2 [expr {$pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pin_end + 0.2}] -21.7
 
-# R_pd: one end to its ring, the other under R_off to the pin
+# tie R_pd's far end to its ring and the ring to the vss strip, and run its near end under R_off to the pin
 set pull_vss_end [expr {$pull_x + 0.74}]
 set pull_pin_end [expr {$pull_x + 6.55}]
-resistor_end $pull_vss_end $sense_y
-resistor_end $pull_pin_end $sense_y
-rect m1 [expr {$pull_x - 0.115}] [expr {$sense_y + 0.595}] [expr {$pull_vss_end + 0.125}] [expr {$sense_y + 2.7}]
+resistor_end $pull_vss_end $off_y
+resistor_end $pull_pin_end $off_y
+rect m1 [expr {$pull_x - 0.115}] [expr {$off_y + 0.595}] [expr {$pull_vss_end + 0.125}] [expr {$off_y + 2.7}]
 via1_at $pull_pin_end -21.9
 rect m2 [expr {$pull_pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pull_pin_end + 0.2}] -21.7
 rect m2 [expr {$pull_pin_end - 0.2}] [expr {$pin_low - 0.4}] [expr {$pin_end + 0.2}] $pin_low
