@@ -201,3 +201,8 @@ Bounding Mu's gate-source voltage alone did not keep rc from following a zap. Wi
 -----------------------------------------------------------
 
 In the up-phase case sense_en is high, so sense_out and source_high switch when the zap and the kick fire the clamp, and step switches as the stimulus. A port cell that switches into the bench's 5 fF load undershoots below vss at its output while its input stage holds the supply. Its output transistors then see 2.0012 V between gate and drain at tt, 114 ns after step rises and before the zap, and 2.1604 V at ff_hot, against the 1.98 V row (xsense_out_cell and xstep_cell, hbm_powered's up-phase case, extracted). The old detector gives 2.0034 and 2.1582 V in the same case. The figure is set by the cell's own switching, not by the zap or the block, whose own 1.8 V devices stay at 1.02 to 1.48 V over the corners. The row that counts the cells is met at ss_cold and ss_hot (1.66 and 1.82 V) and stays unmet at tt and ff_hot, and the block's own devices have a row of their own.
+
+keep_off pin dipping in the powered zap
+---------------------------------------
+
+The keeper's own control first reached Mk through the filter that sense_en had used, 50 kohm into 0.47 pF. In the powered zap keep falls by several volts as Mr pulls it down, its fall couples through Mk's overlap onto the filter, and the keep_off pin dipped 0.42 mV below vss. The port cell that drives keep_off then read 1.98042 V at 2 and 4 kV, where the sense_en cell had read 1.98032 V while it drove both controls (hbm_powered at ff_hot, extracted, ``signoff sim signoff/petal_clamp.toml hbm_powered --corner ff_hot``, before and after the split). R_off is now about 100 kohm (eight fingers), which halves the current into the pin. The dip is 0.21 mV and the keep_off cell reads 1.98022 V, with the sense_en cell at 1.98006 V (same bench and corner).
