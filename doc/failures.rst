@@ -206,3 +206,18 @@ keep_off pin dipping in the powered zap
 ---------------------------------------
 
 The keeper's own control first reached Mk through the filter that sense_en had used, 50 kohm into 0.47 pF. In the powered zap keep falls by several volts as Mr pulls it down, its fall couples through Mk's overlap onto the filter, and the keep_off pin dipped 0.42 mV below vss. The port cell that drives keep_off then read 1.98042 V at 2 and 4 kV, where the sense_en cell had read 1.98032 V while it drove both controls (hbm_powered at ff_hot, extracted, ``signoff sim signoff/petal_clamp.toml hbm_powered --corner ff_hot``, before and after the split). R_off is now about 100 kohm (eight fingers), which halves the current into the pin. The dip is 0.21 mV and the keep_off cell reads 1.98022 V, with the sense_en cell at 1.98006 V (same bench and corner).
+
+Up-phase zap with vref at vss
+-----------------------------
+
+The first up-phase case of hbm_powered left vref at vss through 10 kohm, as the bench's other cases do. With sense_en high both comparators then sat at their decision point, and sense_out and source_high switched on the coupling of step's rise, well before the zap. The port cell that takes sense_out read 1.99 V at tt (hbm_powered, up_phase 1, at tt, ``signoff sim`` while building). The case now drives vref at the tester's 0.15 V through 1 kohm, as in the self-test, so the outputs switch only when the zap fires the clamp.
+
+Trapezoidal ringing on the port cells' nodes
+--------------------------------------------
+
+With vref corrected, the up-phase case still read 1.993 V at tt, on xrail_low_cell. Its internal nodes alternated by up to 0.2 V from one time step to the next after rail_low switched, which is the trapezoidal rule ringing on the extracted cell's small nodes, not a circuit response. The up-phase case now integrates by Gear, which gives 1.8997 V at tt on the block's own fold node, with every port cell lower (``signoff sim`` while building). The powered and unpowered cases, in which no port cell switches, keep the trapezoidal rule, so their figures are unchanged.
+
+Self-test bench that cannot time a part stopped before the kick
+---------------------------------------------------------------
+
+With the source check phase in place, a part whose source_high cannot rise ends the test before step ever rises. The selftest bench then found no edge of step, and every figure timed from the kick went unmeasured, so the rows could not be judged on that part (selftest at tt with the planted source_check_stuck_low, ``signoff sim`` while building). The bench now presets the kick 1 us before the end of the run and lists the measures that such a part cannot make in the bench's may_fail, so the part's hold reads 0.1 us and its pass bit 0.
