@@ -51,10 +51,22 @@ def zap_4kv(raw, output):
 
 def selftest(raw, output):
     vectors = rawfile.read_raw(raw)
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    voltages(axis, vectors["time"] * 1e6, vectors, (("vdd5", "vdd5"), ("xdut.gate", "clamp gate"), ("sense_out", "sense_out"),
-                                                    ("rail_low", "rail_low"), ("step", "step"), ("fire", "fire")))
-    axis.set_xlabel("time (us)")
+    time_us = vectors["time"] * 1e6
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 1, 3]})
+    voltages(top, time_us, vectors, (("vdd5", "vdd5"), ("xdut.gate", "clamp gate")))
+    voltages(middle, time_us, vectors, (("vref", "vref"),))
+
+    # stack the 1.8 V signals two volts apart
+    signals = ("step", "fire", "keep_off", "sense_out", "rail_low", "source_high")
+    for index, name in enumerate(signals):
+        offset = 2.0 * (len(signals) - 1 - index)
+        bottom.plot(time_us, rawfile.node(vectors, name) + offset, label=name)
+        bottom.text(time_us[-1], offset + 0.3, name, ha="right", fontsize=7)
+    bottom.set_yticks([])
+    bottom.set_ylabel("1.8 V signals")
+    bottom.grid(True, alpha=0.3)
+    bottom.set_xlabel("time (us)")
     finish(figure, "Self-test at 3.3 V through 10 ohm", output)
 
 
