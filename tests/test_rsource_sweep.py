@@ -200,3 +200,16 @@ def test_target_on_a_missing_run_fails(tmp_path, capsys):
     print(output.err)
     assert status == 1 and "no such run folder" in output.err
     assert "| 0 | error |" in document.read_text()
+
+
+def test_design_of_each_run_is_named(tmp_path):
+    recorded = tmp_path / "tt_0"
+    shutil.copytree(os.path.join(ROOT, CASES, "tt_0"), recorded)
+    (recorded / rsource_sweep.SOURCE_LOG).write_text("commit 0123abc\n")
+    unrecorded = tmp_path / "tt_1"
+    shutil.copytree(os.path.join(ROOT, CASES, "tt_1"), unrecorded)
+    runs = [rsource_sweep.read_or_error("tt", 0, str(recorded)), rsource_sweep.read_or_error("tt", 1, str(unrecorded))]
+    assert [run.source for run in runs] == ["commit 0123abc", "an unrecorded commit"]
+    text = rsource_sweep.document(runs, "python3 scripts/rsource_sweep.py", corners=("tt",))
+    assert f"| tt | 0 | {recorded} | commit 0123abc |" in text
+    assert f"| tt | 1 | {unrecorded} | an unrecorded commit |" in text
