@@ -221,3 +221,8 @@ Self-test bench that cannot time a part stopped before the kick
 ---------------------------------------------------------------
 
 With the source check phase in place, a part whose source_high cannot rise ends the test before step ever rises. The selftest bench then found no edge of step, and every figure timed from the kick went unmeasured, so the rows could not be judged on that part (selftest at tt with the planted source_check_stuck_low, ``signoff sim`` while building). The bench now presets the kick 1 us before the end of the run and lists the measures that such a part cannot make in the bench's may_fail, so the part's hold reads 0.1 us and its pass bit 0.
+
+Router stuck on four metal3 spacing errors
+------------------------------------------
+
+With keep_off, vref_sel and failed_phase added, the logic has 28 ports. At 30 % core utilisation the detailed router of the OpenROAD flow was still left with four metal3 spacing violations after its eighteenth iteration, and did not converge (flow at tt, ``signoff sim`` while building, stopped by hand after ten minutes). At 25 % the die's edge has room for the ports, the router ends with no violation after three iterations, and the slacks are 4.38 ns for setup and 0.135 ns for hold (flow at tt, ``signoff sim`` while building).

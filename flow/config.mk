@@ -24,4 +24,4 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TESTER_SDC = $(SDC_FILE)
 
 # Size the core
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 25
