@@ -225,4 +225,4 @@ With the source check phase in place, a part whose source_high cannot rise ends 
 Router stuck on four metal3 spacing errors
 ------------------------------------------
 
-With keep_off, vref_sel and failed_phase added, the logic has 28 ports. At 30 % core utilisation the detailed router of the OpenROAD flow was still left with four metal3 spacing violations after its eighteenth iteration, and did not converge (flow at tt, ``signoff sim`` while building, stopped by hand after ten minutes). At 25 % the die's edge has room for the ports, the router ends with no violation after three iterations, and the slacks are 4.38 ns for setup and 0.135 ns for hold (flow at tt, ``signoff sim`` while building).
+With keep_off, vref_sel and failed_phase added, the logic has 28 ports. At 30 % core utilisation the detailed router of the OpenROAD flow was still left with four metal3 spacing violations after its eighteenth iteration, and did not converge (flow at tt, ``signoff sim`` while building, a run ended after ten minutes). At 25 % the die's edge has room for the ports, the router ends with no violation after three iterations, and the slacks are 4.38 ns for setup and 0.135 ns for hold (flow at tt, ``signoff sim`` while building).
