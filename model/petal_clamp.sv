@@ -60,6 +60,7 @@ module petal_clamp_model (
     real slice_cdd;
     real c_rail, c_gate, c_kick, c_rc;
     real c_rail_gate, c_rail_kick, c_rail_rc, c_gate_kick, c_gate_rc, c_kick_rc;
+    real c_rc_off, c_kick_rc_off, trigger_cap_v, trigger_cap_w;
 
     // Run settings
     bit  test_mode;
@@ -155,6 +156,10 @@ module petal_clamp_model (
         c_gate_kick       = required("c_gate_kick");
         c_gate_rc         = required("c_gate_rc");
         c_kick_rc         = required("c_kick_rc");
+        c_rc_off          = required("c_rc_off");
+        c_kick_rc_off     = required("c_kick_rc_off");
+        trigger_cap_v     = required("trigger_cap_v");
+        trigger_cap_w     = required("trigger_cap_w");
     endtask
 
     // ln(1 + e^x) without overflow
@@ -252,19 +257,28 @@ module petal_clamp_model (
         f_rc   = i_det - i_inj + c_det * plate_moved / h;
     endtask
 
-    // Capacitance matrix at the present gate voltage
+    // Share of the trigger's channel that is inverted, from its gate-source voltage
+    function automatic real trigger_inverted(input real rail, input real rc);
+        return sigmoid((rail - rc - trigger_cap_v) / trigger_cap_w);
+    endfunction
+
+    // Capacitance matrix at the present node voltages
     // A MOS transistor's transcapacitances are not reciprocal, so the rail's row takes the slice's
     // drain-gate term and the gate's row its gate-drain term. The other couplings are symmetric.
-    task automatic capacitance(input real gate);
+    // The trigger's channel adds to rc and to its coupling with kick only once it inverts, so a
+    // kick from the rail starts with the smaller values.
+    task automatic capacitance(input real rail, input real gate, input real rc);
+        real off;
+        off = 1.0 - trigger_inverted(rail, rc);
         cap[RAIL][RAIL] = C_BOARD + (test_mode ? C_DOMAIN : 0.0) + slices * slice_cdd + c_rail;
         cap[GATE][GATE] = slices * slice_cgg(gate) + c_gate;
-        cap[KICK][KICK] = c_kick;
-        cap[RC][RC]     = c_rc;
+        cap[KICK][KICK] = c_kick - off * (c_kick_rc_off - c_kick_rc);
+        cap[RC][RC]     = c_rc - off * (c_rc - c_rc_off);
         cap[RAIL][KICK] = c_rail_kick;
         cap[RAIL][RC]   = c_rail_rc;
         cap[GATE][KICK] = c_gate_kick;
         cap[GATE][RC]   = c_gate_rc;
-        cap[KICK][RC]   = c_kick_rc;
+        cap[KICK][RC]   = c_kick_rc + off * (c_kick_rc_off - c_kick_rc);
         for (int row = 0; row < N; row++)
             for (int col = 0; col < row; col++)
                 cap[row][col] = cap[col][row];
@@ -342,7 +356,7 @@ module petal_clamp_model (
         real delta;
 
         delta = 1e-6;
-        capacitance(v[GATE]);
+        capacitance(v[RAIL], v[GATE], v[RC]);
         for (int k = 0; k < N; k++) x[k] = v[k];
         node_currents(x[RAIL], x[GATE], x[KICK], x[RC], t, f[RAIL], f[GATE], f[KICK], f[RC]);
         for (int col = 0; col < N; col++) begin

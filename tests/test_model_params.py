@@ -97,7 +97,7 @@ def test_parameters_refuse_an_empty_folder(tmp_path):
 def plate_run(level=2.0, tau=2e-9, delay=5e-9, c_det=1.8e-12, r_return=100.0):
     """A plate that rises at 100 ns and falls after the step's fall, with the currents it draws."""
     time = np.arange(0, 1.6e-6, 0.05e-9)
-    fall = 1000.4e-9 + delay
+    fall = 600.4e-9 + delay
     plate = np.where(time < 100e-9, 0.0, level)
     plate = np.where(time > fall, level * np.exp(-(time - fall) / tau), plate)
     rc_current = np.gradient(c_det * plate, time)

@@ -99,7 +99,7 @@ def fit_logistic(x, first, second):
     start = [first[0], first[-1], second[0], second[-1], 0.5, 0.2]
     result = least_squares(residual, start, bounds=([0, 0, 0, 0, -2, 0.01], [10, 10, 10, 10, 5, 2]))
     if not result.success or np.max(np.abs(result.fun)) > 0.1:
-        raise ParameterError("the slice's capacitance does not fit one off-to-on step")
+        raise ParameterError("a capacitance does not fit one off-to-on step")
     return [float(value) * scale for value in result.x[:4]] + [float(value) for value in result.x[4:]]
 
 
@@ -122,7 +122,7 @@ def crossing_time(time, signal, level):
     return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
 
 
-def plate_parameters(table, rail=3.3, step_rise=100e-9, step_fall=1000.4e-9):
+def plate_parameters(table, rail=3.3, step_rise=100e-9, step_fall=600.4e-9):
     """C_det's far plate from the detector's step run: time, plate, rc current, rail current.
 
     The step rises at step_rise and falls at step_fall with rc held on a 3.3 V rail, so rc's
@@ -280,6 +280,14 @@ def parameters(folder, top_netlist_path, temperature_c):
                   c_kick=matrix[2, 2], c_rc=matrix[3, 3],
                   c_rail_gate=matrix[0, 1], c_rail_kick=matrix[0, 2], c_rail_rc=matrix[0, 3],
                   c_gate_kick=matrix[1, 2], c_gate_rc=matrix[1, 3], c_kick_rc=matrix[2, 3])
+
+    # the trigger's channel on rc and kick, from off to the zap's bias
+    rows = np.array([[float(vsg)] + values for vsg, values in _rows(path("blocks_cap.txt"), "trigger_cap", 4)])
+    if len(rows) < 5:
+        raise ParameterError("blocks_cap.txt: fewer than five trigger_cap rows")
+    rc_off, rc_on, kick_off, kick_on, centre, width = fit_logistic(rows[:, 0], rows[:, 3], -rows[:, 2])
+    result.update(c_rc_off=result["c_rc"] - (rc_on - rc_off), c_kick_rc_off=result["c_kick_rc"] + (kick_on - kick_off),
+                  trigger_cap_v=centre, trigger_cap_w=width)
 
     fits = {"clamp": clamp_error, "trigger": trigger_error, "hold": hold_error}
     return result, fits

@@ -34,5 +34,22 @@ foreach node rail gate kick rc
   echo "$node $&c_rail $&c_gate $&c_kick $&c_rc" >> blocks_cap.txt
   destroy all
 end
+
+* sweep the trigger's gate-source voltage with rc alone driven, from off to the zap's bias
+* Its channel adds about half a picofarad to rc once it inverts, which a kick from the rail starts without.
+alter vrail ac = 0
+alter vgate ac = 0
+alter vkick ac = 0
+alter vrc ac = 1
+foreach vsg 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2.1
+  let rc_dc = 3.3 - $vsg
+  alter vrc dc = $&rc_dc
+  ac lin 1 1e6 1e6
+  let c_rail = imag(-i(vrail))/(2*pi*1e6)
+  let c_kick = imag(-i(vkick))/(2*pi*1e6)
+  let c_rc = imag(-i(vrc))/(2*pi*1e6)
+  echo "trigger_cap $vsg $&c_rail $&c_kick $&c_rc" >> blocks_cap.txt
+  destroy all
+end
 .endc
 .end

@@ -8,7 +8,7 @@ xdet rail rc kick step 0 detector
 vrail rail 0 dc 7
 vrc rc 0 dc 0
 vkick kick 0 dc 0
-vstep step_source 0 pulse(0 {vdd18} 100n 0.2n 0.2n 900n 10u)
+vstep step_source 0 pulse(0 {vdd18} 100n 0.2n 0.2n 500n 10u)
 rstep step_source step 1k
 
 .control
@@ -30,7 +30,7 @@ let rdet = 1/i(vrc)
 echo "rdet $&rdet" > detector_rc.txt
 destroy all
 
-* lift and drop the far plate with the rail at the tester's 3.3 V and rc held on the rail
+* lift the far plate for the logic's 10 clocks and drop it, with the rail at the tester's 3.3 V and rc on the rail
 alter vrail dc = 3.3
 alter vrc dc = 3.3
 alter vkick dc = 3.3
