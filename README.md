@@ -146,7 +146,7 @@ Without TEMP, a process with one corner runs at that corner, and ss, which has t
 
 ## Model
 
-model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulated in Icarus with a fixed time step. It holds the fourth-order HBM network with the 10 pF board (or, in test mode, the tester's 3.3 V behind 10 ohm onto the domain's 1 nF), and four nodes: the rail, the clamp gate, kick and rc. The clamp, the trigger and the hold diode are EKV channels (subthreshold to saturation, with mobility and length modulation). The capacitance between the four nodes is a Maxwell matrix, whose gate terms follow the gate voltage from off to inverted, so the gate-drain coupling is in it. The bleed, the sense divider, the keeper with its release and lag, the injector, C_det's far plate with its driver and return, the comparator's trip and delay, the rail-sag detector's two thresholds and the source check's trip and delay complete it. A source resistance given as +r_source lifts the clamp's source and is what the source check sees. Each step solves the four nodes by linearised backward Euler, because the clamp's conductance makes the rail stiff.
+model/petal_clamp.sv is a real-number SystemVerilog model of the clamp, simulated in Icarus with a fixed time step. It holds the fourth-order HBM network with the 10 pF board (or, in test mode, the tester's 3.3 V behind 10 ohm onto the domain's 1 nF), and four nodes: the rail, the clamp gate, kick and rc. The clamp, the trigger and the hold diode are EKV channels (subthreshold to saturation, with mobility and length modulation). The capacitance between the four nodes is a Maxwell matrix, whose gate terms follow the gate voltage from off to inverted, so the gate-drain coupling is in it, and whose rc terms follow the trigger's gate-source voltage, because the trigger's channel adds about 0.3 pF to rc once it inverts and a kick from the rail starts without it. The bleed, the sense divider, the keeper with its release, its lag and its own control keep_off, the injector, C_det's far plate with its driver and return, the comparator's trip and delay, the rail-sag detector's two thresholds and the source check's trip and delay complete it. The trips scale with the tester's vref, which settles toward the level that vref_sel asks for with a 50 ns time constant. A source resistance given as +r_source lifts the clamp's source and is what the source check sees. Each step solves the four nodes by linearised backward Euler, because the clamp's conductance makes the rail stiff.
 
 The model has no parameter of its own. The model bench (benches/model/bench.py, a command bench of signoff/petal_clamp.toml) simulates the blocks at the corner through the netlists that signoff gives it (the slice's I-V over gate and drain and its capacitance, the trigger's I-V and RC, the far plate's step, the hold diode with its PNP, the bleed, the keeper's sweep and step, the small blocks' capacitance, the comparator, the rail-sag detector, the injector and the source check), fits the parameters for that run only (benches/measure/model_params.py), runs the model at 2 kV and 4 kV for 3 us, and runs the transistors' 2 kV zap itself.
 
@@ -159,7 +159,7 @@ The model has no parameter of its own. The model bench (benches/model/bench.py, 
 
 The model bench takes about 75 s a corner. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.37 V against the transistors' 0.97 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
-The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm and a source check stuck high. It checks the verdict, the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied, then runs the logic's own testbench with its stand-in comparator (63 cases). The bench takes about 12 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 7.03 us on the model (140 clocks) and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.74 us at tt, and their rail falls to about 1.0 V against the model's 1.24 V.
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check («STANDIN» cases). The bench takes «LOGIC_TIME», mostly Icarus. «LOGIC_RESULT»
 
 ## Planted faults
 
@@ -173,6 +173,8 @@ Each [[fault]] of signoff/petal_clamp.toml is a patch in tests/faults/ that `sig
 | fire_not_reset_gated | fire leaves the logic without the reset gate | the logic's testbench |
 | c_det_open | the via that takes C_det's top plate to the rc bar is left out of the detector's layout (the schematic follows, so the open cell passes LVS) | test_pass |
 | source_path_resistive | 1.65 ohm between the vssc pin and the VSS pad in the selftest bench, a poor bond | test_pass |
+| keeper_open | the metal2 stub that joins Mpd's drain to the gate lane is left out of the hold's layout (the schematic follows, so the open cell passes LVS) | test_pass |
+| source_check_stuck_low | the source of the source check's output pull-up is drawn on vss instead of vdd18, so source_high cannot rise (the schematic follows) | test_pass |
 | slice_source_via | the slice's source columns lose their via3 (signoff/clamp_slice.toml) | LVS |
 
 Under short_bleed the held gate lets go while the zap still has charge, and the model's rail rises again after the first microsecond.
@@ -198,13 +200,13 @@ Each block is drawn by one Magic script in layout/ from the kit's device generat
 | Block | Size, um | Area, um2 | Own row in signoff/BLOCK.toml, worst over the four corners (extracted, same `make test` run) |
 |---|---|---|---|
 | clamp_slice | 3.70 x 35.78 | 132.4 | slice_drive: 13.83 mA at ss_hot, at least 13.3 |
-| detector | 139.50 x 94.81 | 13226 | detector_drive: 17.04 mA at ss_cold, at least 10 |
-| hold | 50.60 x 82.14 | 4156 | hold_bleed: 7.01 us at ss_hot, 1 to 10 |
+| detector | 211.86 x 94.81 | 20086 | detector_drive: «DRIVE» |
+| hold | 50.60 x 82.54 | 4177 | hold_bleed: «BLEED» |
 | injector | 31.57 x 42.90 | 1354 | injector_fire_delay: 15.52 ns at ss_hot, at most 20 |
 | gate_sense | 173.30 x 152.57 | 26440 | gate_sense_trip: 0.556 V at ss_cold, 0.55 to 0.65 |
 | source_sense | 95.08 x 86.73 | 8246 | source_sense_trip: 158.4 mV at ss_hot, 100 to 200 |
 
-The detector grew from 2813 um2 with C_det doubled and the far plate's return, pull-up and filters, the hold from 3144 um2 with Mk's filter, the injector from 1131 um2 with its filters and the wider Mi and Mf, and gate_sense from 18693 um2 with its thick devices, cascodes and delays.
+The detector grew from 2813 um2 with C_det doubled, the far plate's return, pull-up and filters, and then from 13226 um2 with the high-pass that lets a held step go (four 30 by 30 um MIMs and a 900 um res_high_po) and the diode that refers the pull-up's gate to vdd5. The hold grew from 3144 um2 with Mk's filter and then from 4156 um2 with keep_off's pull-down, the injector from 1131 um2 with its filters and the wider Mi and Mf, and gate_sense from 18693 um2 with its thick devices, cascodes and delays.
 
 The clamp array is 100 slices in four rows of 25 at a 2.94 um pitch, 73.5 by 143.1 um, which scripts/gen_top.py types out from the slice's drawn pitch and strap widths. The images below are drawn by `$PYTHON_EXE scripts/plot_layout.py CELL` from the built GDS (the slice at 120 pixels wide, the others at 400).
 

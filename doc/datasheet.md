@@ -354,9 +354,10 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp
 - EKV channel currents for the clamp (100 slices), the trigger and the hold diode, which conducts one way only, with the share of the diode's current that reaches the gate
 - R_det, the bleed and the divider as resistances
 - the clamp slice's gate capacitance and its drain-gate capacitance as smooth off-to-on steps in the gate voltage, with the gate-drain capacitance apart (the two are not reciprocal in inversion), and the small blocks' capacitance matrix with the straps' capacitance from the top netlist
-- the keeper as a first-order relaxation that releases above a gate voltage, and the injector's current
-- the comparator as a trip voltage with a delay, and the rail-sag detector as a falling and a rising threshold
-- C_det's far plate in test mode, which follows step after a delay with one time constant, to a fitted share of the rail, and kicks rc through C_det, while the rail carries the plate's current through the return
+- the keeper as a first-order relaxation that releases above a gate voltage and is switched off by keep_off, and the injector's current
+- the comparator as a trip voltage with a delay, and the rail-sag detector as a falling and a rising threshold, each scaled with the tester's vref, which follows vref_sel with a 50 ns time constant
+- rc's capacitance and its coupling to kick as smooth off-to-on steps in the trigger's gate-source voltage, because the trigger's channel adds about 0.3 pF to rc once it inverts
+- C_det's far plate in test mode, which follows step after a delay with one time constant, to a fitted share of the rail read at the end of the logic's 500 ns up phase, and kicks rc through C_det, while the rail carries the plate's current through the return
 - the source check as a trip voltage with a delay on vssc, which is the clamp current times a source resistance given as +r_source (0 unless set), the clamp's source lifted by the same resistance
 
 Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.019. The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
