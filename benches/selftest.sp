@@ -84,6 +84,7 @@ cfire     fire     0 20f
 cvref_sel_1 vref_sel_1 0 20f
 cvref_sel_0 vref_sel_0 0 20f
 cdone     done     0 20f
+bdone_seen done_seen 0 v = v(done)/{vdd18}
 cpass     pass     0 20f
 cfailed_phase_2 failed_phase_2 0 20f
 cfailed_phase_1 failed_phase_1 0 20f
@@ -100,8 +101,10 @@ ccount_0  count_0  0 20f
 .control
 set num_threads=1
 save vdd5 vdd18 vssc vref xdut.gate xdut.rc sense_out rail_low source_high sense_en keep_off step fire
-save vref_sel_1 vref_sel_0 done pass failed_phase_2 failed_phase_1 failed_phase_0
+save vref_sel_1 vref_sel_0 done done_seen pass failed_phase_2 failed_phase_1 failed_phase_0
 save count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 i(vclamp)
+* end the run once done is high, so a part that fails early costs little
+stop when v(done_seen) > 0.95
 tran 2n 50u
 set filetype=binary
 write selftest.raw
