@@ -20,7 +20,7 @@ SIM_LOG = "sim.log"
 SOURCE_LOG = "commit.txt"
 
 CORNERS = ("tt", "ss_hot")
-RESISTANCES = (0.0, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0)
+RESISTANCES = (0.0, 0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.5, 2.0)
 
 # The check must fail every source path of this resistance or more.
 MUST_FAIL_OHM = 1.0
