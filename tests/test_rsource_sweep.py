@@ -175,8 +175,8 @@ def test_missing_corner_fails():
 
 # the target, on results already read
 @pytest.mark.parametrize("name, arguments, status", [
-    ("sound", [], 0),
-    ("non_monotonic", [], 1),
+    ("sound", ["--rsource", "0,0.3,0.5,0.7,1,1.5,2"], 0),
+    ("non_monotonic", ["--rsource", "0,0.3,0.5,0.7,1,1.5,2"], 1),
     ("zero_fails", ["--rsource", "0,1"], 1),
 ])
 def test_target_verdict(monkeypatch, tmp_path, capsys, name, arguments, status):
