@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd5 1
 vlow vdd18 0 {vdd18}
 
-* test mode on or off, vref from the tester through 1 kohm, fire low
+* test mode on or off, keep_off with sense_en as the logic drives it, vref from the tester through 1 kohm, fire low
 rsense_en_high vdd18 sense_en {sense_en_on ? 1k : 1T}
 rsense_en_low sense_en 0 {sense_en_on ? 1T : 10k}
 vref_src vref_in 0 0.15
@@ -20,7 +20,7 @@ vstep step_src 0 pwl(0 0 1u 0 1.0005u {vdd18})
 rstep step_src step 1k
 
 * block; vssc reaches vss through an ammeter at the pad
-xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high petal_clamp
+xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high sense_en petal_clamp
 vclamp vssc 0 0
 csense_out sense_out 0 50f
 crail_low rail_low 0 50f
