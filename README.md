@@ -22,7 +22,7 @@ In test mode the tester logic, rtl/selftest_ctrl.sv, first shows that the source
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 0eafab3 with an empty HOME. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 78989ac with an empty HOME, which took 24 minutes on 8 cores. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -36,23 +36,35 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | leakage_tt | at most 1 uA | leak | extracted | 0.0116 uA | | tt only |
 | leakage_fast_hot | at most 10 uA | leak | extracted | | 3.15 uA | ff_hot only |
 | test_pass | 1 | selftest | extracted | 1 | 1 | |
-| test_hold | 1 to 10 us | selftest | extracted | 5.97 us | 5.18 to 7.26 us | ss_hot (high end) |
-| test_count | at most 1 clock | selftest | extracted | 0.60 | 0.05 to 0.75 | ss_hot |
-| test_hold_mismatch | 1 to 10 us | selftest | extracted | 5.91 to 6.02 us | | tt seeds |
-| test_count_mismatch | at most 1 clock | selftest | extracted | 0.02 to 0.66 | | tt seeds |
+| test_hold | 1 to 10 us | selftest | extracted | 5.66 us | 4.96 to 6.47 us | ss_hot (high end) |
+| test_count | at most 1 clock | selftest | extracted | 0.19 | 0.19 to 0.71 | ss_cold |
+| test_hold_mismatch | 1 to 10 us | selftest | extracted | 5.63 to 5.70 us | | tt seeds |
+| test_count_mismatch | at most 1 clock | selftest | extracted | 0.03 to 0.48 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
-| model_agreement | at most 0.3 V | model | model against extracted | 0.069 V | 0.024 to 0.069 V | tt (0.068 V at ss_hot) |
+| model_agreement | at most 0.3 V | model | model against extracted | 0.069 V | 0.019 to 0.069 V | tt |
 | model_no_retrigger_4kv (stretch) | exactly 1 | model | model | 1 | 1 | |
 | logic_bench, logic_reset | 0 | logic | Icarus, around the model | 0, 0 | | no corner |
-| flow_setup, flow_hold | at least 0 ns | flow | routed | 4.38 ns, 0.149 ns | | slow, fast |
+| flow_setup, flow_hold | at least 0 ns | flow | routed | 4.38 ns, 0.135 ns | | slow, fast |
 | flow_violations | 0 | flow | routed | 0 | | |
 
-The hold rows are the kick phase's, timed from step's fall. The same run meets the project's own rows on the extracted blocks, among them:
+The hold rows are the kick phase's, timed from step's fall. The same run meets the project's own rows on the extracted blocks, among them (the self-test's own rows are the figures of the selftest bench at the four corners):
 
 | Own row | Limit | Range over the corners (seeds at tt) |
 |---|---|---|
 | test_pass_mismatch | 1 | 1 on every seed |
-| kick_opens_trigger, the clamp gate's peak after the kick | at least 1.2 V | 1.29 (ff_hot) to 1.52 V |
+| kick_opens_trigger, the clamp gate's peak after the kick | at least 1.2 V | 1.26 (ff_hot) to 1.39 V |
+| test_source_check_rise, source_high after the check reference | at most 1400 ns | 180 to 278 ns (ff_hot) |
+| test_tail_keeper_off, the fire phase's tail under the low reference | at least 2.0 us | 5.05 (tt) to 6.04 us |
+| test_tail_keeper_on, the keeper phase's tail under the low reference | at most 0.8 us | at most 0.001 us |
+| keeper_off_tail, keeper_on_tail (keeper bench) | at least 2.5 us, at most 0.5 us | 5.17 to 6.16 us, 0.129 to 0.162 us |
+| comparator_low_ref_trip, the gate's trip at vref 0.05 V | 0.19 to 0.21 V | 0.192 to 0.209 V |
+| source_check_negative_ref_rise, source_high with vref at -0.1 V | at most 1000 ns | 119 to 219 ns |
+| step_held_current, supply current from 10 us with step held high | at most 100 uA | 0.89 to 13.9 uA (ff_hot, sense_en high) |
+| step_held_clamp, clamp current over the 50 us | at most 100 uA | 5.8 to 11.5 uA |
+| up_phase_peak_rail, a 2 kV zap 200 ns into the up phase | at most 8.0 V | 6.46 to 7.35 V (tt) |
+| up_phase_stress_5v | at most 1.0 | 1.00 |
+| powered_stress_1v8_block, the block's own 1.8 V devices in the powered zaps | at most 1.93 V | 0.37 to 1.913 V (tt, 4 kV in the up phase) |
+| rail_sag_stress_1v8_block | at most 1.93 V | 1.75 V |
 | powered_peak_rail, 2 and 4 kV on the powered rail | at most 8.0 V | 7.32 to 7.76 V (ss_cold, 4 kV) |
 | domain_peak_rail, 2 kV unpowered with the 1 nF | at most 6.0 V | 3.45 to 3.78 V |
 | ramp_step_false_trigger, step high from vdd18 or open | at most 100 uA | 24.3 to 48.5 uA |
@@ -66,18 +78,50 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 | injector_fire_delay | at most 20 ns | 8.84 to 15.69 ns (ss_hot) |
 | rail_sag_v_sag | 1.8 to 2.6 V | 2.02 to 2.47 V |
 
-It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum: powered_stress_1v8 (1.9803 V at 2 and 4 kV) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Both worst devices are the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.75 V. Four attempts are recorded in Design failures, and both rows stand in signoff/pending. The faults check catches every planted fault (see Planted faults). What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`) were last run on the blocks before the kick, the source check and the thick comparators, and have not been run again. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9802 V on the port cell that drives keep_off in the powered zap, and 2.0198 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.913 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`) were last run on the blocks before the kick, the source check and the thick comparators, and have not been run again. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+
+Each bench's time in the same run, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
+
+| Bench | Runs | Time, all runs | Longest run |
+|---|---|---|---|
+| ramp | 16 | 2127 s | 144 s |
+| hbm_powered | 32 | 1497 s | 60 s |
+| rail_sag | 44 | 1245 s | 35 s |
+| selftest | 14 | 1229 s | 104 s |
+| logic | 1 | 759 s | 759 s |
+| model | 4 | 414 s | 110 s |
+| keeper | 4 | 192 s | 51 s |
+| flow | 1 | 137 s | 137 s |
+| kick | 4 | 132 s | 36 s |
+| reference_levels | 4 | 101 s | 26 s |
+| step_held | 8 | 100 s | 14 s |
+| every other bench | 87 | 376 s | 23 s |
+
+The spec check of petal_clamp.toml took 1053 s and the faults check 353 s, and the six cells' own configurations take a few seconds each after their extraction.
 
 The kick bench at each corner of the same run gives the kick, rc's largest drop below the rail after step falls, against the trigger's threshold (Mt's |Vgs| for 1 uA):
 
 | Corner | Plate up | Kick | Threshold | Margin | Gate peak | Hold | Rail minimum |
 |---|---|---|---|---|---|---|---|
-| tt | 2.20 V | 1.46 V | 0.67 V | 0.79 V | 1.43 V | 5.86 us | 1.49 V |
-| ss_cold | 2.35 V | 1.66 V | 0.90 V | 0.75 V | 1.52 V | 6.41 us | 1.41 V |
-| ss_hot | 2.19 V | 1.38 V | 0.48 V | 0.90 V | 1.51 V | 7.17 us | 1.41 V |
-| ff_hot | 2.02 V | 1.20 V | 0.36 V | 0.84 V | 1.29 V | 5.09 us | 1.66 V |
+| tt | 2.08 V | 1.45 V | 0.67 V | 0.77 V | 1.38 V | 5.59 us | 1.63 V |
+| ss_cold | 2.05 V | 1.58 V | 0.90 V | 0.68 V | 1.38 V | 5.55 us | 1.91 V |
+| ss_hot | 1.93 V | 1.32 V | 0.48 V | 0.84 V | 1.39 V | 6.37 us | 1.76 V |
+| ff_hot | 1.91 V | 1.20 V | 0.36 V | 0.83 V | 1.26 V | 4.88 us | 1.76 V |
 
-In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. In the powered zap the logic's port cells hold sense_en within 0.32 mV and step within 0.90 mV of vss. With vdd18 unpowered the cells do not drive, and the pins move by up to 5.6 mV (sense_en) and 23 mV (step), with no 1.8 V supply across any device. The source check trips at 0.157 V, and the clamp's peak current in the kick phase, 0.28 to 0.39 A over the corners (selftest in the sign-off run of commit 0eafab3), puts the trip at a source path of about 0.4 to 0.6 ohm (the trip over that peak; no sweep of the resistance was run). hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
+The plate lifts less than before the pull-up's gate was referred to vdd5, because Mu now gets about 2 V of gate-source voltage on the tester's 3.3 V in place of the whole rail, so the kick and the gate's peak are lower, and at ff_hot the gate peaks 56 mV above kick_opens_trigger's 1.2 V (91 mV before).
+
+The self-test at each corner of the same run (selftest bench, transistors with the logic acting):
+
+| Corner | Kick's hold | Count | Fire's hold | Tail, keeper off | Tail, keeper on | Source check | Test time |
+|---|---|---|---|---|---|---|---|
+| tt | 5.66 us | 113 | 6.88 us | 5.05 us | 0.0005 us | 180 ns | 36.1 us |
+| ss_cold | 5.71 us | 115 | 6.90 us | 5.14 us | 0.0004 us | 214 ns | 35.7 us |
+| ss_hot | 6.47 us | 130 | 8.00 us | 6.04 us | 0.0009 us | 257 ns | 41.0 us |
+| ff_hot | 4.96 us | 99 | 6.93 us | 5.20 us | 0.0010 us | 278 ns | 36.9 us |
+
+The keeper phase fails a part whose keeper is open by a wide margin. With the planted keeper_open the keeper phase's tail was 5.13 us at ss_cold and 5.18 us at ff_hot (selftest with the patch applied, ``signoff sim`` while building), and it equals the keeper-off tail, at least 5.05 us at every corner above, against the 0.8 us (16 clocks) that the logic passes, so the open keeper lies 4.25 us (85 clocks) or more beyond the limit and the healthy part 0.8 us inside it.
+
+In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. A 2 kV zap 200 ns into the kick's up phase, on the tester's 3.3 V, peaks at 7.35 V at tt, 6.69 V at ss_cold, 6.46 V at ss_hot and 7.26 V at ff_hot, with Mu's gate-source voltage at 2.85 to 4.09 V (8.13 V and 7.73 V before the pull-up's gate was referred to vdd5). In the powered zap the logic's port cells hold sense_en within 0.20 mV and step within 0.86 mV of vss. With vdd18 unpowered the cells do not drive, and the pins move by up to 11.7 mV (sense_en) and 17.8 mV (step), with no 1.8 V supply across any device. The source check trips at 0.140 to 0.158 V. `make rsource-sweep` runs the whole test at tt and ss_hot with 0 to 2.0 ohm between the vssc pin and the VSS pad (doc/rsource_sweep.md, runs of commit 0f03124, whose circuits are those of this run): 0.8 ohm passes at both corners, and 0.9 ohm and more fails, 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more in the kick phase. hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
 
@@ -112,7 +156,7 @@ make sim                # the whole clamp at typical with a 2 kV zap
 make test               # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
 ```
 
-`make test` takes «RUN_TIME» on 8 cores (the clean-clone run named under Results). The table under Results gives each bench's time.
+`make test` takes 24 minutes on 8 cores (the clean-clone run named under Results). The table under Results gives each bench's time.
 
 | Target | Runs |
 |---|---|
@@ -152,14 +196,14 @@ The model has no parameter of its own. The model bench (benches/model/bench.py, 
 
 | Figure | Row | Limit | tt (model bench, the sign-off run named under Results; `signoff sim signoff/petal_clamp.toml model --corner tt` gives the same) |
 |---|---|---|---|
-| peak_rail_error_v | model_agreement | at most 0.3 V | 0.013 V (model 3.342 V, extracted transistors 3.329 V) |
-| peak_rail_model_v | model_peak_rail_2kv (own) | at most 6.0 V | 3.342 V |
+| peak_rail_error_v | model_agreement | at most 0.3 V | 0.069 V (model 3.258 V, extracted transistors 3.327 V) |
+| peak_rail_model_v | model_peak_rail_2kv (own) | at most 6.0 V | 3.258 V |
 | rail_after_1us_model_v | model_rail_settle (own) | at most 1.0 V | 0.0006 V |
 | gate_rise_crossings_4kv | model_no_retrigger_4kv (stretch) | exactly 1 | 1 (peak rail 4.45 V on the model, 4.73 V on the transistors) |
 
-The model bench takes about 75 s a corner. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.37 V against the transistors' 0.97 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
+The model bench takes about 100 s a corner in that run. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.35 V against the transistors' 0.96 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
-The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check («STANDIN» cases). The bench takes «LOGIC_TIME», mostly Icarus. «LOGIC_RESULT»
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check (77 cases). The bench takes about 13 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 5.96 us on the model (119 clocks) with the rail at 1.20 V and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 5.66 us at tt (113 clocks), and their rail falls to 1.67 V.
 
 ## Planted faults
 
@@ -200,8 +244,8 @@ Each block is drawn by one Magic script in layout/ from the kit's device generat
 | Block | Size, um | Area, um2 | Own row in signoff/BLOCK.toml, worst over the four corners (extracted, same `make test` run) |
 |---|---|---|---|
 | clamp_slice | 3.70 x 35.78 | 132.4 | slice_drive: 13.83 mA at ss_hot, at least 13.3 |
-| detector | 211.86 x 94.81 | 20086 | detector_drive: «DRIVE» |
-| hold | 50.60 x 82.54 | 4177 | hold_bleed: «BLEED» |
+| detector | 211.86 x 94.81 | 20086 | detector_drive: 17.04 mA at ss_cold, at least 10 |
+| hold | 50.60 x 82.54 | 4177 | hold_bleed: 7.01 us at ss_hot, 1 to 10 |
 | injector | 31.57 x 42.90 | 1354 | injector_fire_delay: 15.52 ns at ss_hot, at most 20 |
 | gate_sense | 173.30 x 152.57 | 26440 | gate_sense_trip: 0.556 V at ss_cold, 0.55 to 0.65 |
 | source_sense | 95.08 x 86.73 | 8246 | source_sense_trip: 158.4 mV at ss_hot, 100 to 200 |
