@@ -280,4 +280,5 @@ The tester sequence at tt (selftest): step lifts C_det's far plate, which draws 
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, the logic's testbench, cases and planted faults |
 | layout/ | one Magic script a drawn block |
-| doc/ | the design review, the design failures, the corner crossings and the plots |
+| doc/ | the datasheet, the design review, the design failures, the corner crossings, the source path sweep and the plots; doc/attempts/ holds the records of the attempts on the rows judged out of reach |
+| scripts/setup.sh, requirements.txt | the set-up that installs the system and Python packages |
