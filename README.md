@@ -22,7 +22,7 @@ In test mode the tester logic, rtl/selftest_ctrl.sv, first shows that the source
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 78989ac with an empty HOME, which took 24 minutes on 8 cores. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 78989ac with an empty HOME. The same run on commit e76d4f4, which only lets the powered zap's rows share their run folders, gave the same figures and took 26 minutes on 8 cores (24 minutes for 78989ac). All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -80,24 +80,24 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 
 It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9802 V on the port cell that drives keep_off in the powered zap, and 2.0198 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.913 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`) were last run on the blocks before the kick, the source check and the thick comparators, and have not been run again. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
-Each bench's time in the same run, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
+Each bench's time in the clean-clone run of commit e76d4f4, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
 
 | Bench | Runs | Time, all runs | Longest run |
 |---|---|---|---|
-| ramp | 16 | 2127 s | 144 s |
-| hbm_powered | 32 | 1497 s | 60 s |
-| rail_sag | 44 | 1245 s | 35 s |
-| selftest | 14 | 1229 s | 104 s |
-| logic | 1 | 759 s | 759 s |
-| model | 4 | 414 s | 110 s |
-| keeper | 4 | 192 s | 51 s |
-| flow | 1 | 137 s | 137 s |
-| kick | 4 | 132 s | 36 s |
-| reference_levels | 4 | 101 s | 26 s |
-| step_held | 8 | 100 s | 14 s |
-| every other bench | 87 | 376 s | 23 s |
+| ramp | 16 | 2376 s | 206 s |
+| selftest | 14 | 1896 s | 158 s |
+| rail_sag | 44 | 1081 s | 33 s |
+| hbm_powered | 20 | 1054 s | 73 s |
+| logic | 1 | 763 s | 763 s |
+| model | 4 | 473 s | 121 s |
+| keeper | 4 | 205 s | 53 s |
+| kick | 4 | 152 s | 40 s |
+| flow | 1 | 143 s | 143 s |
+| reference_levels | 4 | 95 s | 24 s |
+| step_held | 8 | 84 s | 13 s |
+| every other bench | 87 | 370 s | 22 s |
 
-The spec check of petal_clamp.toml took 1053 s and the faults check 353 s, and the six cells' own configurations take a few seconds each after their extraction.
+The spec check of petal_clamp.toml took 1113 s and the faults check 410 s, and the six cells' own configurations take a few seconds each after their extraction.
 
 The kick bench at each corner of the same run gives the kick, rc's largest drop below the rail after step falls, against the trigger's threshold (Mt's |Vgs| for 1 uA):
 
@@ -156,7 +156,7 @@ make sim                # the whole clamp at typical with a 2 kV zap
 make test               # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
 ```
 
-`make test` takes 24 minutes on 8 cores (the clean-clone run named under Results). The table under Results gives each bench's time.
+`make test` takes about 26 minutes on 8 cores (the clean-clone run of commit e76d4f4, named under Results). The table under Results gives each bench's time.
 
 | Target | Runs |
 |---|---|

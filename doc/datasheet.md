@@ -322,7 +322,7 @@ pass is 1 only if every condition below holds. The windows are timed on the sync
 
 Any failed check ends the test at once with pass low, and failed_phase names the phase in which it failed.
 
-The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted). The resistance between the vssc pin and the VSS pad that the test fails was swept with `make rsource-sweep`, which runs the whole test on the transistors at tt and ss_hot (doc/rsource_sweep.md). The smallest resistance that fails is 0.9 ohm at both corners, and 0.8 ohm still passes (runs of commit 0f03124, whose circuits are those of the sign-off run). The test fails 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more already in the kick phase. 0.9 ohm lies well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
+The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, in the sign-off run of commit 78989ac). The resistance between the vssc pin and the VSS pad that the test fails was swept with `make rsource-sweep`, which runs the whole test on the transistors at tt and ss_hot (doc/rsource_sweep.md). The smallest resistance that fails is 0.9 ohm at both corners, and 0.8 ohm still passes (runs of commit 0f03124, whose circuits are those of the sign-off run). The test fails 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more already in the kick phase. 0.9 ohm lies well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
 
 ### Reading count
 
