@@ -1,6 +1,7 @@
 kick: the self-test's step through C_det fires the clamp from the tester's supply
 
 .include spice/petal_clamp.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * tester supply, 3.3 V through 10 ohm onto the domain's 1 nF
 vtester tester 0 3.3
@@ -8,23 +9,33 @@ rtester tester vdd5 10
 cdomain vdd5 0 1n
 vlow vdd18 0 {vdd18}
 
-* test mode on, vref from the tester through 1 kohm, fire low
-rsense_en vdd18 sense_en 1k
-rkeep_off vdd18 keep_off 1k
+* the logic's port cells on vdd18 drive the 1.8 V inputs and take the outputs
+* test mode on and the keeper off, fire low, vref from the tester through 1 kohm
+vlogic_high logic_high 0 {vdd18}
+vlogic_low logic_low 0 0
+rsense_en_in logic_high sense_en_in 1k
+rkeep_off_in logic_high keep_off_in 1k
+rfire_in logic_low fire_in 1k
+xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
+xkeep_off_cell keep_off_in 0 0 vdd18 vdd18 keep_off sky130_fd_sc_hd__clkdlybuf4s15_1
+xfire_cell fire_in 0 0 vdd18 vdd18 fire sky130_fd_sc_hd__clkdlybuf4s15_1
 vref_src vref_in 0 0.15
 rvref vref_in vref 1k
-rfire fire 0 10k
 
-* step from a 1.8 V source through 1 kohm: up at 1 us, down 500 ns later
-vstep step_src 0 pwl(0 0 1u 0 1.0005u {vdd18} 1.5u {vdd18} 1.5005u 0)
-rstep step_src step 1k
+* step up at 1 us, down 500 ns later
+vlogic_step logic_step 0 pwl(0 0 1u 0 1.0005u {vdd18} 1.5u {vdd18} 1.5005u 0)
+rstep_in logic_step step_in 1k
+xstep_cell step_in 0 0 vdd18 vdd18 step sky130_fd_sc_hd__clkdlybuf4s15_1
 
 * block; vssc reaches vss through an ammeter at the pad
 xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
-csource_high source_high 0 50f
 vclamp vssc 0 0
-csense_out sense_out 0 50f
-crail_low rail_low 0 50f
+xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
+csense_out_next sense_out_next 0 5f
+crail_low_next rail_low_next 0 5f
+csource_high_next source_high_next 0 5f
 
 * a second detector for the trigger's threshold, at the tester's 3.3 V with its drain on vss
 vthreshold_rail threshold_rail 0 3.3
@@ -35,11 +46,12 @@ xthreshold threshold_rail threshold_rc threshold_kick threshold_step 0 detector
 
 .control
 set num_threads=1
-save v(vdd5) v(xdut.rc) v(xdut.gate) v(xdut.xdet.plate) v(step) v(sense_out) i(vtester) v(threshold_rc) i(vthreshold_kick)
+save v(vdd5) v(xdut.rc) v(xdut.gate) v(xdut.xdet.plate) v(step) v(sense_out) v(rail_low) i(vtester) v(threshold_rc) i(vthreshold_kick)
 echo running kick
 
-* threshold: Mt's |Vgs| at 1 uA
-dc vthreshold_rc 3.3 1.3 -5m
+* threshold: Mt's |Vgs| at 1 uA, under 1.2 V at every corner
+* Each point of the sweep needs gmin stepping once the port cells are in, so the sweep is coarse and short.
+dc vthreshold_rc 3.3 2.1 -10m
 let trigger_ua = 1e6*i(vthreshold_kick)
 meas dc rc_at_1ua find v(threshold_rc) when trigger_ua=1
 let threshold_dc = 3.3 - rc_at_1ua
@@ -51,6 +63,7 @@ tran 0.1n 12u 0 1n
 
 * up phase: the plate's level and the tester's extra current, read late in the phase
 meas tran plate_up_v find v(xdut.xdet.plate) at=1.49u
+meas tran step_up_v find v(step) at=1.49u
 meas tran tester_idle find i(vtester) at=0.99u
 meas tran tester_up avg i(vtester) from=1.1u to=1.49u
 let up_ma = 1000*(tester_idle - tester_up)
@@ -65,11 +78,12 @@ meas tran hold_start when v(xdut.gate)=0.6 rise=1
 meas tran hold_end when v(xdut.gate)=0.6 fall=1
 let hold_us = 1e6*(hold_end - hold_start)
 meas tran rail_min_v min v(vdd5) from=1.5u to=12u
+meas tran rail_low_peak_v max v(rail_low) from=1.5u to=12u
 
 * no trigger on the way up
 meas tran gate_up_v max v(xdut.gate) from=1u to=1.5u
 
-print threshold_v plate_up_v up_ma kick_v kick_margin_v gate_peak_v hold_us rail_min_v gate_up_v
+print threshold_v step_up_v plate_up_v up_ma kick_v kick_margin_v gate_peak_v hold_us rail_min_v rail_low_peak_v gate_up_v
 set filetype=binary
 write kick.raw v(vdd5) v(xdut.rc) v(xdut.gate) v(xdut.xdet.plate) v(step) v(sense_out)
 .endc

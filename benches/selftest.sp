@@ -1,6 +1,7 @@
 selftest: tester sequence on the whole clamp with the logic in Icarus
 
 .include spice/petal_clamp.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param rsource=0
 
 * tester supply, 3.3 V through 10 ohm onto the domain's 1 nF
@@ -29,9 +30,14 @@ rstart start_src start 50
 xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 rsource vssc vssc_pad {max(rsource, 1e-6)}
 vclamp vssc_pad 0 0
-csense_out sense_out 0 20f
-crail_low rail_low 0 20f
-csource_high source_high 0 20f
+
+* the logic's port cells on vdd18 take the block's outputs
+xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
+xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
+csense_out_next sense_out_next 0 5f
+crail_low_next rail_low_next 0 5f
+csource_high_next source_high_next 0 5f
 
 * logic inputs through bridges at mid-rail, so a slow edge clocks the logic once
 aclk   [clk]       [clk_d]       input_bridge
@@ -50,7 +56,7 @@ alogic [clk_d rst_n_d start_d sense_out_d rail_low_d source_high_d]
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/logic/selftest_ctrl.vvp"]
 
-* logic outputs through 1 kohm, the drive of a small standard cell
+* logic outputs through 1 kohm; the block's 1.8 V inputs through the logic's port cells on vdd18
 aout [sense_en_d keep_off_d step_d fire_d vref_sel_1_d vref_sel_0_d done_d pass_d
 +     failed_phase_2_d failed_phase_1_d failed_phase_0_d count_7_d count_6_d count_5_d count_4_d
 +     count_3_d count_2_d count_1_d count_0_d]
@@ -58,10 +64,14 @@ aout [sense_en_d keep_off_d step_d fire_d vref_sel_1_d vref_sel_0_d done_d pass_
 +     failed_phase_2_b failed_phase_1_b failed_phase_0_b count_7_b count_6_b count_5_b count_4_b
 +     count_3_b count_2_b count_1_b count_0_b] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd18} out_undef={vdd18/2} t_rise=200p t_fall=200p
-rsense_en sense_en_b sense_en 1k
-rkeep_off keep_off_b keep_off 1k
-rstep     step_b     step     1k
-rfire     fire_b     fire     1k
+rsense_en sense_en_b sense_en_in 1k
+rkeep_off keep_off_b keep_off_in 1k
+rstep     step_b     step_in     1k
+rfire     fire_b     fire_in     1k
+xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
+xkeep_off_cell keep_off_in 0 0 vdd18 vdd18 keep_off sky130_fd_sc_hd__clkdlybuf4s15_1
+xstep_cell     step_in     0 0 vdd18 vdd18 step     sky130_fd_sc_hd__clkdlybuf4s15_1
+xfire_cell     fire_in     0 0 vdd18 vdd18 fire     sky130_fd_sc_hd__clkdlybuf4s15_1
 rvref_sel_1 vref_sel_1_b vref_sel_1 1k
 rvref_sel_0 vref_sel_0_b vref_sel_0 1k
 rdone     done_b     done     1k
@@ -77,10 +87,6 @@ rcount_3  count_3_b  count_3  1k
 rcount_2  count_2_b  count_2  1k
 rcount_1  count_1_b  count_1  1k
 rcount_0  count_0_b  count_0  1k
-csense_en sense_en 0 20f
-ckeep_off keep_off 0 20f
-cstep     step     0 20f
-cfire     fire     0 20f
 cvref_sel_1 vref_sel_1 0 20f
 cvref_sel_0 vref_sel_0 0 20f
 cdone     done     0 20f
