@@ -78,13 +78,13 @@ place res_high_po_5p73 detector_return 0 $return_y l 14 nx $strips viagl 100 via
 # place the pull-up's gate network and the step pin's devices on the right
 place res_high_po_0p35 detector_off [expr {$small_x + 0.0}] 37.0 l 10 viagl 100 viagr 100
 place cap_mim_m3_1 detector_hold_off [expr {$small_x + 3.0}] 40.0 w 10 l 10
-place nfet_g5v0d10v5 detector_step [expr {$small_x + 17.0}] 38.0 w 10 l 0.5 viagl 100 viagr 100
+place nfet_g5v0d10v5 detector_step [expr {$small_x + 17.0}] 38.0 w 8.5 l 0.5 nf 2 viagl 100 viagr 100
 place cap_mim_m3_1 detector_filter [expr {$small_x + 3.0}] 18.0 w 12 l 12
-place res_high_po_0p35 detector_feed [expr {$small_x + 23.0}] 18.0 l 14.69 nx 4 snake 1 viagl 100 viagr 100
+place res_high_po_0p35 detector_feed [expr {$small_x + 23.0}] 18.0 l 3.2 nx 4 snake 1 viagl 100 viagr 100
 place res_high_po_0p35 detector_pull [expr {$small_x + 29.0}] 18.0 l 14.16 nx 8 snake 1 viagl 100 viagr 100
 
 # place the diode that refers lift to vdd5 above the lift bus, clear of Mu's well
-place pfet_g5v0d10v5 detector_diode $diode_x $diode_y w 3 l 0.5 nf 1 viagl 100 viagr 100
+place pfet_g5v0d10v5 detector_diode $diode_x $diode_y w 2.5 l 0.5 nf 2 viagl 100 viagr 100
 
 # place the step's high-pass on the right: four MIMs and the bleed's thirty strips below them
 set pass_upper [expr {$pass_y + 31.2}]
@@ -221,14 +221,16 @@ via3 [expr {$hold_x + 3.25}] 53.2
 rect m3 [expr {$hold_x + 8.5}] 50.0 [expr {$hold_x + 11.86}] $vdd5_top
 via2 [expr {$hold_x + 10.0}] 51.4
 
-# Ms: drain up to lift, source to its ring, gate down to the filter
+# Ms: drain up to lift, sources to its ring, gates down to the filter
 set step_x [expr {$small_x + 17.0}]
 set drain_x [expr {$step_x + 1.46}]
 set gate_x [expr {$step_x + 1.065}]
-via1 $drain_x 47.5
-rect m2 [expr {$drain_x - 0.16}] 47.34 [expr {$drain_x + 0.16}] $lift_top
+via1 $drain_x 45.5
+rect m2 [expr {$drain_x - 0.16}] 45.34 [expr {$drain_x + 0.16}] $lift_top
 via2 $drain_x 53.2
 rect m1 [expr {$step_x - 0.115}] 44.0 [expr {$step_x + 0.785}] 44.5
+rect m1 [expr {$step_x + 2.135}] 44.0 [expr {$step_x + 3.035}] 44.5
+rect m1 [expr {$step_x + 0.835}] 38.575 [expr {$step_x + 2.085}] 38.805
 rect m1 [expr {$step_x + 0.835}] 35.3 [expr {$step_x + 1.295}] 38.805
 via1 $gate_x 35.6
 via2 $gate_x 35.6
@@ -257,22 +259,27 @@ rect m1 [expr {$small_x - 0.115}] $rail_bottom [expr {$pull_x + 7.405}] $rail_to
 foreach x [list $feed_x [expr {$feed_x + 3.97}] $pull_x [expr {$pull_x + 7.29}]] {
     rect m1 [expr {$x - 0.115}] $rail_bottom [expr {$x + 0.115}] 18.3
 }
-rect m1 [expr {$step_x - 0.115}] $rail_bottom [expr {$step_x + 0.115}] 38.3
+foreach x [list $step_x [expr {$step_x + 2.92}]] {
+    rect m1 [expr {$x - 0.115}] $rail_bottom [expr {$x + 0.115}] 38.3
+}
 rect m1 [expr {$pull_x + 6.425}] $rail_bottom [expr {$pull_x + 6.675}] 18.7
 rect m3 [expr {$hold_x + 1.6}] 16.15 [expr {$hold_x + 2.4}] 18.2
 via2 [expr {$hold_x + 2.0}] 16.55
 via1 [expr {$hold_x + 2.0}] 16.55
 
-# the diode: gate to drain over the fingers, both down to lift, source and ring up from vdd5
+# the diode: gates to drain over the fingers, both down to lift, sources and ring up from vdd5
 set diode_gate [expr {$diode_x + 1.065}]
-rect m1 [expr {$diode_x + 0.835}] [expr {$diode_y + 4.215}] [expr {$diode_x + 1.575}] [expr {$diode_y + 4.445}]
-rect m1 [expr {$diode_x + 1.345}] [expr {$diode_y + 3.95}] [expr {$diode_x + 1.575}] [expr {$diode_y + 4.445}]
+rect m1 [expr {$diode_x + 0.835}] [expr {$diode_y + 3.715}] [expr {$diode_x + 2.085}] [expr {$diode_y + 3.945}]
+rect m1 [expr {$diode_x + 1.345}] [expr {$diode_y + 3.45}] [expr {$diode_x + 1.575}] [expr {$diode_y + 3.945}]
 rect m1 [expr {$diode_gate - 0.23}] [expr {$lift_bottom + 0.14}] [expr {$diode_gate + 0.23}] [expr {$diode_y + 0.805}]
 via1 $diode_gate 53.2
 via2 $diode_gate 53.2
 rect m1 [expr {$diode_x - 0.115}] 56.5 [expr {$diode_x + 0.785}] 57.5
 rect m1 [expr {$diode_x - 0.115}] 50.8 [expr {$diode_x + 0.115}] [expr {$diode_y + 0.5}]
 via1 $diode_x 51.0
+set diode_source [expr {$diode_x + 2.25}]
+column_via $diode_source 56.5 57.5
+rect m2 [expr {$diode_source - 0.13}] $vdd5_bottom [expr {$diode_source + 0.13}] 57.6
 
 # join the high-pass MIMs' bottom plates on metal3 and their top plates on metal4, above the caps
 foreach x [list $pass_x $pass_right] {

@@ -30,9 +30,9 @@ XMu plate lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=
 
 * refer the pull-up's gate to vdd5
 * Ms's current through this diode sets Mu's gate-source voltage, so Mu's current cannot follow a
-* zap's rise. One 3 um finger leaves about 3 V on a 3.3 V rail, which keeps the plate's lift, and
-* holds Mu at 2.8 to 4.1 V through a zap, where the plate no longer carries rc with the rail.
-XMref lift lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* zap's rise. Two 2.5 um fingers hold Mu at 3.2 to 4.4 V through a zap 200 ns into the test's up
+* phase, while Ms still pulls Mu's gate to 2.4 to 2.7 V below the tester's rail.
+XMref lift lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * hold the pull-up off from vdd5
 * About 11 kohm with Mu's 0.6 pF of gate, so the pull-up lets go within a few ns of step falling.
@@ -41,8 +41,9 @@ XRoff vdd5 lift vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCoff lift vdd5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * turn the pull-up on from the step pin
-* W = 10 sinks R_off's 0.3 mA with only 1.62 V on its gate at ss and -40 C.
-XMs lift step_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W = 17 sinks R_off's 0.3 mA with margin when the logic's port cell holds step at 1.53 V, 1.38 V
+* on Ms's gate, at ss and -40 C. A wider Ms lets the plate follow a zap in the up phase.
+XMs lift step_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
 
 * let go of a held step
 * Four MIMs of 1.8 pF and about 820 kohm, a time constant of 5 to 8 us. Ms's gate keeps 95 % of
@@ -53,9 +54,10 @@ XChp high_pass step sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 XRhp high_pass vss vss sky130_fd_pr__res_high_po w=0.35 l=900
 
 * filter Ms's gate
-* About 50 kohm into 0.3 pF. lift follows a zap on vdd5, and what Ms's overlap couples onto its
-* gate lands on the MIM rather than on the high-pass; the 15 ns delay only slows the kick's edge slightly.
-XRs high_pass step_gate vss sky130_fd_pr__res_high_po w=0.35 l=55
+* About 8 kohm into 0.3 pF. lift follows a zap on vdd5, and what Ms's overlap couples onto its
+* gate lands on the MIM rather than on the high-pass. The 2.5 ns time constant keeps the plate's
+* fall, and with it the kick, fast.
+XRs high_pass step_gate vss sky130_fd_pr__res_high_po w=0.35 l=9
 XCs step_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * hold step low

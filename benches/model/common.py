@@ -7,7 +7,7 @@ import subprocess
 from benches.measure import model_params
 
 ROOT = os.getcwd()
-BLOCK_DECKS = ["slice", "detector", "hold", "blocks", "gate_sense", "injector", "source_sense"]
+BLOCK_DECKS = ["slice", "detector", "plate", "hold", "blocks", "gate_sense", "injector", "source_sense"]
 
 
 class BenchError(Exception):
@@ -54,12 +54,21 @@ def environment():
     return [os.environ[name] for name in names]
 
 
+def standard_cells():
+    """The kit's standard cells as transistors, for the logic's port cell on step."""
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not os.path.isfile(path):
+        raise BenchError(f"no standard cells at {path}: PDK_ROOT must hold sky130A")
+    return path
+
+
 def block_parameters(folder, header, netlist, temp):
     """Simulate the blocks at this corner and fit the model's parameters, {name: value}."""
     link(folder, header, "header.spice")
     link(folder, netlist, "cells.spice")
     link(folder, "spice/petal_clamp.spice", "petal_clamp.spice")
     link(folder, "benches/include/hbm_network.spice", "hbm_network.spice")
+    link(folder, standard_cells(), "sky130_fd_sc_hd.spice")
     for deck in BLOCK_DECKS:
         stale = os.path.join(folder, f"{deck}_cap.txt")
         if os.path.exists(stale):

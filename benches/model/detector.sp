@@ -3,13 +3,12 @@ model: trigger I-V and the RC discriminator
 .include header.spice
 .include cells.spice
 
-* detector with its rail, RC node and drain forced; step rises only in the transient
+* detector with its rail, RC node and drain forced, step held low
 xdet rail rc kick step 0 detector
 vrail rail 0 dc 7
 vrc rc 0 dc 0
 vkick kick 0 dc 0
-vstep step_source 0 pulse(0 {vdd18} 100n 0.2n 0.2n 500n 10u)
-rstep step_source step 1k
+rstep step 0 1k
 
 .control
 set num_threads=1
@@ -30,14 +29,5 @@ let rdet = 1/i(vrc)
 echo "rdet $&rdet" > detector_rc.txt
 destroy all
 
-* lift the far plate for the logic's 10 clocks and drop it, with the rail at the tester's 3.3 V and rc on the rail
-alter vrail dc = 3.3
-alter vrc dc = 3.3
-alter vkick dc = 3.3
-tran 0.05n 1.6u
-let irc = i(vrc)
-let irail = i(vrail)
-wrdata detector_plate.txt xdet.plate irc irail
-destroy all
 .endc
 .end
