@@ -226,3 +226,12 @@ Router stuck on four metal3 spacing errors
 ------------------------------------------
 
 With keep_off, vref_sel and failed_phase added, the logic has 28 ports. At 30 % core utilisation the detailed router of the OpenROAD flow was still left with four metal3 spacing violations after its eighteenth iteration, and did not converge (flow at tt, ``signoff sim`` while building, a run ended after ten minutes). At 25 % the die's edge has room for the ports, the router ends with no violation after three iterations, and the slacks are 4.38 ns for setup and 0.135 ns for hold (flow at tt, ``signoff sim`` while building).
+
+Kick too weak when the logic's own cell drives step
+---------------------------------------------------
+
+The selftest and kick benches drove step from an ideal 1.8 V source through 1 kohm, so step sat at 1.605 V at ss_cold. The logic's output cell, sky130_fd_sc_hd__clkdlybuf4s15_1, holds it at 1.53 V against the pin's 100 kohm pull-down and the high-pass. Ms (then 10 um) was sized to sink R_off's current with 1.62 V on step, so with 1.38 V on its gate it left Mu 2.27 V of gate-source voltage, the plate rose to 1.81 V in place of 2.05 V, and the kick left the gate at 1.12 V and the rail at 2.75 V, above V_sag. The self-test failed in its kick phase at ss_cold (pass 0, hold 4.13 us, selftest at ss_cold with the cell on every 1.8 V pin, ``signoff sim`` while building). With vdd18 at 1.62 V, tt and ff at 125 C and at -40 C failed the same way (gate 1.13, 1.06 and 0.85 V, rail 2.41, 2.30 and 3.01 V, kick bench with the cells, a development configuration).
+
+Widening Ms alone does not work, because in a zap 200 ns into the up phase Ms saturates and its whole current flows through Mref, which sets Mu's gate-source voltage. At 20 um with the 3 um diode Mu's gate-source voltage reached 5.6 V at tt and the rail peaked at 8.14 V, against up_phase_peak_rail's 8.0 V (hbm_powered's up-phase case, a development configuration with the detector's extracted netlist edited). A 30 um Ms with a 6 um diode and an NMOS that pulls Ms's gate low once the trigger's drain rises gave a strong kick at every case, including ff at -40 C (rail 1.69 V), and a 6.4 to 7.0 V up-phase peak. But the clamp then fired so hard in the up-phase zap that the comparator's fold node reached 2.07 V at ss_hot and 4 kV, and the injector's fire_hv dipped a few millivolts below vss at the rail's peak, so up_phase_stress_5v read 1.0004 to 1.001. A smaller top capacitor on the comparator's divider cured the fold node but moved the comparator's trip to 0.53 V at ss_cold, against gate_sense_trip's 0.55 V (``signoff run signoff/gate_sense.toml``).
+
+Ms is now 17 um and Mref 5 um, and R_s is about 8 kohm, so that Ms turns off within a few ns of step's fall and the plate falls faster. The faster fall raises the kick more than the wider Ms raises the up-phase zap: the kick takes the rail to 1.36 to 1.66 V at the four corners and with vdd18 at 1.62 V, and the up-phase zap peaks at 6.94 to 7.76 V (kick and hbm_powered, ``signoff sim`` while building, extracted). On ff transistors with low passives at -40 C and vdd18 at 1.62 V the kick still leaves the rail at 2.01 V, against the kick row's 1.8 V, because the strong clamp pulls the rail down as it turns on and so cuts off the trigger before the gate passes 1.22 V. A smaller R_s or C_off moved that figure by under 15 mV (a development configuration). The case stands in signoff/pending.

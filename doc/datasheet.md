@@ -12,7 +12,7 @@ The clamp itself is 6 mm of nfet_g5v0d10v5 at L = 0.5 um, built as 100 slices of
 
 On a slow supply ramp rc follows the rail, so the trigger stays off. The clamp's own gate-drain capacitance still couples about 8 uA onto its gate on a 1 us ramp (an estimate of the Design review, D1), and the bleed alone would let the gate rise past the clamp's threshold. The gate keeper Mpd (nfet_g5v0d10v5, W/L = 10) holds the gate near vss. Its gate, keep, follows vdd5 through R_keep (about 1 Mohm) about 20 ns late, and a 10 kohm res_high_po in its source caps its current near 0.4 mA, so the trigger always outpulls it. In a zap the held gate turns on Mr, which pulls keep low whenever the gate is above about 0.7 V, so the keeper releases and does not drain a held gate. Mr has no pull-up on the gate, so the held gate still decays through the bleed.
 
-In test mode the tester logic raises sense_en and keep_off first. sense_en enables the comparator, the rail-sag detector and the source check, and keep_off turns on Mk, which pulls keep low so that the bleed alone sets the hold. The logic then raises step for ten clocks. step reaches the thick NMOS Ms through a high-pass of about 7.2 pF and 820 kohm (a time constant of 5 to 8 us) and the 50 kohm filter. Ms sinks a bounded current through a small diode-connected PMOS from vdd5, which sets the gate of the pull-up Mu a fixed voltage below vdd5, and Mu lifts C_det's far plate (plate) to about three quarters of the rail against its return of about 71 ohm. Because Mu's gate follows vdd5, a zap during the up phase does not drive Mu harder, and the plate and rc do not follow the zap's edge. When step falls, Mu lets go and the plate returns to vss within a few nanoseconds, so C_det kicks rc below the rail and the trigger charges the clamp gate as in a zap. A step left high by a stopped clock decays through the high-pass, so Mu lets go by itself within 10 us and the plate sinks back too slowly to move rc. After that hold and a guard, the logic raises fire for two clocks. The fire injector pulls rc low through Mi and Mf (nfet_g5v0d10v5, 20 um and 40 um). Mi is driven from fire through a 1.8 V to 5 V cross-coupled level shifter (fire_hv), and Mf is gated by fire itself through 50 kohm, so the injector conducts only while the 1.8 V domain drives fire high, whatever state the shifter powered up in. Res_high_po pull-downs of about 100 kohm hold an undriven fire, step or keep_off low. Each time the clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. The last phase lowers keep_off and fires again, so that the keeper drains the gate once Mr has released it.
+In test mode the tester logic raises sense_en and keep_off first. sense_en enables the comparator, the rail-sag detector and the source check, and keep_off turns on Mk, which pulls keep low so that the bleed alone sets the hold. The logic then raises step for ten clocks. step reaches the thick NMOS Ms through a high-pass of about 7.2 pF and 820 kohm (a time constant of 5 to 8 us) and the 8 kohm filter. Ms sinks a bounded current through a small diode-connected PMOS from vdd5, which sets the gate of the pull-up Mu a fixed voltage below vdd5, and Mu lifts C_det's far plate (plate) to about three quarters of the rail against its return of about 71 ohm. Because Mu's gate follows vdd5, a zap during the up phase does not drive Mu harder, and the plate and rc do not follow the zap's edge. Ms is 17 um wide, so that it still pulls Mu's gate well below vdd5 when the logic's port cell holds step at its lowest level. When step falls, Mu lets go and the plate returns to vss within a few nanoseconds, so C_det kicks rc below the rail and the trigger charges the clamp gate as in a zap. A step left high by a stopped clock decays through the high-pass, so Mu lets go by itself within 10 us and the plate sinks back too slowly to move rc. After that hold and a guard, the logic raises fire for two clocks. The fire injector pulls rc low through Mi and Mf (nfet_g5v0d10v5, 20 um and 40 um). Mi is driven from fire through a 1.8 V to 5 V cross-coupled level shifter (fire_hv), and Mf is gated by fire itself through 50 kohm, so the injector conducts only while the 1.8 V domain drives fire high, whatever state the shifter powered up in. Res_high_po pull-downs of about 100 kohm hold an undriven fire, step or keep_off low. Each time the clamp fires against the tester's 3.3 V supply behind 10 ohm, and the held gate decays through the bleed. The last phase lowers keep_off and fires again, so that the keeper drains the gate once Mr has released it.
 
 The gate-sense comparator runs from vdd18. A res_high_po divider of eight 300 kohm units puts a quarter of the gate on one input of a pfet_01v8 pair, and vref (0.15 V) is on the other, so sense_out is high while the gate is above about 0.6 V. Beside it, the rail-sag detector divides vdd5 by fifteen and compares the tap with the same vref on a thick-oxide pair, so rail_low is high while vdd5 is below V_sag. V_sag is 2.25 V less the drop of the divider's foot switch and follows no device threshold. A clamp that conducts pulls the tester's supply well below V_sag, so rail_low shows that the clamp carries current and not only that its gate holds charge. With sense_en low the divider's foot is open and draws no current from vdd5, and sense_out and rail_low are held low.
 
@@ -116,6 +116,7 @@ Every 1.8 V input that gates a device on a 5 V node (fire, step, sense_en and ke
 | vref in test mode | 0.15 V through 1 kohm, and 0.05 V and -0.1 V as vref_sel asks | as the test-mode benches drive it |
 | clk | 20 MHz (50 ns) | |
 | fire, step, sense_en, keep_off | 1.8 V logic from selftest_ctrl | hold all four low outside test mode |
+| Drive of the 1.8 V pins | sky130_fd_sc_hd__clkdlybuf4s15_1 on vdd18 | the cell that the flow places on each of selftest_ctrl's output ports; the benches drive fire, step, sense_en and keep_off through it and load sense_out, rail_low and source_high with it. with vdd18 at 1.62 V it holds step at about 1.53 V against the pin's 100 kohm pull-down and the high-pass, the lowest level in the benches |
 | Zap | positive HBM on vdd5 to vss, 2 kV (4 kV stretch) | the benches use the fourth-order network of Verhaege et al. (100 pF, 1.5 kohm, 7.5 uH, 1 pF stray) with 10 pF of board at the pin |
 
 ## Electrical characteristics
