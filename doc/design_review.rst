@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, the first review of the built clamp added R4, and the architecture change A1 that answers R1 was reviewed in the same way. Building and drawing the circuit found D10 to D14. A review of the drawn clamp planted manufacturing defects in copies and found R5 to R9, and the architecture changes that answer them were reviewed in the same way (A2-F1 to A2-F5); A review of the built clamp then found R10 to R14, and R7, R10, R11, R13, R14 and A2-F3 are built as below; R9 and R12 are not yet. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, with every block extracted from its layout, unless a row names a development run, the schematic or an estimate.
+The plan was read by reviewers who had no part in it, each working concrete cases through it by hand: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases R1 to R3, the first review of the built clamp added R4, and the architecture change A1 that answers R1 was reviewed in the same way. Building and drawing the circuit found D10 to D16. A review of the drawn clamp planted manufacturing defects in copies and found R5 to R9, and the architecture changes that answer them were reviewed in the same way (A2-F1 to A2-F5); A review of the built clamp then found R10 to R14, and R7, R10, R11, R13, R14 and A2-F3 are built as below; R9 and R12 are not yet. Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it with its figure. Figures come from ``signoff sim signoff/petal_clamp.toml BENCH --corner CORNER`` or from the sign-off run of ``make test``, with every block extracted from its layout, unless a row names a development run, the schematic or an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
    * - A2-F1
      - A pull-up on C_det's far plate driven from the level shifter would keep its state with vdd18 lost, hold the plate at vdd5 and draw tens of mA, and the next zap would behave as with C_det open.
      - serious
-     - Mu is held off from vdd5 by 11 kohm with a MIM from its gate to vdd5, and turned on only through the thick NMOS Ms, whose gate is reached from step through 50 kohm with a MIM to vss. step has 100 kohm to vss inside the block, and the logic gates step with rst_n.
+     - Mu is held off from vdd5 by 11 kohm with a MIM from its gate to vdd5, and turned on only through the thick NMOS Ms, whose gate is reached from step through a high-pass and 8 kohm with a MIM to vss. step has 100 kohm to vss inside the block, and the logic gates step with rst_n.
      - ramp at every corner with step high from vdd18 while vdd18 falls, and with step open and vdd18 off (ramp_step_false_trigger): 24.3 to 48.6 uA against 100 uA, and the plate at most 0.45 uV once vdd18 is off (ramp_plate_off). leak with vdd18 off: 0.0116 uA at tt and 3.146 uA at ff_hot. The logic's testbench cases step_gated_by_reset and reset_drops_step.
    * - A2-F2
      - A return sized against R_det (1 kohm) lifts rc by about 0.3 V in the powered zap and 2.7 V in the unpowered first nanosecond.
@@ -150,35 +150,45 @@ The plan was read by reviewers who had no part in it, each working concrete case
    * - A2-F5
      - With gate_sense thick, the overstress moves onto the logic's output cells, because keep's fall couples through Mk's overlap onto sense_en, held low behind 10 kohm, which dipped by about 30 mV.
      - serious
-     - Every 1.8 V pin that gates a device on a 5 V node reaches it through a res_high_po with a MIM to vss at the gate: Mk (50 kohm, 15 by 15 um), Ms (50 kohm, 12 by 12 um), the injector's shifter and inverter (20 kohm, 6 by 6 um) and gate_sense's sense_en gates (100 kohm, 8 by 8 um). hbm_powered and rail_sag drive and load the 1.8 V pins with sky130_fd_sc_hd__clkdlybuf4s15_1, the logic's port cell, from the kit's layout.
+     - Every 1.8 V pin that gates a device on a 5 V node reaches it through a res_high_po with a MIM to vss at the gate: Mk (50 kohm, 15 by 15 um), Ms (8 kohm, 12 by 12 um, behind the high-pass), the injector's shifter and inverter (20 kohm, 6 by 6 um) and gate_sense's sense_en gates (100 kohm, 8 by 8 um). hbm_powered and rail_sag drive and load the 1.8 V pins with sky130_fd_sc_hd__clkdlybuf4s15_1, the logic's port cell, from the kit's layout.
      - hbm_powered at 2 and 4 kV in the same sign-off run: sense_en moves at most 0.32 mV and step 0.90 mV behind the port cells (3.65 mV and 2.8 mV behind the 10 kohm stand-ins of a development run). With vdd18 unpowered the cells do not drive, and the pins move by up to 5.6 mV and 23 mV with no supply across any device. The port cells carry vdd18 itself, 1.98 V at ff_hot, so any movement of a pin at all takes them past the limit: powered_stress_1v8 1.9803 V at ff_hot (xsense_en_cell, sense_en 0.28 mV below vss) and rail_sag_stress_1v8 1.9802 V (the cell that takes sense_out). Both rows stay in signoff/pending, and the block's own devices keep 230 mV.
    * - R7
      - Keeper open. sense_en switched the keeper off for the whole test, so the test passed, and a 1 us ramp to 5.5 V then drew 150 mA (tt, schematic).
      - serious
      - The keeper has its own 1.8 V input, keep_off, behind a res_high_po and a MIM with a 100 kohm pull-down, so an undriven pin leaves it on. The test gains a keeper phase: keep_off low, fire, the hold timed at vref 0.15 V, then the tail timed at vref 0.05 V, which must be at most 16 clocks. The fire phase's tail, with the keeper off, must be at least 40 clocks, so a keeper stuck on fails too.
-     - keeper_open (the hold's layout without the stub from Mpd's drain to the gate) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit 78989ac (extracted). Its keeper-phase tail is 5.13 us at ss_cold and 5.18 us at ff_hot against the 0.8 us limit (``signoff sim`` while building); the healthy part's is under 0.001 us at every corner (test_tail_keeper_on), and its keeper-off tail 5.05 to 6.04 us (test_tail_keeper_off). The logic bench fails an open and a stuck-on keeper on the model.
+     - keeper_open (the hold's layout without the stub from Mpd's drain to the gate) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit c0c0858 (extracted). Its keeper-phase tail was 5.13 us at ss_cold and 5.18 us at ff_hot against the 0.8 us limit (``signoff sim`` while building, with the 10 um Ms); the healthy part's is at most 0.0011 us at every corner (test_tail_keeper_on), and its keeper-off tail 5.04 to 6.08 us (test_tail_keeper_off). The logic bench fails an open and a stuck-on keeper on the model.
    * - A2-F3
      - Mr releases the keeper only below an NMOS threshold (0.61 V at ff_hot to 0.95 V at ss_cold), so at vref 0.15 V (a 0.6 V trip) an open keeper moves the count by about a clock at ff_hot.
      - serious
      - The tail is timed under vref 0.05 V (0.2 V on the gate), which the logic asks the tester for through vref_sel after each hold of the fire and keeper phases.
-     - reference_levels at every corner: the gate's trip at vref 0.05 V is 0.192 to 0.209 V (comparator_low_ref_trip); keeper bench: the gate's fall from 0.6 to 0.2 V takes 5.17 to 6.16 us with the keeper off and 0.129 to 0.162 us with it on (the clean-clone sign-off run of commit 78989ac (extracted)).
+     - reference_levels at every corner: the gate's trip at vref 0.05 V is 0.192 to 0.209 V (comparator_low_ref_trip); keeper bench: the gate's fall from 0.6 to 0.2 V takes 5.17 to 6.16 us with the keeper off and 0.129 to 0.162 us with it on (the clean-clone sign-off run of commit c0c0858, extracted).
    * - R10
      - A held step kept the plate lifted: at 5.5 V behind 1 ohm the supply drew 56.7 to 63 mA for as long as step stayed high.
      - serious
      - A high-pass ahead of Rs and Cs, four 30 by 30 um MIMs (about 7.2 pF) into 900 um of res_high_po (about 820 kohm), a time constant of 5 to 8 us. Ms's gate still holds 95 % of the step through the 500 ns up phase.
-     - step_held at every corner, step high for 50 us, sense_en high and low: the supply current from 10 us is 0.89 to 13.9 uA (step_held_current, 100 uA) and the clamp's peak 5.8 to 11.5 uA (step_held_clamp, 100 uA), with rc moving by under 40 mV (the clean-clone sign-off run of commit 78989ac (extracted)). kick_opens_trigger stays met, 1.26 V at ff_hot against 1.2 V.
+     - step_held at every corner, step high for 50 us, sense_en high and low: the supply current from 10 us is 1.1 to 16.0 uA (step_held_current, 100 uA) and the clamp's peak 9.7 to 29.7 uA (step_held_clamp, 100 uA), with rc moving by under 40 mV (the clean-clone sign-off run of commit c0c0858, extracted). kick_opens_trigger stays met, 1.40 V at ff_hot against 1.2 V.
    * - R11
      - The 50 mV stress margin at ff_hot cannot exist for a logic port cell that spans vdd18 and vss at 1.98 V, so powered_stress_1v8 and rail_sag_stress_1v8 miss by a fraction of a millivolt.
      - serious, in the plan
      - None for the port cells. Both rows are recorded as out of reach with the records of four attempts (doc/attempts/), and the block's own 1.8 V devices get rows of the project's own at 1.93 V.
-     - powered_stress_1v8 1.9802 V (keep_off's cell, pin 0.21 mV below vss) and 2.0198 V (step's cell switching in the up-phase zap), rail_sag_stress_1v8 1.9802 V, both at ff_hot only and in signoff/pending. powered_stress_1v8_block 0.37 to 1.913 V and rail_sag_stress_1v8_block 1.75 V against 1.93 V at every corner (the clean-clone sign-off run of commit 78989ac (extracted)).
+     - powered_stress_1v8 1.9803 V (the cells of keep_off and step, their pins a fraction of a millivolt below vss) and 2.0182 V (step's cell switching in the up-phase zap), rail_sag_stress_1v8 1.9802 V, both at ff_hot only and in signoff/pending. powered_stress_1v8_block 0.37 to 1.914 V and rail_sag_stress_1v8_block 1.75 V against 1.93 V at every corner (the clean-clone sign-off run of commit c0c0858, extracted).
    * - R13
      - The source check was never shown to trip: a part whose source_high is stuck low passed, also with 1.65 ohm in the source path, and the healthy kick phase passed at 1.0 ohm.
      - serious
      - A source check phase after the settle: the logic asks for vref at -0.1 V through vref_sel, so vssc, at vss with the clamp off, is above the reference, and source_high must rise within 32 clocks; all flags must be low again 40 clocks after vref returns.
-     - source_check_stuck_low (the output pull-up's source drawn on vss) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit 78989ac (extracted); source_high answers in 180 to 278 ns (test_source_check_rise, 1400 ns). ``make rsource-sweep`` (doc/rsource_sweep.md, commit 0f03124): 0.8 ohm passes and 0.9 ohm fails at tt and at ss_hot.
+     - source_check_stuck_low (the output pull-up's source drawn on vss) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit c0c0858 (extracted); source_high answers in 177 to 277 ns (test_source_check_rise, 1400 ns). ``make rsource-sweep`` (doc/rsource_sweep.md, commit 0f03124, with the 10 um Ms): 0.8 ohm passes and 0.9 ohm fails at tt and at ss_hot.
    * - R14
      - A 2 kV zap 200 ns into the kick's up phase reached 8.13 V at tt, because Ms held Mu's gate at vss, so the plate and rc followed the zap's edge; Mu's gate oxide saw 7.73 V.
      - serious
-     - A diode-connected pfet from vdd5 to Mu's gate (w = 3, l = 0.5), through which Ms's bounded current sets Mu's gate a fixed voltage below vdd5, so Mu's current does not grow with the rail.
-     - hbm_powered with up_phase = 1 at every corner, tester at 3.3 V through 10 ohm onto 1 nF: peak rail 6.46 to 7.35 V (up_phase_peak_rail, 8.0 V), up_phase_stress_5v 1.00, Mu's gate-source voltage 2.85 to 4.09 V; the 1.8 V rows as under R11 (the clean-clone sign-off run of commit 78989ac (extracted)).
+     - A diode-connected pfet from vdd5 to Mu's gate (w = 5 in two fingers, l = 0.5), through which Ms's bounded current sets Mu's gate a fixed voltage below vdd5, so Mu's current does not grow with the rail.
+     - hbm_powered with up_phase = 1 at every corner, tester at 3.3 V through 10 ohm onto 1 nF: peak rail 6.94 to 7.76 V (up_phase_peak_rail, 8.0 V), up_phase_stress_5v 1.00, Mu's gate-source voltage 3.19 to 4.59 V; the 1.8 V rows as under R11 (the clean-clone sign-off run of commit c0c0858, extracted).
+   * - D15
+     - The logic's port cell holds step at 1.53 V at ss_cold, so the kick left the rail at 2.75 V.
+     - serious
+     - Ms 17 um, Mref 5 um, R_s 8 kohm.
+     - kick and selftest with port cells.
+   * - D16
+     - The crossings page said the self-test passes everywhere, but slow transistors with fast passives fail the kick.
+     - minor
+     - The page and datasheet say so.
+     - ``make crossings`` on commit c608072.

@@ -185,17 +185,17 @@ The first cut of the reference_levels bench swept the gate from 0.7 to 0 V in 3.
 Held step drawing 63 mA
 -----------------------
 
-With Ms's gate on step through R_s alone, a step left high by a stopped clock kept Mu on, and the plate's return drew 63.3 mA from 5.5 V behind 1 ohm for as long as the state lasted, with sense_en high or low (step_held at tt, the old detector extracted). Ms's gate now takes step through a high-pass of four 1.8 pF MIMs into about 820 kohm, ahead of R_s and C_s. Ms keeps 1.45 V of a 1.62 V step after 500 ns at ss_cold, and a held step falls under its threshold within microseconds. The supply then draws 0.9 to 14 uA from 10 us after step rises, the clamp at most 11.5 uA, and rc moves by at most 38 mV (step_held at the four corners, extracted).
+With Ms's gate on step through R_s alone, a step left high by a stopped clock kept Mu on, and the plate's return drew 63.3 mA from 5.5 V behind 1 ohm for as long as the state lasted, with sense_en high or low (step_held at tt, the old detector extracted). Ms's gate now takes step through a high-pass of four 1.8 pF MIMs into about 820 kohm, ahead of R_s and C_s. Ms keeps 1.45 V of a 1.62 V step after 500 ns at ss_cold, and a held step falls under its threshold within microseconds. The supply then drew 0.9 to 14 uA from 10 us after step rose, the clamp at most 11.5 uA, and rc moved by at most 38 mV (step_held at the four corners, extracted, with the 10 um Ms).
 
 Pull-up diode too wide for the kick
 -----------------------------------
 
-The first diode that refers the plate pull-up's gate to vdd5 was one 10 um finger beside Mu's 400 um. Ms's 0.4 to 1 mA through it leaves Mu only about 2.2 V of gate-source voltage on the tester's 3.3 V, so the plate rose to 1.08 V at ss_cold and 1.48 V at ff_hot instead of 2.0 to 2.35 V. The kick's gate peak fell to 3 mV at ss_cold and 0.83 V at ff_hot, against the kick row's 1.2 V (kick bench, development configuration with the detector as schematic). A 5 um diode still gave 0.69 V at ss_cold. The diode is now one 3 um finger, which lets Mu's gate reach about 3 V on the tester's rail.
+The first diode that refers the plate pull-up's gate to vdd5 was one 10 um finger beside Mu's 400 um. Ms's 0.4 to 1 mA through it leaves Mu only about 2.2 V of gate-source voltage on the tester's 3.3 V, so the plate rose to 1.08 V at ss_cold and 1.48 V at ff_hot instead of 2.0 to 2.35 V. The kick's gate peak fell to 3 mV at ss_cold and 0.83 V at ff_hot, against the kick row's 1.2 V (kick bench, development configuration with the detector as schematic). A 5 um diode still gave 0.69 V at ss_cold with that Ms. The diode became one 3 um finger, which let Mu's gate reach about 3 V on the tester's rail, until the logic's port cell on step called for a wider Ms and a 5 um diode (Kick too weak when the logic's own cell drives step).
 
 Up-phase zap with the pull-up's gate referred to vdd5
 ------------------------------------------------------
 
-Bounding Mu's gate-source voltage alone did not keep rc from following a zap. With a 5 um diode and Mu widened to 800 um to keep the kick, a 2 kV zap 200 ns into the up phase still reached 8.14 V at tt, against 8.18 V with the pull-up's gate on vss (hbm_powered's up-phase case, development configuration with the detector as schematic). The wide Mu sat deep in triode with 0.5 V across it, and its saturated current at the diode's voltage was about 96 mA against the 35 mA that it carried before the zap, so the plate still rose from 2.45 to 6.7 V with the rail. With Mu back at 400 um and a 2 um diode the peak was 8.03 V, because the narrow diode let Mu's gate-source voltage reach 4.2 V. The 3 um diode holds it to 2.8 to 4.1 V over the corners, the plate then rises to 3.6 to 5.0 V, and the zap peaks at 6.46 to 7.35 V against 8.14 V (tt) and 7.96 V (ff_hot) with the old detector (hbm_powered's up-phase case at the four corners, extracted).
+Bounding Mu's gate-source voltage alone did not keep rc from following a zap. With a 5 um diode and Mu widened to 800 um to keep the kick, a 2 kV zap 200 ns into the up phase still reached 8.14 V at tt, against 8.18 V with the pull-up's gate on vss (hbm_powered's up-phase case, development configuration with the detector as schematic). The wide Mu sat deep in triode with 0.5 V across it, and its saturated current at the diode's voltage was about 96 mA against the 35 mA that it carried before the zap, so the plate still rose from 2.45 to 6.7 V with the rail. With Mu back at 400 um and a 2 um diode the peak was 8.03 V, because the narrow diode let Mu's gate-source voltage reach 4.2 V. The 3 um diode held it to 2.8 to 4.1 V over the corners, the plate then rose to 3.6 to 5.0 V, and the zap peaked at 6.46 to 7.35 V against 8.14 V (tt) and 7.96 V (ff_hot) with the old detector (hbm_powered's up-phase case at the four corners, extracted, with the 10 um Ms).
 
 1.8 V stress of the logic's port cells in the up-phase zap
 -----------------------------------------------------------

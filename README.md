@@ -22,7 +22,7 @@ In test mode the tester logic, rtl/selftest_ctrl.sv, first shows that the source
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 78989ac with an empty HOME. The same run on commit e76d4f4, which only lets the powered zap's rows share their run folders, gave the same figures and took 26 minutes on 8 cores (24 minutes for 78989ac). All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered and rail_sag. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit c0c0858 with an empty HOME. The whole of `.ci/run` took 43 minutes (2554 s) on 8 cores, with one other single-core simulation on the machine for its first 9 minutes. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered, rail_sag, kick and selftest. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt, and the self-test's own slow-corner rows over 5 seeds each at ss_cold and ss_hot. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -36,10 +36,10 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | leakage_tt | at most 1 uA | leak | extracted | 0.0116 uA | | tt only |
 | leakage_fast_hot | at most 10 uA | leak | extracted | | 3.15 uA | ff_hot only |
 | test_pass | 1 | selftest | extracted | 1 | 1 | |
-| test_hold | 1 to 10 us | selftest | extracted | 5.66 us | 4.96 to 6.47 us | ss_hot (high end) |
-| test_count | at most 1 clock | selftest | extracted | 0.19 | 0.19 to 0.71 | ss_cold |
-| test_hold_mismatch | 1 to 10 us | selftest | extracted | 5.63 to 5.70 us | | tt seeds |
-| test_count_mismatch | at most 1 clock | selftest | extracted | 0.03 to 0.48 | | tt seeds |
+| test_hold | 1 to 10 us | selftest | extracted | 6.16 us | 5.70 to 7.27 us | ss_hot (high end) |
+| test_count | at most 1 clock | selftest | extracted | 0.21 | 0.04 to 0.53 | ss_hot |
+| test_hold_mismatch | 1 to 10 us | selftest | extracted | 6.09 to 6.27 us | | tt seeds |
+| test_count_mismatch | at most 1 clock | selftest | extracted | 0.03 to 0.58 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
 | model_agreement | at most 0.3 V | model | model against extracted | 0.069 V | 0.019 to 0.069 V | tt |
 | model_no_retrigger_4kv (stretch) | exactly 1 | model | model | 1 | 1 | |
@@ -52,18 +52,24 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 | Own row | Limit | Range over the corners (seeds at tt) |
 |---|---|---|
 | test_pass_mismatch | 1 | 1 on every seed |
-| kick_opens_trigger, the clamp gate's peak after the kick | at least 1.2 V | 1.26 (ff_hot) to 1.39 V |
-| test_source_check_rise, source_high after the check reference | at most 1400 ns | 180 to 278 ns (ff_hot) |
-| test_tail_keeper_off, the fire phase's tail under the low reference | at least 2.0 us | 5.05 (tt) to 6.04 us |
+| kick_opens_trigger, the clamp gate's peak after the kick, port cells on the pins | at least 1.2 V | 1.40 (ff_hot) to 1.52 V |
+| kick_empties_rail, the lowest rail after the kick | at most 1.8 V | 1.36 to 1.66 V (ss_cold) |
+| kick_opens_trigger_vdd18_low, kick_empties_rail_vdd18_low, vdd18 at 1.62 V at tt and ff_hot | 1.2 V, 1.8 V | 1.30 to 1.39 V, 1.64 to 1.66 V |
+| kick_opens_trigger_fast_cold, kick_empties_rail_fast_cold, ff_hot's process at -40 C, vdd18 at 1.62 V | 1.2 V, 1.8 V | 1.22 V, 2.01 V (unmet) |
+| test_pass, test_hold, test_count with vdd18 at 1.62 V at tt and ff_hot | 1, 1 to 10 us, 1 clock | 1, 5.19 to 5.69 us, 0.19 to 0.22 |
+| test_pass, test_hold, test_count at ff_hot's process at -40 C, vdd18 at 1.62 V | 1, 1 to 10 us, 1 clock | 1, 4.26 us, 0.28 |
+| test_pass, test_hold, test_count over 5 seeds each at ss_cold and ss_hot | 1, 1 to 10 us, 1 clock | 1 on every seed, 6.01 to 7.33 us, 0.22 to 0.88 |
+| test_source_check_rise, source_high after the check reference | at most 1400 ns | 177 to 277 ns (ff_hot) |
+| test_tail_keeper_off, the fire phase's tail under the low reference | at least 2.0 us | 5.04 (tt) to 6.08 us |
 | test_tail_keeper_on, the keeper phase's tail under the low reference | at most 0.8 us | at most 0.001 us |
 | keeper_off_tail, keeper_on_tail (keeper bench) | at least 2.5 us, at most 0.5 us | 5.17 to 6.16 us, 0.129 to 0.162 us |
 | comparator_low_ref_trip, the gate's trip at vref 0.05 V | 0.19 to 0.21 V | 0.192 to 0.209 V |
 | source_check_negative_ref_rise, source_high with vref at -0.1 V | at most 1000 ns | 119 to 219 ns |
-| step_held_current, supply current from 10 us with step held high | at most 100 uA | 0.89 to 13.9 uA (ff_hot, sense_en high) |
-| step_held_clamp, clamp current over the 50 us | at most 100 uA | 5.8 to 11.5 uA |
-| up_phase_peak_rail, a 2 kV zap 200 ns into the up phase | at most 8.0 V | 6.46 to 7.35 V (tt) |
+| step_held_current, supply current from 10 us with step held high | at most 100 uA | 1.1 to 16.0 uA (ff_hot, sense_en high) |
+| step_held_clamp, clamp current over the 50 us | at most 100 uA | 9.7 to 29.7 uA (tt) |
+| up_phase_peak_rail, a 2 kV zap 200 ns into the up phase | at most 8.0 V | 6.94 to 7.76 V (tt) |
 | up_phase_stress_5v | at most 1.0 | 1.00 |
-| powered_stress_1v8_block, the block's own 1.8 V devices in the powered zaps | at most 1.93 V | 0.37 to 1.913 V (tt, 4 kV in the up phase) |
+| powered_stress_1v8_block, the block's own 1.8 V devices in the powered zaps | at most 1.93 V | 0.37 to 1.914 V (tt, 4 kV in the up phase) |
 | rail_sag_stress_1v8_block | at most 1.93 V | 1.75 V |
 | powered_peak_rail, 2 and 4 kV on the powered rail | at most 8.0 V | 7.32 to 7.76 V (ss_cold, 4 kV) |
 | domain_peak_rail, 2 kV unpowered with the 1 nF | at most 6.0 V | 3.45 to 3.78 V |
@@ -78,50 +84,51 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 | injector_fire_delay | at most 20 ns | 8.84 to 15.69 ns (ss_hot) |
 | rail_sag_v_sag | 1.8 to 2.6 V | 2.02 to 2.47 V |
 
-It misses two rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9802 V on the port cell that drives keep_off in the powered zap, and 2.0198 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.913 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`) were last run on the blocks before the kick, the source check and the thick comparators, and have not been run again. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+It misses two of the specification's rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9803 V on the port cells that drive keep_off and step in the powered zap, and 2.0182 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.914 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. It also misses the project's own kick_empties_rail_fast_cold: on ff transistors with low passives at -40 C and vdd18 at 1.62 V, a case that no locked corner reaches, the kick leaves the rail at 2.01 V against 1.8 V. rail_low still rises there and the test passes at nominal, but one of ten mismatch seeds failed it (selftest, `signoff sim` while building). That row stands in signoff/pending too. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`, doc/crossings.rst) were run on commit c608072, whose circuits are those of this run. There the self-test fails in its kick phase with slow transistors and fast passives, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does, while the clamp's own rows hold at every crossing. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
-Each bench's time in the clean-clone run of commit e76d4f4, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
+Each bench's time in the clean-clone run of commit c0c0858, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
 
 | Bench | Runs | Time, all runs | Longest run |
 |---|---|---|---|
-| ramp | 16 | 2376 s | 206 s |
-| selftest | 14 | 1896 s | 158 s |
-| rail_sag | 44 | 1081 s | 33 s |
-| hbm_powered | 20 | 1054 s | 73 s |
-| logic | 1 | 763 s | 763 s |
-| model | 4 | 473 s | 121 s |
-| keeper | 4 | 205 s | 53 s |
-| kick | 4 | 152 s | 40 s |
-| flow | 1 | 143 s | 143 s |
-| reference_levels | 4 | 95 s | 24 s |
-| step_held | 8 | 84 s | 13 s |
-| every other bench | 87 | 370 s | 22 s |
+| selftest | 27 | 4298 s | 200 s |
+| ramp | 16 | 2839 s | 215 s |
+| rail_sag | 44 | 1894 s | 56 s |
+| hbm_powered | 20 | 1263 s | 83 s |
+| logic | 1 | 1077 s | 1077 s |
+| model | 4 | 600 s | 156 s |
+| kick | 7 | 457 s | 78 s |
+| keeper | 4 | 284 s | 73 s |
+| flow | 1 | 166 s | 166 s |
+| reference_levels | 4 | 154 s | 44 s |
+| hbm2kv | 4 | 121 s | 33 s |
+| step_held | 8 | 101 s | 17 s |
+| every other bench | 83 | 451 s | 30 s |
 
-The spec check of petal_clamp.toml took 1113 s and the faults check 410 s, and the six cells' own configurations take a few seconds each after their extraction.
+The spec check of petal_clamp.toml took 1738 s and the faults check 750 s, and the six cells' own configurations take a few seconds each after their extraction. The logic bench and the first runs of the spec check shared the machine with the other simulation named above, so their times are somewhat longer than on an idle machine.
 
 The kick bench at each corner of the same run gives the kick, rc's largest drop below the rail after step falls, against the trigger's threshold (Mt's |Vgs| for 1 uA):
 
 | Corner | Plate up | Kick | Threshold | Margin | Gate peak | Hold | Rail minimum |
 |---|---|---|---|---|---|---|---|
-| tt | 2.08 V | 1.45 V | 0.67 V | 0.77 V | 1.38 V | 5.59 us | 1.63 V |
-| ss_cold | 2.05 V | 1.58 V | 0.90 V | 0.68 V | 1.38 V | 5.55 us | 1.91 V |
-| ss_hot | 1.93 V | 1.32 V | 0.48 V | 0.84 V | 1.39 V | 6.37 us | 1.76 V |
-| ff_hot | 1.91 V | 1.20 V | 0.36 V | 0.83 V | 1.26 V | 4.88 us | 1.76 V |
+| tt | 2.11 V | 1.54 V | 0.67 V | 0.86 V | 1.48 V | 6.09 us | 1.36 V |
+| ss_cold | 2.07 V | 1.64 V | 0.90 V | 0.74 V | 1.46 V | 5.97 us | 1.66 V |
+| ss_hot | 2.00 V | 1.44 V | 0.48 V | 0.97 V | 1.52 V | 7.19 us | 1.40 V |
+| ff_hot | 1.94 V | 1.31 V | 0.36 V | 0.95 V | 1.40 V | 5.63 us | 1.39 V |
 
-The plate lifts less than before the pull-up's gate was referred to vdd5, because Mu now gets about 2 V of gate-source voltage on the tester's 3.3 V in place of the whole rail, so the kick and the gate's peak are lower, and at ff_hot the gate peaks 56 mV above kick_opens_trigger's 1.2 V (91 mV before).
+The logic's port cell holds step at 1.53 V at ss_cold, 1.54 V at ss_hot, 1.72 V at tt and 1.91 V at ff_hot against the pin's pull-down and the high-pass. The 17 um Ms still lifts the plate to 1.94 to 2.11 V, and the faster fall of the plate through the 8 kohm filter keeps the kick well over the trigger's threshold, so at ff_hot the gate peaks 0.20 V above kick_opens_trigger's 1.2 V.
 
 The self-test at each corner of the same run (selftest bench, transistors with the logic acting):
 
 | Corner | Kick's hold | Count | Fire's hold | Tail, keeper off | Tail, keeper on | Source check | Test time |
 |---|---|---|---|---|---|---|---|
-| tt | 5.66 us | 113 | 6.88 us | 5.05 us | 0.0005 us | 180 ns | 36.1 us |
-| ss_cold | 5.71 us | 115 | 6.90 us | 5.14 us | 0.0004 us | 214 ns | 35.7 us |
-| ss_hot | 6.47 us | 130 | 8.00 us | 6.04 us | 0.0009 us | 257 ns | 41.0 us |
-| ff_hot | 4.96 us | 99 | 6.93 us | 5.20 us | 0.0010 us | 278 ns | 36.9 us |
+| tt | 6.16 us | 123 | 6.87 us | 5.04 us | 0.0005 us | 177 ns | 36.6 us |
+| ss_cold | 6.10 us | 122 | 6.88 us | 5.12 us | 0.0004 us | 210 ns | 36.0 us |
+| ss_hot | 7.27 us | 146 | 7.98 us | 6.08 us | 0.0009 us | 251 ns | 41.7 us |
+| ff_hot | 5.70 us | 114 | 6.92 us | 5.19 us | 0.0010 us | 277 ns | 37.6 us |
 
-The keeper phase fails a part whose keeper is open by a wide margin. With the planted keeper_open the keeper phase's tail was 5.13 us at ss_cold and 5.18 us at ff_hot (selftest with the patch applied, ``signoff sim`` while building), and it equals the keeper-off tail, at least 5.05 us at every corner above, against the 0.8 us (16 clocks) that the logic passes, so the open keeper lies 4.25 us (85 clocks) or more beyond the limit and the healthy part 0.8 us inside it.
+The keeper phase fails a part whose keeper is open by a wide margin. With the planted keeper_open the keeper phase's tail was 5.13 us at ss_cold and 5.18 us at ff_hot (selftest with the patch applied, ``signoff sim`` while building, on the blocks before Ms was widened), and it equals the keeper-off tail, at least 5.04 us at every corner above, against the 0.8 us (16 clocks) that the logic passes, so the open keeper lies about 4.2 us (84 clocks) or more beyond the limit and the healthy part 0.8 us inside it. In this run keeper_open fails test_pass at all four corners.
 
-In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. A 2 kV zap 200 ns into the kick's up phase, on the tester's 3.3 V, peaks at 7.35 V at tt, 6.69 V at ss_cold, 6.46 V at ss_hot and 7.26 V at ff_hot, with Mu's gate-source voltage at 2.85 to 4.09 V (8.13 V and 7.73 V before the pull-up's gate was referred to vdd5). In the powered zap the logic's port cells hold sense_en within 0.20 mV and step within 0.86 mV of vss. With vdd18 unpowered the cells do not drive, and the pins move by up to 11.7 mV (sense_en) and 17.8 mV (step), with no 1.8 V supply across any device. The source check trips at 0.140 to 0.158 V. `make rsource-sweep` runs the whole test at tt and ss_hot with 0 to 2.0 ohm between the vssc pin and the VSS pad (doc/rsource_sweep.md, runs of commit 0f03124, whose circuits are those of this run): 0.8 ohm passes at both corners, and 0.9 ohm and more fails, 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more in the kick phase. hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
+In the same run the plate's lift through its return in the first 5 ns is 33 to 46 mV in the powered zap at 2 kV, 41 to 51 mV unpowered with the 1 nF, 54 to 71 mV at 4 kV on the powered rail (an edge faster than the 0.65 V/ns that the 50 mV target assumed) and 0.17 to 0.22 V in hbm2kv. A 2 kV zap 200 ns into the kick's up phase, on the tester's 3.3 V, peaks at 7.76 V at tt, 7.19 V at ss_cold, 6.94 V at ss_hot and 7.65 V at ff_hot, with Mu's gate-source voltage at 3.19 to 4.59 V (8.13 V and 7.73 V before the pull-up's gate was referred to vdd5). At 4 kV in the up phase, which has no row, the rail peaks at 8.04 V at tt and 8.07 V at ff_hot. In the powered zap the logic's port cells hold sense_en within 0.20 mV of vss, and step within 0.30 mV below and 5.1 mV above it (ss_hot, 4 kV). With vdd18 unpowered the cells do not drive, and the pins move by up to 11.7 mV (sense_en) and 39.8 mV (step), with no 1.8 V supply across any device. The source check trips at 0.140 to 0.158 V. `make rsource-sweep` runs the whole test at tt and ss_hot with 0 to 2.0 ohm between the vssc pin and the VSS pad (doc/rsource_sweep.md, runs of commit 0f03124, on the blocks before Ms was widened, not run again since): 0.8 ohm passes at both corners, and 0.9 ohm and more fails, 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more in the kick phase. hbm2kv at ss_hot with 1.65 ohm there reaches 6.02 V, and with 1.5 and 1.8 ohm 5.81 and 6.23 V (``signoff sim`` while building, the last two on the blocks before the detector's final form).
 
 The bench's HBM network (the fourth-order model of Verhaege et al., 100 pF, 1.5 kohm, 7.5 uH, 1 pF stray, with 10 pF of board at the pin) gives 1.27 A peak, 7.4 ns rise and 147 ns decay into a short at 2 kV (hbm_short in the same run), inside the limits of ANSI/ESDA/JEDEC JS-001 (1.20 to 1.48 A, 2 to 10 ns, 130 to 170 ns).
 
@@ -156,7 +163,7 @@ make sim                # the whole clamp at typical with a 2 kV zap
 make test               # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
 ```
 
-`make test` takes about 26 minutes on 8 cores (the clean-clone run of commit e76d4f4, named under Results). The table under Results gives each bench's time.
+`make test` takes about 43 minutes on 8 cores (the clean-clone run of commit c0c0858, named under Results). The table under Results gives each bench's time.
 
 | Target | Runs |
 |---|---|
@@ -201,9 +208,9 @@ The model has no parameter of its own. The model bench (benches/model/bench.py, 
 | rail_after_1us_model_v | model_rail_settle (own) | at most 1.0 V | 0.0006 V |
 | gate_rise_crossings_4kv | model_no_retrigger_4kv (stretch) | exactly 1 | 1 (peak rail 4.45 V on the model, 4.73 V on the transistors) |
 
-The model bench takes about 100 s a corner in that run. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.35 V against the transistors' 0.96 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
+The model bench takes 120 to 160 s a corner in that run. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.35 V against the transistors' 0.96 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
-The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check (77 cases). The bench takes about 13 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 5.96 us on the model (119 clocks) with the rail at 1.20 V and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 5.66 us at tt (113 clocks), and their rail falls to 1.67 V.
+The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check (77 cases). The bench takes about 13 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 6.81 us on the model (136 clocks) with the rail at 1.20 V and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.16 us at tt (123 clocks), and their rail falls to 1.39 V.
 
 ## Planted faults
 

@@ -134,14 +134,14 @@ Each figure in the table below is marked model, schematic or extracted, after th
 | Rising crossings of half the peak clamp-gate voltage during the zap, transistors | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
 | Highest rail voltage from 1 us after the zap to the end of the run, transistors | at most 1 | 0.001367 | 0.001285 | 0.00149 | 0.001466 | V | extracted |
 | Peak clamp current for a 1 us supply ramp to 5.5 V, transistors | at most 100 | 24.43 | 24.3 | 32.03 | 48.46 | uA | extracted |
-| Standby current from the 5.5 V rail, all blocks, schematic | at most 1 | 0.01161 |  |  |  | uA | extracted |
-| Standby current from the 5.5 V rail, all blocks, schematic | at most 10 |  |  |  | 3.147 | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 1 | 0.01164 |  |  |  | uA | extracted |
+| Standby current from the 5.5 V rail, all blocks, schematic | at most 10 |  |  |  | 3.153 | uA | extracted |
 | Pass bit of the tester sequence at 3.3 V through 10 ohms, transistors with the logic acting | at least 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Comparator high time after the test stimulus (the kick), transistors | 1 to 10 | 5.659 | 5.714 | 6.473 | 4.963 | us | extracted |
-| Difference between the logic's count and the transistors' hold time, in 50 ns clocks | at most 1 | 0.1892 | 0.7149 | 0.5316 | 0.2522 | clocks | extracted |
-| Comparator high time after the test stimulus (the kick), fixed-seed mismatch at typical | 1 to 10 | 5.628 to 5.699 |  |  |  | us | extracted |
-| Count against transistors, fixed-seed mismatch at typical | at most 1 | 0.4754 |  |  |  | clocks | extracted |
-| real-number model against the extracted transistors, peak rail at 2 kV | at most 0.3 | 0.069 | 0.0186 | 0.068 | 0.0281 | V | model against extracted |
+| Comparator high time after the test stimulus (the kick), transistors | 1 to 10 | 6.161 | 6.095 | 7.274 | 5.698 | us | extracted |
+| Difference between the logic's count and the transistors' hold time, in 50 ns clocks | at most 1 | 0.2114 | 0.09374 | 0.5252 | 0.04014 | clocks | extracted |
+| Comparator high time after the test stimulus (the kick), fixed-seed mismatch at typical | 1 to 10 | 6.09 to 6.273 |  |  |  | us | extracted |
+| Count against transistors, fixed-seed mismatch at typical | at most 1 | 0.5806 |  |  |  | clocks | extracted |
+| real-number model against the extracted transistors, peak rail at 2 kV | at most 0.3 | 0.069 | 0.0187 | 0.068 | 0.0281 | V | model against extracted |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  |  |  | logic in Icarus, around the model |
 | Worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 4.381 |  |  |  | ns | routed logic |
@@ -149,19 +149,33 @@ Each figure in the table below is marked model, schematic or extracted, after th
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  |  | routed logic |
 | Peak rail during a 4 kV HBM zap, extracted (stretch) | at most 7 | 4.729 | 4.683 | 5.294 | 4.972 | V | extracted |
 | Rising crossings of half the peak clamp gate on the model at 4 kV (stretch) | exactly 1 | 1 | 1 | 1 | 1 |  | model |
-| source_high's rise after the logic asks for the check reference (-0.1 V), clamp off | at most 1400 | 179.6 | 213.8 | 257.5 | 278.2 | ns | extracted |
-| Comparator high time under the low reference (0.05 V) after the fire phase's hold, keeper off | at least 2 | 5.051 | 5.138 | 6.044 | 5.196 | us | extracted |
-| Comparator high time under the low reference (0.05 V) after the keeper phase's hold, keeper on | at most 0.8 | 0.0005289 | 0.0004276 | 0.0008748 | 0.0009697 | us | extracted |
+| source_high's rise after the logic asks for the check reference (-0.1 V), clamp off | at most 1400 | 176.6 | 210.3 | 251.4 | 276.9 | ns | extracted |
+| Comparator high time under the low reference (0.05 V) after the fire phase's hold, keeper off | at least 2 | 5.044 | 5.116 | 6.081 | 5.191 | us | extracted |
+| Comparator high time under the low reference (0.05 V) after the keeper phase's hold, keeper on | at most 0.8 | 0.0004791 | 0.0004102 | 0.0008633 | 0.001005 | us | extracted |
 | Pass bit of the tester sequence, fixed-seed mismatch at typical | at least 1 | 1 |  |  |  |  | extracted |
-| Clamp gate's peak after step falls, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high, fire low | at least 1.2 | 1.38 | 1.383 | 1.388 | 1.256 | V | extracted |
+| Pass bit of the tester sequence with vdd18 at 1.62 V, typical transistors at 27 C and fast at 125 C | at least 1 | 1 |  |  | 1 |  | extracted |
+| Comparator high time after the kick with vdd18 at 1.62 V, typical transistors at 27 C and fast at 125 C | 1 to 10 | 5.689 |  |  | 5.191 | us | extracted |
+| The logic's count against the transistors with vdd18 at 1.62 V, typical transistors at 27 C and fast at 125 C | at most 1 | 0.2247 |  |  | 0.1881 | clocks | extracted |
+| Pass bit of the tester sequence on fast transistors with low passives at -40 C, vdd18 at 1.62 V | at least 1 |  |  |  | 1 |  | extracted |
+| Comparator high time after the kick on fast transistors with low passives at -40 C, vdd18 at 1.62 V | 1 to 10 |  |  |  | 4.264 | us | extracted |
+| The logic's count against the transistors on fast transistors with low passives at -40 C, vdd18 at 1.62 V | at most 1 |  |  |  | 0.2752 | clocks | extracted |
+| Pass bit of the tester sequence, fixed-seed mismatch at ss_cold and ss_hot | at least 1 |  | 1 | 1 |  |  | extracted |
+| Comparator high time after the kick, fixed-seed mismatch at ss_cold and ss_hot | 1 to 10 |  | 6.011 to 6.165 | 7.234 to 7.327 |  | us | extracted |
+| The logic's count against the transistors, fixed-seed mismatch at ss_cold and ss_hot | at most 1 |  | 0.8761 | 0.4675 |  | clocks | extracted |
+| Clamp gate's peak after step falls, the logic's port cells on the pins, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high, fire low | at least 1.2 | 1.48 | 1.457 | 1.518 | 1.398 | V | extracted |
+| Lowest rail after step falls, in the same case | at most 1.8 | 1.36 | 1.663 | 1.399 | 1.394 | V | extracted |
+| Clamp gate's peak after step falls with vdd18 at 1.62 V, typical transistors at 27 C and fast at 125 C | at least 1.2 | 1.39 |  |  | 1.298 | V | extracted |
+| Lowest rail after step falls with vdd18 at 1.62 V, typical transistors at 27 C and fast at 125 C | at most 1.8 | 1.637 |  |  | 1.662 | V | extracted |
+| Clamp gate's peak after step falls on fast transistors with low passives at -40 C, vdd18 at 1.62 V | at least 1.2 |  |  |  | 1.221 | V | extracted |
+| Lowest rail after step falls on fast transistors with low passives at -40 C, vdd18 at 1.62 V (unmet, see open items) | at most 1.8 |  |  |  | 2.014 | V | extracted |
 | Clamp gate falling from 0.6 to 0.2 V after fire, keep_off high, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high | at least 2.5 | 5.167 | 5.216 | 6.156 | 5.318 | us | extracted |
 | Clamp gate falling from 0.6 to 0.2 V after fire, keep_off low, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high | at most 0.5 | 0.1303 | 0.1289 | 0.1623 | 0.1468 | us | extracted |
 | Peak clamp current on the ramp bench's cases with step high from the logic on vdd18 (1) or left open (2) | at most 100 | 24.43 | 24.3 | 32.03 | 48.46 | uA | extracted |
-| C_det's far plate at the end of every ramp case in which vdd18 ends off, step held low, high from vdd18 or open | at most 0.05 | 7.149e-08 | 7.179e-08 | 1.456e-07 | 4.48e-07 | V | extracted |
-| Highest vdd5 current from 10 us after step rises to 50 us, step held high, vdd5 at 5.5 V through 1 ohm, sense_en high (1) or low (0) | at most 100 | 9.549 | 9.19 | 10.02 | 13.89 | uA | extracted |
-| Peak clamp current over the 50 us with step held high, sense_en high (1) or low (0) | at most 100 | 5.796 | 8.355 | 6.777 | 11.5 | uA | extracted |
-| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 1 | 0.01182 |  |  |  | uA | extracted |
-| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 10 |  |  |  | 3.148 | uA | extracted |
+| C_det's far plate at the end of every ramp case in which vdd18 ends off, step held low, high from vdd18 or open | at most 0.05 | 7.149e-08 | 7.179e-08 | 1.457e-07 | 4.483e-07 | V | extracted |
+| Highest vdd5 current from 10 us after step rises to 50 us, step held high, vdd5 at 5.5 V through 1 ohm, sense_en high (1) or low (0) | at most 100 | 11.27 | 9.192 | 12.18 | 15.96 | uA | extracted |
+| Peak clamp current over the 50 us with step held high, sense_en high (1) or low (0) | at most 100 | 29.66 | 9.814 | 24.25 | 22.91 | uA | extracted |
+| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 1 | 0.01185 |  |  |  | uA | extracted |
+| Standby current from the 5.5 V rail with the 1.8 V domain off | at most 10 |  |  |  | 3.153 | uA | extracted |
 | Peak current of the bench's HBM network into a short at 2 kV | 1.2 to 1.48 | 1.273 |  |  |  | A | tester network |
 | 10 to 90 % rise of the network's current into a short | 2 to 10 | 7.414 |  |  |  | ns | tester network |
 | Decay of the network's current into a short, from its peak to 36.8 % | 130 to 170 | 147 |  |  |  | ns | tester network |
@@ -170,10 +184,10 @@ Each figure in the table below is marked model, schematic or extracted, after th
 | Peak rail for a 2 kV and a 4 kV zap on vdd5 held at 5.5 V through 10 ohm and 100 nH, with the domain's 1 nF | at most 8 | 7.642 | 7.757 | 7.75 | 7.555 | V | extracted |
 | Share of the zap's charge that the clamp carries on the powered rail, to its source and body, less what the supply delivers | at least 95 | 100 | 99.96 | 100 | 100 | % | extracted |
 | Rising crossings of half the peak clamp gate in the 10 us after a zap on the powered rail | exactly 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Worst voltage across two terminals of a 1.8 V device, the logic's port cells included, in a 2 kV and a 4 kV zap on the powered rail with vdd18 up and sense_en and keep_off low (up_phase 0), and 200 ns into the kick's up phase on the tester's 3.3 V (up_phase 1) (unmet, see open items) | at most 1.98 | 1.913 | 1.759 | 1.88 | 2.02 | V | extracted |
-| Peak rail for a 2 kV zap 200 ns after step rises, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high | at most 8 | 7.35 | 6.689 | 6.455 | 7.257 | V | extracted |
+| Worst voltage across two terminals of a 1.8 V device, the logic's port cells included, in a 2 kV and a 4 kV zap on the powered rail with vdd18 up and sense_en and keep_off low (up_phase 0), and 200 ns into the kick's up phase on the tester's 3.3 V (up_phase 1) (unmet, see open items) | at most 1.98 | 1.914 | 1.761 | 1.803 | 2.018 | V | extracted |
+| Peak rail for a 2 kV zap 200 ns after step rises, tester at 3.3 V through 10 ohm onto 1 nF, sense_en high | at most 8 | 7.76 | 7.189 | 6.936 | 7.652 | V | extracted |
 | Highest voltage across any two terminals of any 5 V device over the peak rail, in the same zap | at most 1 | 1 | 1 | 1 | 1 |  | extracted |
-| Worst voltage across two terminals of the block's own 1.8 V devices in the zaps of powered_stress_1v8, 50 mV under the specification's 1.98 V | at most 1.93 | 1.913 | 1.459 | 1.88 | 1.183 | V | extracted |
+| Worst voltage across two terminals of the block's own 1.8 V devices in the zaps of powered_stress_1v8, 50 mV under the specification's 1.98 V | at most 1.93 | 1.914 | 1.462 | 1.803 | 1.486 | V | extracted |
 | Worst voltage across two terminals of the block's own 1.8 V devices with vdd5 and the gate at 7 V and sense_en low, 50 mV under the specification's 1.98 V | at most 1.93 | 1.75 | 1.75 | 1.75 | 1.75 | V | extracted |
 | Peak rail for a 2 kV zap on the unpowered rail with the domain's 1 nF | at most 6 | 3.451 | 3.501 | 3.779 | 3.46 | V | extracted |
 | Share of the 2 kV zap's charge that the clamp carries on the unpowered rail with the domain's 1 nF | at least 95 | 100 | 100 | 100 | 100 | % | extracted |
@@ -182,7 +196,7 @@ Each figure in the table below is marked model, schematic or extracted, after th
 | Fire rising to rc below vdd5 - 1.5 V, with the 3.3 V tester supply and the detector as load | at most 20 | 10.75 | 14.08 | 15.69 | 8.842 | ns | extracted |
 | Worst voltage between fire, vdd18 and vss while the injector fires in test mode, the stress on the 1.8 V cell that drives fire | at most 1.98 | 1.8 | 1.62 | 1.62 | 1.98 | V | extracted |
 | The injector's share of the standby current from vdd5 at 5.5 V | at most 0.3 | 4.294e-05 | 2.518e-05 | 0.001585 | 0.006493 | uA | extracted |
-| Current into the injector's rc pin on a 1 ns edge to 6 V with vdd18 floating | at most 100 | 14.26 | 13.81 | 13.43 | 16.6 | uA | extracted |
+| Current into the injector's rc pin on a 1 ns edge to 6 V with vdd18 floating | at most 100 | 14.3 | 13.81 | 13.43 | 16.65 | uA | extracted |
 | vdd18 current of the comparator with sense_en low | at most 10 | 0.04312 | 0.03237 | 0.5223 | 1.881 | nA | extracted |
 | sense_out with sense_en low and the gate at 1.3 V | at most 0.1 | 2.356e-09 | 2.181e-09 | 9.378e-09 | 3.047e-08 | V | extracted |
 | Worst voltage across two terminals of a 1.8 V device with the gate at 7 V and vdd18 floating | at most 1.98 | 1.725 | 1.751 | 1.822 | 1.709 | V | extracted |
@@ -216,12 +230,12 @@ Each figure in the table below is marked model, schematic or extracted, after th
 | Peak rail during a 2 kV zap on the real-number model | at most 6 | 3.258 | 3.421 | 3.57 | 3.321 | V | model |
 | Highest rail from 1 us to 3 us after a 2 kV zap on the real-number model | at most 1 | 0.0006 | 0.0005 | 0.0012 | 0.0012 | V | model |
 
-*Generated by scripts/datasheet_table.py from the clean-clone sign-off run of commit 78989ac (make test under .ci/run, empty HOME). Each figure is the worst at that corner over its cases and samples, or their span for a row with two limits.*
+*Generated by scripts/datasheet_table.py from the clean-clone sign-off run of commit c0c0858 (make test under .ci/run, empty HOME). Each figure is the worst at that corner over its cases and samples, or their span for a row with two limits.*
 <!-- characteristics: end -->
 
 ## Curves
 
-Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the run folders of the same sign-off run as the table (`signoff run signoff/petal_clamp.toml` in the .ci/run of commit 78989ac), with every block extracted from its layout. `signoff sim signoff/petal_clamp.toml BENCH --corner tt` leaves the same files for one bench.
+Every curve is drawn by `python3 scripts/plot_curves.py` (which needs matplotlib) from the run folders of the same sign-off run as the table (`signoff run signoff/petal_clamp.toml` in the .ci/run of commit c0c0858), with every block extracted from its layout. `signoff sim signoff/petal_clamp.toml BENCH --corner tt` leaves the same files for one bench.
 
 ![2 kV zap at tt](zap_2kv_tt.png)
 
@@ -291,17 +305,17 @@ vref sets every threshold: the gate's trip at four times vref, V_sag at about fi
 
 The first rising edge of clk that sees start high after it was low, while the logic is idle or finished, begins the test. On that edge the logic clears count, done, pass and failed_phase and raises sense_en and keep_off. sense_en enables the comparator, the rail-sag detector and the source check, and keep_off switches the keeper off.
 
-The logic then waits 40 clocks (2 us) for the comparators to settle. The comparators hold sense_out, rail_low and source_high low until they have settled, 0.77 to 1.52 us (comparator_enable_valid, extracted, at the four corners of the clean-clone sign-off run of commit 78989ac) after sense_en rises, so the logic's 2 us covers it.
+The logic then waits 40 clocks (2 us) for the comparators to settle. The comparators hold sense_out, rail_low and source_high low until they have settled, 0.77 to 1.52 us (comparator_enable_valid, extracted, at the four corners of the clean-clone sign-off run of commit c0c0858) after sense_en rises, so the logic's 2 us covers it.
 
-The source check phase follows. The logic sets vref_sel to 2, so vref goes below vss. The clamp is off and vssc sits at vss, so vssc is now more than vref above vss and source_high rises (sense_out rises too, because the gate is above four times vref). The logic waits up to 32 clocks for the synchronised source_high, then returns vref_sel to 0 and waits 40 clocks for all three flags to fall. source_high rises 180 to 278 ns after vref_sel changes (selftest in the clean-clone sign-off run of commit 78989ac).
+The source check phase follows. The logic sets vref_sel to 2, so vref goes below vss. The clamp is off and vssc sits at vss, so vssc is now more than vref above vss and source_high rises (sense_out rises too, because the gate is above four times vref). The logic waits up to 32 clocks for the synchronised source_high, then returns vref_sel to 0 and waits 40 clocks for all three flags to fall. source_high rises 177 to 277 ns after vref_sel changes (selftest in the clean-clone sign-off run of commit c0c0858).
 
 The kick phase follows. The logic raises step for 10 clocks (500 ns), which lifts C_det's far plate to about three quarters of the rail, and drops it. The plate falls back to vss through its return within a few nanoseconds, C_det kicks rc below the rail, and the trigger charges the clamp gate. The logic counts every clock on which the synchronised sense_out is high and waits for it to fall. After the fall it waits 40 more clocks (the guard).
 
-The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold. When sense_out falls it sets vref_sel to 1, so the comparator trips at 0.2 V on the gate and sense_out rises again while the gate bleeds from 0.6 V down to 0.2 V. The logic counts that tail until sense_out falls, or for 16 clocks if it never rises, then returns vref_sel to 0 and waits out the guard. With the keeper off the tail is the bleed's time constant times ln 3, 5.05 to 6.04 us over the four corners (selftest in the clean-clone sign-off run of commit 78989ac).
+The fire phase follows at once. The logic raises fire for two clocks, the injector pulls rc low, and the logic times the hold. When sense_out falls it sets vref_sel to 1, so the comparator trips at 0.2 V on the gate and sense_out rises again while the gate bleeds from 0.6 V down to 0.2 V. The logic counts that tail until sense_out falls, or for 16 clocks if it never rises, then returns vref_sel to 0 and waits out the guard. With the keeper off the tail is the bleed's time constant times ln 3, 5.04 to 6.08 us over the four corners (selftest in the clean-clone sign-off run of commit c0c0858).
 
-The keeper phase follows. The logic lowers keep_off, waits 20 clocks, checks that all three flags are low, and fires the injector again. The hold, the tail and the guard are timed as in the fire phase. With the keeper on, Mr lets keep rise as soon as the gate has fallen below an NMOS threshold (0.61 V at ff_hot to 0.95 V at ss_cold), and the keeper then drains the gate within tens of nanoseconds, so under the low reference the comparator does not rise again. The keeper phase's tail is under 1 ns of high time at every corner (selftest in the clean-clone sign-off run of commit 78989ac).
+The keeper phase follows. The logic lowers keep_off, waits 20 clocks, checks that all three flags are low, and fires the injector again. The hold, the tail and the guard are timed as in the fire phase. With the keeper on, Mr lets keep rise as soon as the gate has fallen below an NMOS threshold (0.61 V at ff_hot to 0.95 V at ss_cold), and the keeper then drains the gate within tens of nanoseconds, so under the low reference the comparator does not rise again. The keeper phase's tail is under 1.1 ns of high time at every corner (selftest in the clean-clone sign-off run of commit c0c0858).
 
-Then the logic raises done, lowers sense_en and keep_off, and sets pass and failed_phase. The whole test takes about 36 us from start to done at tt (selftest at tt, selftest in the clean-clone sign-off run of commit 78989ac).
+Then the logic raises done, lowers sense_en and keep_off, and sets pass and failed_phase. The whole test takes about 37 us from start to done at tt and 42 us at ss_hot (selftest in the clean-clone sign-off run of commit c0c0858).
 
 ### Pass rule
 
@@ -323,11 +337,11 @@ pass is 1 only if every condition below holds. The windows are timed on the sync
 
 Any failed check ends the test at once with pass low, and failed_phase names the phase in which it failed.
 
-The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, in the sign-off run of commit 78989ac). The resistance between the vssc pin and the VSS pad that the test fails was swept with `make rsource-sweep`, which runs the whole test on the transistors at tt and ss_hot (doc/rsource_sweep.md). The smallest resistance that fails is 0.9 ohm at both corners, and 0.8 ohm still passes (runs of commit 0f03124, whose circuits are those of the sign-off run). The test fails 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more already in the kick phase. 0.9 ohm lies well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
+The source check compares vssc at the block's pin with vss while the clamp carries the tester's current and trips when vssc is more than vref above vss (0.140 to 0.158 V over the four corners, source_sense_trip, extracted, in the sign-off run of commit c0c0858). The resistance between the vssc pin and the VSS pad that the test fails was swept with `make rsource-sweep`, which runs the whole test on the transistors at tt and ss_hot (doc/rsource_sweep.md). The smallest resistance that fails is 0.9 ohm at both corners, and 0.8 ohm still passes (runs of commit 0f03124, on the blocks before Ms was widened, not run again since). The test fails 0.9 and 1.0 ohm in the fire phase and 1.5 ohm and more already in the kick phase. 0.9 ohm lies well under the 1.65 ohm that takes a 2 kV zap to 6.0 V at ss_hot (hbm2kv at ss_hot with that resistance in series with the pin gives 6.02 V, ``signoff sim`` while building). The check sees only the path from the vssc pin to the VSS pad. A bond or a trace shared by vss and vssc moves both, so it is seen only through the sag.
 
 ### Reading count
 
-count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 5.66 us, a count of 113, and the fire phase's is 6.88 us (selftest in the clean-clone sign-off run of commit 78989ac). Over the four corners the kick's hold is 4.96 to 6.47 us. count agrees with the transistors' hold time within one clock. count, pass and failed_phase stay valid until the next start.
+count is the kick phase's comparator high time in 50 ns clocks, so the hold time is about count x 50 ns. On transistors at tt the hold is 6.16 us, a count of 123, and the fire phase's is 6.87 us (selftest in the clean-clone sign-off run of commit c0c0858). Over the four corners the kick's hold is 5.70 to 7.27 us. count agrees with the transistors' hold time within one clock. count, pass and failed_phase stay valid until the next start.
 
 ### On a fail
 
@@ -378,15 +392,15 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp
 - C_det's far plate in test mode, which follows step after a delay with one time constant, to a fitted share of the rail read at the end of the logic's 500 ns up phase, and kicks rc through C_det, while the rail carries the plate's current through the return
 - the source check as a trip voltage with a delay on vssc, which is the clamp current times a source resistance given as +r_source (0 unless set), the clamp's source lifted by the same resistance
 
-Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018 (model bench at tt in the sign-off run of commit 78989ac). The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
+Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018 (model bench at tt in the sign-off run of commit c0c0858). The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
 
-`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.258 V against 3.327 V on the transistors, an error of 0.069 V against the specification's 0.3 V, and over the four corners the error is 0.019 to 0.069 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model peaks at 4.454 V against the transistors' 4.729 V in hbm4kv, with its gate crossing half its peak once (model bench in the sign-off run of commit 78989ac, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold, a comparator that never falls, a kick that never reaches rc (C_det open), a 1.65 ohm source path and a source check stuck high.
+`make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.258 V against 3.327 V on the transistors, an error of 0.069 V against the specification's 0.3 V, and over the four corners the error is 0.019 to 0.069 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model peaks at 4.454 V against the transistors' 4.729 V in hbm4kv, with its gate crossing half its peak once (model bench in the sign-off run of commit c0c0858, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold, a comparator that never falls, a kick that never reaches rc (C_det open), a 1.65 ohm source path and a source check stuck high.
 
 The model has known limits:
 
 - It has no snapback and no junction breakdown, only channel currents.
 - Its clamp fit is loosest in triode and subthreshold, because the fit weights currents under 0.1 mA by their absolute error. Between 50 and 150 ns of a 2 kV zap its rail falls more slowly than the transistors' (1.35 V against 0.96 V at 100 ns, model bench at tt, sign-off run), and a clamp whose gate has let go while the zap still has charge leaves the model's rail well above the transistors'.
-- In test mode it holds the gate longer and sags the rail more than the transistors. The logic bench's healthy part gives a count of 119 (5.96 us) with the rail at 1.20 V (logic bench, sign-off run), where the transistors give 113 clocks (5.66 us) with the rail at 1.67 V (selftest at tt, sign-off run). The kick is a race between the trigger and the clamp emptying the rail, and the model's outcome moves by much more than the transistors' when the kick changes: before the trigger's channel capacitance on rc was modelled, the model's rail stayed at 2.12 V, above V_sag, for a plate lift 3 % above the transistors' (logic bench at tt, ``signoff sim`` while building). No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
+- In test mode it holds the gate longer and sags the rail more than the transistors. The logic bench's healthy part gives a count of 136 (6.81 us) with the rail at 1.20 V (logic bench, sign-off run), where the transistors give 123 clocks (6.16 us) with the rail at 1.39 V (selftest at tt, sign-off run). The kick is a race between the trigger and the clamp emptying the rail, and the model's outcome moves by much more than the transistors' when the kick changes: before the trigger's channel capacitance on rc was modelled, the model's rail stayed at 2.12 V, above V_sag, for a plate lift 3 % above the transistors' (logic bench at tt, ``signoff sim`` while building). No row compares the model's test-mode figures with the transistors, so use the model for the logic's checks and the zap's peak, not for the hold time.
 
 ## Open items
 
@@ -394,7 +408,8 @@ These rows stand in signoff/pending:
 
 | Row | Reason |
 |---|---|
-| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device, and the logic's port cells, which the benches place on every 1.8 V pin, carry vdd18 itself. A zap on the powered rail pulls keep_off 0.21 mV below vss behind its filter, which puts 1.9802 V across the cell that drives it, and in the zap 200 ns into the kick's up phase the cell that drives step reads 2.0198 V, because its own internal nodes pass the rails by up to 25 mV when it switches (hbm_powered at ff_hot in the sign-off run of commit 78989ac, extracted). The block's own 1.8 V devices stay at or under 1.913 V in every case, under the project's own 1.93 V row. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so the row is recorded as out of reach after four attempts (Design failures, doc/attempts/). It is met at tt, ss_cold and ss_hot. |
+| powered_stress_1v8 | At ff_hot vdd18 is 1.98 V, the specification's limit across a 1.8 V device, and the logic's port cells, which the benches place on every 1.8 V pin, carry vdd18 itself. A zap on the powered rail pulls keep_off and step a fraction of a millivolt below vss behind their filters, which puts 1.9802 V across the cell that drives keep_off at 2 kV and 1.9803 V across the cell that drives step at 4 kV, and in the zap 200 ns into the kick's up phase the cell that drives step reads 2.0182 V, because its own internal nodes pass the rails by tens of mV when it switches (hbm_powered at ff_hot in the sign-off run of commit c0c0858, extracted). The block's own 1.8 V devices stay at or under 1.914 V in every case, under the project's own 1.93 V row. A cell that spans vdd18 and vss at the limit has no margin for any coupling at all, so the row is recorded as out of reach after four attempts (Design failures, doc/attempts/). It is met at tt, ss_cold and ss_hot. |
+| kick_empties_rail_fast_cold | On ff transistors with low passives at -40 C and vdd18 at 1.62 V, a case that no locked corner reaches, the kick leaves the rail at 2.01 V against the project's own 1.8 V, because the strong clamp pulls the tester's rail down as it turns on and so cuts off the trigger before the gate passes 1.22 V (kick, `signoff sim` while building, extracted). rail_low still rises and the test passes at nominal, but one of ten mismatch seeds there fails it (selftest, `signoff sim` while building). A wider Ms takes the up-phase zap at tt past 8.0 V (Design failures). |
 | rail_sag_stress_1v8 | At ff_hot rail_sag puts 1.9802 V across the port cell that takes sense_out (rail_sag at ff_hot in the same run, extracted), for the same reason, while the block's own devices reach 1.750 V. It is recorded as out of reach after the same four attempts and is met at the other three corners. |
 
 Not run, or out of scope for now:
@@ -404,6 +419,6 @@ Not run, or out of scope for now:
 - Negative zaps and pin-to-pin protection are out of scope for now and come next, as the specification states.
 - The kit's model does not show the clamp's parasitic NPN or the local p-well rise that a large substrate current causes in silicon.
 - The sag of a powered domain after a zap has no row.
-- Each block's short bench has been run once at the crossings of the specification's ranges, outside sign-off.
+- Each block's short bench has been run once at the crossings of the specification's ranges, outside sign-off, on the current blocks (doc/crossings.rst). There the self-test fails in its kick phase with slow transistors and fast passives, because the kick does not charge the clamp gate, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does. The clamp's own rows hold at every crossing.
 - hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row.
 - The flow's own LVS and KLayout DRC of the tester logic are not run.
