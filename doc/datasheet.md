@@ -392,7 +392,7 @@ model/petal_clamp.sv is a real-number SystemVerilog model of the rail, the clamp
 - C_det's far plate in test mode, which follows step after a delay with one time constant, to a fitted share of the rail read at the end of the logic's 500 ns up phase, and kicks rc through C_det, while the rail carries the plate's current through the return
 - the source check as a trip voltage with a delay on vssc, which is the clamp current times a source resistance given as +r_source (0 unless set), the clamp's source lifted by the same resistance
 
-Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018 (model bench at tt in the sign-off run of commit c0c0858). The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
+Its parameters come from block simulations that the model bench runs at each corner on the same netlists as the transistors: the slice's I-V and capacitance, the trigger's and hold diode's I-V, R_det, the far plate's level, delay, time constant, current and C_det from a step of the detector alone with the logic's port cell on step, the bleed, divider and keeper, the injector, the comparator's trip and delay, the rail-sag thresholds and the source check's trip and delay. At tt the clamp, trigger and hold channel fits give rms weighted errors of 0.119, 0.086 and 0.018 (model bench at tt in the sign-off run of commit c0c0858). The nodes are advanced by linearised backward Euler at a fixed step, 20 ps in the model bench's zaps and 100 ps in test mode in the logic bench.
 
 `make model-check` runs the model bench through `signoff sim` at every corner. The bench simulates the blocks, fits the parameters, zaps the model at 2 and 4 kV and zaps the extracted transistors at 2 kV. At tt the model's peak rail at 2 kV is 3.258 V against 3.327 V on the transistors, an error of 0.069 V against the specification's 0.3 V, and over the four corners the error is 0.019 to 0.069 V. The model's rail after 1 us stays at 0.0006 V, and at 4 kV the model peaks at 4.454 V against the transistors' 4.729 V in hbm4kv, with its gate crossing half its peak once (model bench in the sign-off run of commit c0c0858, extracted). The logic bench runs the tester logic around the model in test mode, for a healthy part and for an open clamp, a slow hold, a fast hold, a comparator that never falls, a kick that never reaches rc (C_det open), a 1.65 ohm source path and a source check stuck high.
 
