@@ -30,7 +30,7 @@ XMu plate lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=
 
 * refer the pull-up's gate to vdd5
 * Ms's current through this diode sets Mu's gate-source voltage, so Mu's current cannot follow a
-* zap's rise. Two 2.5 um fingers hold Mu at 3.2 to 4.4 V through a zap 200 ns into the test's up
+* zap's rise. Two 2.5 um fingers hold Mu at 3.2 to 4.6 V through a zap 200 ns into the test's up
 * phase, while Ms still pulls Mu's gate to 2.4 to 2.7 V below the tester's rail.
 XMref lift lift vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
