@@ -165,7 +165,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
    * - R10
      - A held step kept the plate lifted: at 5.5 V behind 1 ohm the supply drew 56.7 to 63 mA for as long as step stayed high.
      - serious
-     - A high-pass ahead of Rs and Cs, four 30 by 30 um MIMs (about 7.2 pF) into 900 um of res_high_po (about 820 kohm), a time constant of 5 to 8 us. Ms's gate still holds 95 % of the step through the 500 ns up phase.
+     - A high-pass ahead of Rs and Cs, four 30 by 30 um MIMs (about 7.2 pF) into 900 um of res_high_po (about 820 kohm), a time constant of 5 to 8 us. Ms's gate still holds about 90 % of the step through the 500 ns up phase.
      - step_held at every corner, step high for 50 us, sense_en high and low: the supply current from 10 us is 1.1 to 16.0 uA (step_held_current, 100 uA) and the clamp's peak 9.7 to 29.7 uA (step_held_clamp, 100 uA), with rc moving by under 40 mV (the clean-clone sign-off run of commit c0c0858, extracted). kick_opens_trigger stays met, 1.40 V at ff_hot against 1.2 V.
    * - R11
      - The 50 mV stress margin at ff_hot cannot exist for a logic port cell that spans vdd18 and vss at 1.98 V, so powered_stress_1v8 and rail_sag_stress_1v8 miss by a fraction of a millivolt.

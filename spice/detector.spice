@@ -46,7 +46,7 @@ XCoff lift vdd5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMs lift step_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
 
 * let go of a held step
-* Four MIMs of 1.8 pF and about 820 kohm, a time constant of 5 to 8 us. Ms's gate keeps 95 % of
+* Four MIMs of 1.8 pF and about 820 kohm, a time constant of 5 to 8 us. Ms's gate keeps 90 % of
 * the step through the 500 ns up phase, and a step left high falls under Ms's threshold within
 * 10 us, so the plate sinks back over microseconds and rc hardly moves. The bottom plates take
 * the driven pin.
