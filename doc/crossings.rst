@@ -112,7 +112,7 @@ The locked corners hold process, supply and temperature together. ``make crossin
      - 9.1 %
      - none
 
-The self-test fails in its kick phase with slow transistors and fast passives. The kick does not charge the clamp gate there (the gate reaches 9 mV and the rail stays at 3.09 V), because the low-resistance R_off and return leave the far plate at about 1.2 V in place of 2.1 V, so the kick takes rc only about 1.0 V below the rail against the slow trigger's 0.9 V threshold (the kick bench's circuit at that crossing, a development configuration). The clamp's own rows hold at that crossing. With fast transistors and slow passives the test passes each phase it reaches, but the bleed and the divider are at their highest resistance, so the holds are longest (8.64 us and 172 clocks after the kick) and the selftest bench's 50 us run ends before the logic raises done, which the bench reads as a fail. The locked corners bind the test, so both cases are listed here and not held by a row.
+The self-test fails in its kick phase with slow transistors and fast passives. The kick does not charge the clamp gate there (the gate reaches 9 mV and the rail stays at 3.09 V), because the low-resistance R_off and return leave the far plate at about 1.2 V in place of 2.1 V, so the kick takes rc only about 1.0 V below the rail against the slow trigger's 0.9 V threshold (the kick bench's circuit at that crossing, a development configuration). The zap, ramp and leakage rows hold at that crossing. With fast transistors and slow passives the test passes each phase it reaches, but the bleed and the divider are at their highest resistance, so the holds are longest (8.64 us and 172 clocks after the kick) and the selftest bench's 50 us run ends before the logic raises done, which the bench reads as a fail. The locked corners bind the test, so both cases are listed here and not held by a row.
 
 With vdd18 at 1.98 V, a 1.8 V device that spans vdd18 and vss sits at the specification's 1.98 V before any transient, and a fast vdd5 edge adds a fraction of a millivolt. At fast transistors with slow passives the powered zap and rail_sag both give 1.9802 V across one of the logic's port cells. The locked ff_hot corner also runs vdd18 at 1.98 V, and there the sign-off run misses powered_stress_1v8 and rail_sag_stress_1v8 for the same reason. Both rows stand in signoff/pending.
 

@@ -84,7 +84,7 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 | injector_fire_delay | at most 20 ns | 8.84 to 15.69 ns (ss_hot) |
 | rail_sag_v_sag | 1.8 to 2.6 V | 2.02 to 2.47 V |
 
-It misses two of the specification's rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9803 V on the port cells that drive keep_off and step in the powered zap, and 2.0182 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.914 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. It also misses the project's own kick_empties_rail_fast_cold: on ff transistors with low passives at -40 C and vdd18 at 1.62 V, a case that no locked corner reaches, the kick leaves the rail at 2.01 V against 1.8 V. rail_low still rises there and the test passes at nominal, but one of ten mismatch seeds failed it (selftest, `signoff sim` while building). That row stands in signoff/pending too. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`, doc/crossings.rst) were run on commit c608072, whose circuits are those of this run. There the self-test fails in its kick phase with slow transistors and fast passives, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does, while the clamp's own rows hold at every crossing. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
+It misses two of the specification's rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9803 V on the port cells that drive keep_off and step in the powered zap, and 2.0182 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.914 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. It also misses the project's own kick_empties_rail_fast_cold: on ff transistors with low passives at -40 C and vdd18 at 1.62 V, a case that no locked corner reaches, the kick leaves the rail at 2.01 V against 1.8 V. rail_low still rises there and the test passes at nominal, but one of ten mismatch seeds failed it (selftest, `signoff sim` while building). That row stands in signoff/pending too. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`, doc/crossings.rst) were run on commit c608072, whose circuits are those of this run. There the self-test fails in its kick phase with slow transistors and fast passives, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does, while the zap, ramp and leakage rows hold at every crossing, apart from the logic's port cells at 1.9802 V where vdd18 is 1.98 V, as at ff_hot. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
 Each bench's time in the clean-clone run of commit c0c0858, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
 

@@ -419,6 +419,6 @@ Not run, or out of scope for now:
 - Negative zaps and pin-to-pin protection are out of scope for now and come next, as the specification states.
 - The kit's model does not show the clamp's parasitic NPN or the local p-well rise that a large substrate current causes in silicon.
 - The sag of a powered domain after a zap has no row.
-- Each block's short bench has been run once at the crossings of the specification's ranges, outside sign-off, on the current blocks (doc/crossings.rst). There the self-test fails in its kick phase with slow transistors and fast passives, because the kick does not charge the clamp gate, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does. The clamp's own rows hold at every crossing.
+- Each block's short bench has been run once at the crossings of the specification's ranges, outside sign-off, on the current blocks (doc/crossings.rst). There the self-test fails in its kick phase with slow transistors and fast passives, because the kick does not charge the clamp gate, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does. The zap, ramp and leakage rows hold at every crossing, apart from the logic's port cells at 1.9802 V where vdd18 is 1.98 V, as at ff_hot.
 - hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row.
 - The flow's own LVS and KLayout DRC of the tester logic are not run.
