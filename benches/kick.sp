@@ -9,33 +9,27 @@ rtester tester vdd5 10
 cdomain vdd5 0 1n
 vlow vdd18 0 {vdd18}
 
-* the logic's port cells on vdd18 drive the 1.8 V inputs and take the outputs
 * test mode on and the keeper off, fire low, vref from the tester through 1 kohm
 vlogic_high logic_high 0 {vdd18}
 vlogic_low logic_low 0 0
 rsense_en_in logic_high sense_en_in 1k
 rkeep_off_in logic_high keep_off_in 1k
 rfire_in logic_low fire_in 1k
-xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
-xkeep_off_cell keep_off_in 0 0 vdd18 vdd18 keep_off sky130_fd_sc_hd__clkdlybuf4s15_1
-xfire_cell fire_in 0 0 vdd18 vdd18 fire sky130_fd_sc_hd__clkdlybuf4s15_1
 vref_src vref_in 0 0.15
 rvref vref_in vref 1k
 
 * step up at 1 us, down 500 ns later
 vlogic_step logic_step 0 pwl(0 0 1u 0 1.0005u {vdd18} 1.5u {vdd18} 1.5005u 0)
 rstep_in logic_step step_in 1k
-xstep_cell step_in 0 0 vdd18 vdd18 step sky130_fd_sc_hd__clkdlybuf4s15_1
 
 * block; vssc reaches vss through an ammeter at the pad
 xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high keep_off petal_clamp
 vclamp vssc 0 0
-xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
-xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
-xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
-csense_out_next sense_out_next 0 5f
-crail_low_next rail_low_next 0 5f
-csource_high_next source_high_next 0 5f
+
+* the logic's port cells on vdd18 drive the 1.8 V inputs and take the outputs
+.include benches/include/port_cells.spice
+xports sense_en_in keep_off_in step_in fire_in sense_en keep_off step fire sense_out rail_low source_high
++ vdd18 port_cells
 
 * a second detector for the trigger's threshold, at the tester's 3.3 V with its drain on vss
 vthreshold_rail threshold_rail 0 3.3

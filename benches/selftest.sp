@@ -31,13 +31,10 @@ xdut vdd5 0 vssc vdd18 fire step sense_en vref sense_out rail_low source_high ke
 rsource vssc vssc_pad {max(rsource, 1e-6)}
 vclamp vssc_pad 0 0
 
-* the logic's port cells on vdd18 take the block's outputs
-xsense_out_cell sense_out 0 0 vdd18 vdd18 sense_out_next sky130_fd_sc_hd__clkdlybuf4s15_1
-xrail_low_cell rail_low 0 0 vdd18 vdd18 rail_low_next sky130_fd_sc_hd__clkdlybuf4s15_1
-xsource_high_cell source_high 0 0 vdd18 vdd18 source_high_next sky130_fd_sc_hd__clkdlybuf4s15_1
-csense_out_next sense_out_next 0 5f
-crail_low_next rail_low_next 0 5f
-csource_high_next source_high_next 0 5f
+* the logic's port cells on vdd18 drive the block's 1.8 V inputs and take its outputs
+.include benches/include/port_cells.spice
+xports sense_en_in keep_off_in step_in fire_in sense_en keep_off step fire sense_out rail_low source_high
++ vdd18 port_cells
 
 * logic inputs through bridges at mid-rail, so a slow edge clocks the logic once
 aclk   [clk]       [clk_d]       input_bridge
@@ -56,7 +53,7 @@ alogic [clk_d rst_n_d start_d sense_out_d rail_low_d source_high_d]
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/logic/selftest_ctrl.vvp"]
 
-* logic outputs through 1 kohm; the block's 1.8 V inputs through the logic's port cells on vdd18
+* logic outputs through 1 kohm, the block's four inputs on into the port cells
 aout [sense_en_d keep_off_d step_d fire_d vref_sel_1_d vref_sel_0_d done_d pass_d
 +     failed_phase_2_d failed_phase_1_d failed_phase_0_d count_7_d count_6_d count_5_d count_4_d
 +     count_3_d count_2_d count_1_d count_0_d]
@@ -68,10 +65,6 @@ rsense_en sense_en_b sense_en_in 1k
 rkeep_off keep_off_b keep_off_in 1k
 rstep     step_b     step_in     1k
 rfire     fire_b     fire_in     1k
-xsense_en_cell sense_en_in 0 0 vdd18 vdd18 sense_en sky130_fd_sc_hd__clkdlybuf4s15_1
-xkeep_off_cell keep_off_in 0 0 vdd18 vdd18 keep_off sky130_fd_sc_hd__clkdlybuf4s15_1
-xstep_cell     step_in     0 0 vdd18 vdd18 step     sky130_fd_sc_hd__clkdlybuf4s15_1
-xfire_cell     fire_in     0 0 vdd18 vdd18 fire     sky130_fd_sc_hd__clkdlybuf4s15_1
 rvref_sel_1 vref_sel_1_b vref_sel_1 1k
 rvref_sel_0 vref_sel_0_b vref_sel_0 1k
 rdone     done_b     done     1k

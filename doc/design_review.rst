@@ -183,7 +183,7 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - A diode-connected pfet from vdd5 to Mu's gate (w = 5 in two fingers, l = 0.5), through which Ms's bounded current sets Mu's gate a fixed voltage below vdd5, so Mu's current does not grow with the rail.
      - hbm_powered with up_phase = 1 at every corner, tester at 3.3 V through 10 ohm onto 1 nF: peak rail 6.94 to 7.76 V (up_phase_peak_rail, 8.0 V), up_phase_stress_5v 1.00, Mu's gate-source voltage 3.19 to 4.59 V; the 1.8 V rows as under R11 (the clean-clone sign-off run of commit c0c0858, extracted).
    * - D15
-     - The logic's port cell holds step at 1.53 V at ss_cold, so the kick left the rail at 2.75 V.
+     - The logic's port cell holds step at 1.53 V at ss_cold, so the kick left the rail at 2.75 V (kick, ss_cold).
      - serious
      - Ms 17 um, Mref 5 um, R_s 8 kohm.
      - kick and selftest with port cells.

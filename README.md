@@ -283,7 +283,7 @@ The tester sequence at tt (selftest): step lifts C_det's far plate, which draws 
 | rtl/ | the tester logic |
 | model/ | the real-number model |
 | flow/ | the OpenROAD flow's configuration, constraints and routed timing script for the tester logic |
-| benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the figures' scripts |
+| benches/ | ngspice decks; benches/blocks/ holds the blocks' own benches, benches/measure/ the figures' scripts, benches/include/ the HBM network and the logic's port cells that decks share |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, the logic's testbench, cases and planted faults |
 | layout/ | one Magic script a drawn block |

@@ -116,7 +116,7 @@ Every 1.8 V input that gates a device on a 5 V node (fire, step, sense_en and ke
 | vref in test mode | 0.15 V through 1 kohm, and 0.05 V and -0.1 V as vref_sel asks | as the test-mode benches drive it |
 | clk | 20 MHz (50 ns) | |
 | fire, step, sense_en, keep_off | 1.8 V logic from selftest_ctrl | hold all four low outside test mode |
-| Drive of the 1.8 V pins | sky130_fd_sc_hd__clkdlybuf4s15_1 on vdd18 | the cell that the flow places on each of selftest_ctrl's output ports; the benches drive fire, step, sense_en and keep_off through it and load sense_out, rail_low and source_high with it. with vdd18 at 1.62 V it holds step at about 1.53 V against the pin's 100 kohm pull-down and the high-pass, the lowest level in the benches |
+| Drive of the 1.8 V pins | sky130_fd_sc_hd__clkdlybuf4s15_1 on vdd18 | the cell that the flow places on each of selftest_ctrl's output ports; the benches drive fire, step, sense_en and keep_off through it and load sense_out, rail_low and source_high with it. with vdd18 at 1.62 V it holds step at about 1.53 V against the pin's 100 kohm pull-down and the high-pass, the lowest level in the benches (kick at ss_cold, clean-clone sign-off run of commit c0c0858) |
 | Zap | positive HBM on vdd5 to vss, 2 kV (4 kV stretch) | the benches use the fourth-order network of Verhaege et al. (100 pF, 1.5 kohm, 7.5 uH, 1 pF stray) with 10 pF of board at the pin |
 
 ## Electrical characteristics
