@@ -156,32 +156,32 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - Keeper open. sense_en switched the keeper off for the whole test, so the test passed, and a 1 us ramp to 5.5 V then drew 150 mA (tt, schematic).
      - serious
      - The keeper has its own 1.8 V input, keep_off, behind a res_high_po and a MIM with a 100 kohm pull-down, so an undriven pin leaves it on. The test gains a keeper phase: keep_off low, fire, the hold timed at vref 0.15 V, then the tail timed at vref 0.05 V, which must be at most 16 clocks. The fire phase's tail, with the keeper off, must be at least 40 clocks, so a keeper stuck on fails too.
-     - keeper_open (the hold's layout without the stub from Mpd's drain to the gate) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit c0c0858 (extracted). Its keeper-phase tail was 5.13 us at ss_cold and 5.18 us at ff_hot against the 0.8 us limit (``signoff sim`` while building, with the 10 um Ms); the healthy part's is at most 0.0011 us at every corner (test_tail_keeper_on), and its keeper-off tail 5.04 to 6.08 us (test_tail_keeper_off). The logic bench fails an open and a stuck-on keeper on the model.
+     - keeper_open (the hold's layout without the stub from Mpd's drain to the gate) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit 3d72d44 (extracted). Its keeper-phase tail was 5.13 us at ss_cold and 5.18 us at ff_hot against the 0.8 us limit (``signoff sim`` while building, with the 10 um Ms); the healthy part's is at most 0.0011 us at every corner (test_tail_keeper_on), and its keeper-off tail 5.04 to 6.08 us (test_tail_keeper_off). The logic bench fails an open and a stuck-on keeper on the model.
    * - A2-F3
      - Mr releases the keeper only below an NMOS threshold (0.61 V at ff_hot to 0.95 V at ss_cold), so at vref 0.15 V (a 0.6 V trip) an open keeper moves the count by about a clock at ff_hot.
      - serious
      - The tail is timed under vref 0.05 V (0.2 V on the gate), which the logic asks the tester for through vref_sel after each hold of the fire and keeper phases.
-     - reference_levels at every corner: the gate's trip at vref 0.05 V is 0.192 to 0.209 V (comparator_low_ref_trip); keeper bench: the gate's fall from 0.6 to 0.2 V takes 5.17 to 6.16 us with the keeper off and 0.129 to 0.162 us with it on (the clean-clone sign-off run of commit c0c0858, extracted).
+     - reference_levels at every corner: the gate's trip at vref 0.05 V is 0.192 to 0.209 V (comparator_low_ref_trip); keeper bench: the gate's fall from 0.6 to 0.2 V takes 5.17 to 6.16 us with the keeper off and 0.129 to 0.162 us with it on (the clean-clone sign-off run of commit 3d72d44, extracted).
    * - R10
      - A held step kept the plate lifted: at 5.5 V behind 1 ohm the supply drew 56.7 to 63 mA for as long as step stayed high.
      - serious
      - A high-pass ahead of Rs and Cs, four 30 by 30 um MIMs (about 7.2 pF) into 900 um of res_high_po (about 820 kohm), a time constant of 5 to 8 us. Ms's gate still holds about 90 % of the step through the 500 ns up phase.
-     - step_held at every corner, step high for 50 us, sense_en high and low: the supply current from 10 us is 1.1 to 16.0 uA (step_held_current, 100 uA) and the clamp's peak 9.7 to 29.7 uA (step_held_clamp, 100 uA), with rc moving by under 40 mV (the clean-clone sign-off run of commit c0c0858, extracted). kick_opens_trigger stays met, 1.40 V at ff_hot against 1.2 V.
+     - step_held at every corner, step high for 50 us, sense_en high and low: the supply current from 10 us is 1.1 to 16.0 uA (step_held_current, 100 uA) and the clamp's peak 9.7 to 29.7 uA (step_held_clamp, 100 uA), with rc moving by under 40 mV (the clean-clone sign-off run of commit 3d72d44, extracted). kick_opens_trigger stays met, 1.40 V at ff_hot against 1.2 V.
    * - R11
      - The 50 mV stress margin at ff_hot cannot exist for a logic port cell that spans vdd18 and vss at 1.98 V, so powered_stress_1v8 and rail_sag_stress_1v8 miss by a fraction of a millivolt.
      - serious, in the plan
      - None for the port cells. Both rows are recorded as out of reach with the records of four attempts (doc/attempts/), and the block's own 1.8 V devices get rows of the project's own at 1.93 V.
-     - powered_stress_1v8 1.9803 V (the cells of keep_off and step, their pins a fraction of a millivolt below vss) and 2.0182 V (step's cell switching in the up-phase zap), rail_sag_stress_1v8 1.9802 V, both at ff_hot only and in signoff/pending. powered_stress_1v8_block 0.37 to 1.914 V and rail_sag_stress_1v8_block 1.75 V against 1.93 V at every corner (the clean-clone sign-off run of commit c0c0858, extracted).
+     - powered_stress_1v8 1.9803 V (the cells of keep_off and step, their pins a fraction of a millivolt below vss) and 2.0182 V (step's cell switching in the up-phase zap), rail_sag_stress_1v8 1.9802 V, both at ff_hot only and in signoff/pending. powered_stress_1v8_block 0.37 to 1.914 V and rail_sag_stress_1v8_block 1.75 V against 1.93 V at every corner (the clean-clone sign-off run of commit 3d72d44, extracted).
    * - R13
      - The source check was never shown to trip: a part whose source_high is stuck low passed, also with 1.65 ohm in the source path, and the healthy kick phase passed at 1.0 ohm.
      - serious
      - A source check phase after the settle: the logic asks for vref at -0.1 V through vref_sel, so vssc, at vss with the clamp off, is above the reference, and source_high must rise within 32 clocks; all flags must be low again 40 clocks after vref returns.
-     - source_check_stuck_low (the output pull-up's source drawn on vss) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit c0c0858 (extracted); source_high answers in 177 to 277 ns (test_source_check_rise, 1400 ns). ``make rsource-sweep`` (doc/rsource_sweep.md, commit 0f03124, with the 10 um Ms): 0.8 ohm passes and 0.9 ohm fails at tt and at ss_hot.
+     - source_check_stuck_low (the output pull-up's source drawn on vss) fails test_pass at all four corners in the faults check of the clean-clone sign-off run of commit 3d72d44 (extracted); source_high answers in 177 to 277 ns (test_source_check_rise, 1400 ns). ``make rsource-sweep`` (doc/rsource_sweep.md, commit 0f03124, with the 10 um Ms): 0.8 ohm passes and 0.9 ohm fails at tt and at ss_hot.
    * - R14
      - A 2 kV zap 200 ns into the kick's up phase reached 8.13 V at tt, because Ms held Mu's gate at vss, so the plate and rc followed the zap's edge; Mu's gate oxide saw 7.73 V.
      - serious
      - A diode-connected pfet from vdd5 to Mu's gate (w = 5 in two fingers, l = 0.5), through which Ms's bounded current sets Mu's gate a fixed voltage below vdd5, so Mu's current does not grow with the rail.
-     - hbm_powered with up_phase = 1 at every corner, tester at 3.3 V through 10 ohm onto 1 nF: peak rail 6.94 to 7.76 V (up_phase_peak_rail, 8.0 V), up_phase_stress_5v 1.00, Mu's gate-source voltage 3.19 to 4.59 V; the 1.8 V rows as under R11 (the clean-clone sign-off run of commit c0c0858, extracted).
+     - hbm_powered with up_phase = 1 at every corner, tester at 3.3 V through 10 ohm onto 1 nF: peak rail 6.94 to 7.76 V (up_phase_peak_rail, 8.0 V), up_phase_stress_5v 1.00, Mu's gate-source voltage 3.19 to 4.59 V; the 1.8 V rows as under R11 (the clean-clone sign-off run of commit 3d72d44, extracted).
    * - D15
      - The logic's port cell holds step at 1.53 V at ss_cold, so the kick left the rail at 2.75 V (kick, ss_cold).
      - serious

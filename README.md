@@ -22,7 +22,7 @@ In test mode the tester logic, rtl/selftest_ctrl.sv, first shows that the source
 
 ## Results
 
-Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit c0c0858 with an empty HOME. The whole of `.ci/run` took 43 minutes (2554 s) on 8 cores, with one other single-core simulation on the machine for its first 9 minutes. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered, rail_sag, kick and selftest. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt, and the self-test's own slow-corner rows over 5 seeds each at ss_cold and ss_hot. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
+Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `make test` under `.ci/run` in a clean clone of commit 3d72d44 with an empty HOME. The whole of `.ci/run` took 43 minutes (2608 s) on 8 cores, with nothing else running. All six blocks are drawn, and every row simulates their C-extracted netlists, joined by the top's schematic netlist with its strap ladders and the hold's PNP, with the logic's port cell (sky130_fd_sc_hd__clkdlybuf4s15_1) extracted from the kit's layout on the 1.8 V pins of hbm_powered, rail_sag, kick and selftest. The range runs over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch rows over 10 fixed seeds at tt, and the self-test's own slow-corner rows over 5 seeds each at ss_cold and ss_hot. The run leaves the same table in build/signoff/petal_clamp/spec/table.md.
 
 | Row | Limit | Bench | Netlists | tt | Range over the corners | Worst at |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/petal_clamp.toml`, run by `ma
 | test_hold | 1 to 10 us | selftest | extracted | 6.16 us | 5.70 to 7.27 us | ss_hot (high end) |
 | test_count | at most 1 clock | selftest | extracted | 0.21 | 0.04 to 0.53 | ss_hot |
 | test_hold_mismatch | 1 to 10 us | selftest | extracted | 6.09 to 6.27 us | | tt seeds |
-| test_count_mismatch | at most 1 clock | selftest | extracted | 0.03 to 0.58 | | tt seeds |
+| test_count_mismatch | at most 1 clock | selftest | extracted | 0.00 to 0.59 | | tt seeds |
 | peak_rail_4kv (stretch) | at most 7.0 V | hbm4kv | extracted | 4.73 V | 4.68 to 5.29 V | ss_hot |
 | model_agreement | at most 0.3 V | model | model against extracted | 0.069 V | 0.019 to 0.069 V | tt |
 | model_no_retrigger_4kv (stretch) | exactly 1 | model | model | 1 | 1 | |
@@ -58,7 +58,7 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 | kick_opens_trigger_fast_cold, kick_empties_rail_fast_cold, ff_hot's process at -40 C, vdd18 at 1.62 V | 1.2 V, 1.8 V | 1.22 V, 2.01 V (unmet) |
 | test_pass, test_hold, test_count with vdd18 at 1.62 V at tt and ff_hot | 1, 1 to 10 us, 1 clock | 1, 5.19 to 5.69 us, 0.19 to 0.22 |
 | test_pass, test_hold, test_count at ff_hot's process at -40 C, vdd18 at 1.62 V | 1, 1 to 10 us, 1 clock | 1, 4.26 us, 0.28 |
-| test_pass, test_hold, test_count over 5 seeds each at ss_cold and ss_hot | 1, 1 to 10 us, 1 clock | 1 on every seed, 6.01 to 7.33 us, 0.22 to 0.88 |
+| test_pass, test_hold, test_count over 5 seeds each at ss_cold and ss_hot | 1, 1 to 10 us, 1 clock | 1 on every seed, 6.01 to 7.32 us, 0.27 to 0.93 (ss_cold) |
 | test_source_check_rise, source_high after the check reference | at most 1400 ns | 177 to 277 ns (ff_hot) |
 | test_tail_keeper_off, the fire phase's tail under the low reference | at least 2.0 us | 5.04 (tt) to 6.08 us |
 | test_tail_keeper_on, the keeper phase's tail under the low reference | at most 0.8 us | at most 0.001 us |
@@ -86,25 +86,25 @@ The hold rows are the kick phase's, timed from step's fall. The same run meets t
 
 It misses two of the specification's rows, both at ff_hot only, where vdd18 is at its 1.98 V maximum, and both are recorded as out of reach: powered_stress_1v8 (1.9803 V on the port cells that drive keep_off and step in the powered zap, and 2.0182 V on the port cell that drives step when it switches in the up-phase zap) and rail_sag_stress_1v8 (1.9802 V) against 1.98 V. Every worst device is one of the logic's port cells, which carry vdd18 itself, while the block's own 1.8 V devices stay at or under 1.914 V in every powered case and 1.75 V in rail_sag, under the project's own 1.93 V rows. The attempts are recorded in Design failures and in doc/attempts/, and both rows stand in signoff/pending. It also misses the project's own kick_empties_rail_fast_cold: on ff transistors with low passives at -40 C and vdd18 at 1.62 V, a case that no locked corner reaches, the kick leaves the rail at 2.01 V against 1.8 V. rail_low still rises there and the test passes at nominal, but one of ten mismatch seeds failed it (selftest, `signoff sim` while building). That row stands in signoff/pending too. The faults check catches every planted fault (see Planted faults), keeper_open and source_check_stuck_low included, each failing test_pass at all four corners. What has not been run: the extraction is C-only, so the gate poly's and finger metal's resistance is an estimate (Design review, R2). The corner crossings of the specification's ranges (`make crossings`, doc/crossings.rst) were run on commit c608072, whose circuits are those of this run. There the self-test fails in its kick phase with slow transistors and fast passives, and with fast transistors and slow passives the selftest bench's 50 us run ends before the test does, while the zap, ramp and leakage rows hold at every crossing, apart from the logic's port cells at 1.9802 V where vdd18 is 1.98 V, as at ff_hot. The benches hold_pnp, injector_sag and the record-only figures of the block benches are printed by `signoff sim` but have no row, so `signoff run` does not run them.
 
-Each bench's time in the clean-clone run of commit c0c0858, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
+Each bench's time in the clean-clone run of commit 3d72d44, read from the time stamps of each run folder's command and log files (ngspice's or the command's own time, one core a run), summed over its corners, cases and samples:
 
 | Bench | Runs | Time, all runs | Longest run |
 |---|---|---|---|
-| selftest | 27 | 4298 s | 200 s |
-| ramp | 16 | 2839 s | 215 s |
-| rail_sag | 44 | 1894 s | 56 s |
-| hbm_powered | 20 | 1263 s | 83 s |
-| logic | 1 | 1077 s | 1077 s |
-| model | 4 | 600 s | 156 s |
-| kick | 7 | 457 s | 78 s |
-| keeper | 4 | 284 s | 73 s |
-| flow | 1 | 166 s | 166 s |
-| reference_levels | 4 | 154 s | 44 s |
-| hbm2kv | 4 | 121 s | 33 s |
-| step_held | 8 | 101 s | 17 s |
-| every other bench | 83 | 451 s | 30 s |
+| selftest | 27 | 4246 s | 229 s |
+| ramp | 16 | 3572 s | 263 s |
+| rail_sag | 44 | 1663 s | 51 s |
+| hbm_powered | 20 | 1440 s | 100 s |
+| logic | 1 | 1144 s | 1144 s |
+| model | 4 | 617 s | 158 s |
+| kick | 7 | 461 s | 98 s |
+| keeper | 4 | 324 s | 86 s |
+| flow | 1 | 173 s | 173 s |
+| step_held | 8 | 171 s | 25 s |
+| reference_levels | 4 | 127 s | 33 s |
+| hbm2kv | 4 | 120 s | 35 s |
+| every other bench | 83 | 465 s | 36 s |
 
-The spec check of petal_clamp.toml took 1738 s and the faults check 750 s, and the six cells' own configurations take a few seconds each after their extraction. The logic bench and the first runs of the spec check shared the machine with the other simulation named above, so their times are somewhat longer than on an idle machine.
+The spec check of petal_clamp.toml took 1850 s and the faults check 686 s, and the six cells' own configurations take a few seconds each after their extraction. Eight runs share the 8 cores throughout, so a run's time depends on what runs beside it: on commit c0c0858, before the port cells of kick and selftest moved into a shared include, .ci/run took 2554 s and the ramp's runs 2839 s in all.
 
 The kick bench at each corner of the same run gives the kick, rc's largest drop below the rail after step falls, against the trigger's threshold (Mt's |Vgs| for 1 uA):
 
@@ -163,7 +163,7 @@ make sim                # the whole clamp at typical with a 2 kV zap
 make test               # build, the measurement scripts' tests, the logic's tests, signoff run on every configuration
 ```
 
-`make test` takes about 43 minutes on 8 cores (the clean-clone run of commit c0c0858, named under Results). The table under Results gives each bench's time.
+`make test` takes about 43 minutes on 8 cores (the clean-clone run of commit 3d72d44, named under Results). The table under Results gives each bench's time.
 
 | Target | Runs |
 |---|---|
@@ -208,7 +208,7 @@ The model has no parameter of its own. The model bench (benches/model/bench.py, 
 | rail_after_1us_model_v | model_rail_settle (own) | at most 1.0 V | 0.0006 V |
 | gate_rise_crossings_4kv | model_no_retrigger_4kv (stretch) | exactly 1 | 1 (peak rail 4.45 V on the model, 4.73 V on the transistors) |
 
-The model bench takes 120 to 160 s a corner in that run. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.35 V against the transistors' 0.96 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
+The model bench takes 130 to 160 s a corner in that run. The model follows the peak and the held gate, and its rail falls more slowly than the transistors' between 50 and 150 ns, where the clamp is in triode and its channel fit is loosest (doc/model_2kv_tt.png). At 100 ns the model's rail is 1.35 V against the transistors' 0.96 V (model bench at tt, same run). The slice's drain-gate and gate-drain capacitances are taken apart, because in inversion the channel shares its charge with the drain (40 fF against 22 fF a slice at tt). With the two taken as one, the model's test-mode hold was 8.0 us.
 
 The logic bench (benches/logic/bench.py, no corners) fits the model at tt the same way and runs rtl/selftest_ctrl.sv around it in test mode, one Icarus run for each part: a healthy clamp, an open clamp (no channel current), a slow hold (bleed and divider doubled), a fast hold (a tenth), a comparator that never falls, a kick that never reaches rc (C_det open), a source path of 1.65 ohm, a source check stuck high, a source check that cannot rise, an open keeper and a keeper stuck on. It checks the verdict, the phase that failed where the part has one to blame (settle for the stuck source check, the source check phase for the dead one, the keeper phase for the open keeper, none for the healthy part), the count against the model's own high time after the kick within one clock, and that no output is unknown once reset is applied. A keeper stuck on fails on the model already in the kick phase, because it holds the gate down while the trigger charges it, so only its failing is checked. The bench then runs the logic's own testbench with its stand-in comparator, tails and source check (77 cases). The bench takes about 13 minutes, mostly Icarus. In the logic bench of the sign-off run named under Results, the healthy part held for 6.81 us on the model (136 clocks) with the rail at 1.20 V and passed, and every other part failed the test, with failures = 0 and reset_unknowns = 0. The transistors hold for 6.16 us at tt (123 clocks), and their rail falls to 1.39 V.
 
